@@ -1,0 +1,8 @@
+"""The cell generators of ebrix_sc7t, in the order they are drawn."""
+from ebrix.cells import inv, tap
+
+GENERATORS = [inv, tap]
+
+
+def by_name() -> dict:
+    return {g.NAME: g for g in GENERATORS}

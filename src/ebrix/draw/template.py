@@ -1,0 +1,78 @@
+"""The ebrix_sc7t template: rails, wells, implants, hvtp, areaid.standardc, boundary.
+
+Only these shapes reach a cell's sides. Rails are met1 0.48 wide centred on the
+bottom (VGND) and top (VPWR) edges, with li1 under them joined by mcon on every
+li1 x-track. The nwell has one horizontal edge at y_nwell and runs past the top
+edge and past each side; nsdm lies below y_implant and psdm above it. A tap cell swaps the implants
+in its inner band so that each tap has its own implant.
+"""
+from __future__ import annotations
+
+import gdstk
+
+from ebrix.draw.primitives import rect, snap
+from ebrix.tech.sky130 import LAYERS, SC7T, Template, rule
+
+
+def label(cell: gdstk.Cell, metal: str, text: str, x: float, y: float) -> None:
+    """A port label on a metal's label purpose (li1 67/5, met1 68/5)."""
+    ln, dt = LAYERS[f"{metal}.label"]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=ln, texttype=dt))
+
+
+def pin(cell: gdstk.Cell, metal: str, text: str, x0: float, y0: float, x1: float, y1: float) -> None:
+    """A pin shape on the metal's pin purpose, its drawing shape, and a label at its centre."""
+    rect(cell, metal, x0, y0, x1, y1)
+    rect(cell, f"{metal}.pin", x0, y0, x1, y1)
+    label(cell, metal, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def tap_split(t: Template = SC7T) -> float:
+    """Where a tap cell's inner psdm band ends and its nsdm band begins."""
+    return snap(t.y_implant + rule("nsd.1"))
+
+
+def new_cell(name: str, sites: int, *, kind: str = "logic", t: Template = SC7T) -> gdstk.Cell:
+    """An empty cell of `sites` sites with the template's shapes drawn."""
+    if sites < 1:
+        raise ValueError("a cell has at least one site")
+    if kind not in ("logic", "tap"):
+        raise ValueError(f"unknown cell kind {kind!r}")
+    w = snap(sites * t.site_width)
+    h = t.height
+    c = gdstk.Cell(name)
+    rect(c, "prBoundary", 0, 0, w, h)
+    rect(c, "areaid.standardc", 0, 0, w, h)
+    # the nwell also runs well_over past each side, so that a tap's N tap keeps
+    # diff/tap.10 at a row's end; neighbours' wells overlap and merge.
+    rect(c, "nwell", -t.well_over, t.y_nwell, w + t.well_over, h + t.well_over)
+    rect(c, "hvtp", 0, t.y_hvtp, w, h)
+    if kind == "logic":
+        rect(c, "nsdm", 0, -t.well_over, w, t.y_implant)
+        rect(c, "psdm", 0, t.y_implant, w, h + t.well_over)
+    else:
+        # The outer bands match the logic cells' implants at the row edges; the
+        # inner bands carry the tap implants: psdm over the substrate tap, nsdm over
+        # the nwell tap. The inner psdm runs nsd.1 past y_implant, so that beside a
+        # logic cell it overlaps that cell's psdm along the side and the tap's nsdm
+        # keeps nsd.1 from the logic cell's nsdm: no two implants of one kind meet
+        # at a corner. Each band is at least nsd.1 / psd.1 tall.
+        band = rule("nsd.1")
+        y_split = tap_split(t)
+        rect(c, "nsdm", 0, -t.well_over, w, -t.well_over + band)
+        rect(c, "psdm", 0, -t.well_over + band, w, y_split)
+        rect(c, "nsdm", 0, y_split, w, h + t.well_over - band)
+        rect(c, "psdm", 0, h + t.well_over - band, w, h + t.well_over)
+    rails(c, w, t)
+    return c
+
+
+def rails(c: gdstk.Cell, w: float, t: Template = SC7T) -> None:
+    """met1 rails with their pins and labels, li1 under them, mcon on each li1 x-track."""
+    hr, hl = t.rail_width / 2, t.li_rail_width / 2
+    m = rule("mcon.1") / 2
+    for net, y in (("VGND", 0.0), ("VPWR", t.height)):
+        pin(c, "met1", net, 0, y - hr, w, y + hr)
+        rect(c, "li1", 0, y - hl, w, y + hl)
+        for x in t.li_tracks(w):
+            rect(c, "mcon", x - m, y - m, x + m, y + m)

@@ -1,0 +1,204 @@
+"""The SKY130 rule table and the ebrix_sc7t template.
+
+Every kit rule value below carries the rule name that the kit's Magic tech file
+(libs.tech/magic/sky130A.tech) prints with it; tests/test_rules.py reads each value
+back from that file and fails if ours differs. Lengths are in um.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# --------------------------------------------------------------------------
+# Layers by GDS (layer, datatype), as the kit numbers them.
+# --------------------------------------------------------------------------
+LAYERS: dict[str, tuple[int, int]] = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "li1.pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "met1.pin": (68, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "hvtp": (78, 44),
+    "npc": (95, 20),
+    "areaid.standardc": (81, 4),
+    "prBoundary": (235, 4),
+}
+
+# Layers that reach a cell's sides; every other shape keeps half of each kit
+# spacing rule away from them (architecture section 4).
+EDGE_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "areaid.standardc", "prBoundary")
+
+# Metal layers that carry pins and obstructions, with their pin and label purposes.
+METALS = {"li1": ("li1.pin", "li1.label"), "met1": ("met1.pin", "met1.label")}
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str      # the rule name as the kit prints it, e.g. "licon.14"
+    value: float   # um (um2 for areas)
+    what: str      # what it bounds
+
+
+_RULES = [
+    Rule("nwell.1", 0.84, "nwell width"),
+    Rule("nwell.2a", 1.27, "nwell spacing"),
+    Rule("diff/tap.1", 0.15, "diffusion and tap width"),
+    Rule("diff/tap.2", 0.42, "transistor width, outside standard cells"),
+    Rule("diff/tap.2.standardc", 0.36, "transistor width under areaid.standardc"),
+    Rule("diff/tap.3", 0.27, "diffusion and tap spacing"),
+    Rule("diff/tap.8", 0.18, "nwell enclosure of P diffusion"),
+    Rule("diff/tap.9", 0.34, "N diffusion spacing to nwell"),
+    Rule("diff/tap.10", 0.18, "nwell enclosure of N tap"),
+    Rule("diff/tap.11", 0.13, "P tap spacing to nwell"),
+    Rule("poly.1a", 0.15, "poly width"),
+    Rule("poly.2", 0.21, "poly spacing"),
+    Rule("poly.7", 0.25, "diffusion extension past a gate"),
+    Rule("poly.8", 0.13, "poly extension past a gate (endcap)"),
+    Rule("licon.1", 0.17, "licon width (square)"),
+    Rule("licon.2", 0.17, "licon spacing"),
+    Rule("licon.5a", 0.04, "diffusion enclosure of a diffusion licon"),
+    Rule("licon.5c", 0.06, "diffusion enclosure of a diffusion licon, one direction"),
+    Rule("licon.7", 0.12, "tap enclosure of a tap licon, one direction"),
+    Rule("licon.8", 0.05, "poly enclosure of a poly licon"),
+    Rule("licon.8a", 0.08, "poly enclosure of a poly licon, one direction"),
+    Rule("licon.11", 0.055, "diffusion licon to gate"),
+    Rule("licon.11.standardc", 0.05, "diffusion licon to a standard-cell gate"),
+    Rule("licon.14", 0.19, "poly licon to diffusion"),
+    Rule("licon.9+psdm.5a", 0.235, "poly licon to P diffusion"),
+    Rule("li.1", 0.17, "li1 width"),
+    Rule("li.3", 0.17, "li1 spacing"),
+    Rule("li.5", 0.08, "li1 enclosure of licon, one direction"),
+    Rule("li.6", 0.0561, "li1 area (um2)"),
+    Rule("mcon.1", 0.17, "mcon width (square)"),
+    Rule("mcon.2", 0.19, "mcon spacing"),
+    Rule("met1.1", 0.14, "met1 width"),
+    Rule("met1.2", 0.14, "met1 spacing"),
+    Rule("met1.4", 0.03, "met1 enclosure of mcon"),
+    Rule("met1.5", 0.06, "met1 enclosure of mcon, one direction"),
+    Rule("met1.6", 0.083, "met1 area (um2)"),
+    Rule("nsd.10b", 0.07011, "N tap area (um2)"),
+    Rule("psd.10b", 0.07011, "P tap area (um2)"),
+    # Implant and marker rules: Magic derives these layers from the device types
+    # on output; the values are read from its cifoutput section (grow, bridge).
+    Rule("nsd.5a", 0.125, "nsdm enclosure of N diffusion (cifoutput grow)"),
+    Rule("psd.5a", 0.125, "psdm enclosure of P diffusion (cifoutput grow)"),
+    Rule("nsd.1", 0.38, "nsdm width and spacing (cifoutput bridge)"),
+    Rule("psd.1", 0.38, "psdm width and spacing (cifoutput bridge)"),
+    Rule("hvtp.1", 0.38, "hvtp width and spacing (cifoutput bridge)"),
+    Rule("hvtp.3", 0.18, "hvtp enclosure of a pfet_01v8_hvt gate (cifoutput grow)"),
+    Rule("licon.15", 0.10, "npc enclosure of a poly licon (cifoutput grow)"),
+    Rule("npc.1", 0.27, "npc width and spacing (cifoutput bridge)"),
+]
+RULES: dict[str, Rule] = {r.name: r for r in _RULES}
+
+
+def rule(name: str) -> float:
+    """The value of one kit rule, by its kit name."""
+    return RULES[name].value
+
+
+# The width at which an N device stops being special_nfet_01v8 and becomes
+# nfet_01v8 under areaid.standardc (DR8), and the P split likewise.
+SPECIAL_SPLIT_UM = 0.42
+NMOS_SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+NMOS = "sky130_fd_pr__nfet_01v8"
+PMOS_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+PMOS_HVT_SPECIAL = "sky130_fd_pr__special_pfet_01v8_hvt"
+PMOS_CLOCK = "sky130_fd_pr__pfet_01v8"
+
+
+def device_model(kind: str, w: float, *, clock: bool = False) -> str:
+    """The kit model name for a device of width w (um) in an ebrix_sc7t cell.
+
+    kind is "n" or "p". N: special_nfet_01v8 for 0.36 <= W < 0.42, nfet_01v8 from
+    0.42. P: pfet_01v8_hvt from 0.42 (special_pfet_01v8_hvt below); pfet_01v8 only
+    on clock nodes, and only from 0.42 (it has no special variant).
+    """
+    wmin = rule("diff/tap.2.standardc")
+    if w < wmin - 1e-9:
+        raise ValueError(f"{kind} device width {w:.3f} um is under diff/tap.2 ({wmin} um in a standard cell)")
+    small = w < SPECIAL_SPLIT_UM - 1e-9
+    if kind == "n":
+        if clock:
+            raise ValueError("clock devices are P pull-ups only")
+        return NMOS_SPECIAL if small else NMOS
+    if kind == "p":
+        if clock:
+            if small:
+                raise ValueError(f"pfet_01v8 has no model under {SPECIAL_SPLIT_UM} um (w={w:.3f})")
+            return PMOS_CLOCK
+        return PMOS_HVT_SPECIAL if small else PMOS_HVT
+    raise ValueError(f"unknown device kind {kind!r}")
+
+
+# --------------------------------------------------------------------------
+# The ebrix_sc7t template (architecture section 3).
+# --------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Template:
+    library: str = "ebrix_sc7t"
+    site: str = "ebrix_sc7t_site"
+    site_width: float = 0.46
+    height: float = 2.38             # 7 x 0.34, the specification's
+    rail_width: float = 0.48         # met1 rails, centred on the top and bottom edges
+    li_rail_width: float = 0.17      # li1 under each met1 rail, joined by mcon
+    y_nwell: float = 1.095           # the one nwell edge; nwell runs to height + well_over
+    well_over: float = 0.19          # nwell past the top edge and the sides; implants past top and bottom
+    y_implant: float = 1.095         # nsdm below, psdm above, full width
+    y_hvtp: float = 1.095            # hvtp from here to the top edge, full width
+    li_x0: float = 0.23              # li1 x-tracks: li_x0 + k * li_pitch
+    li_pitch: float = 0.46
+    m1_y0: float = 0.17              # met1 y-tracks: m1_y0 + k * m1_pitch
+    m1_pitch: float = 0.34
+    grid: float = 0.005
+
+    @property
+    def m1_tracks_in_cell(self) -> list[float]:
+        """met1 y-tracks clear of both rails: 0.51 0.85 1.19 1.53 1.87."""
+        out = []
+        k = 0
+        while True:
+            y = round(self.m1_y0 + k * self.m1_pitch, 3)
+            if y > self.height:
+                break
+            lo_ok = y - rule("met1.1") / 2 >= self.rail_width / 2 + rule("met1.2") - 1e-9
+            hi_ok = y + rule("met1.1") / 2 <= self.height - self.rail_width / 2 - rule("met1.2") + 1e-9
+            if lo_ok and hi_ok:
+                out.append(y)
+            k += 1
+        return out
+
+    def li_tracks(self, width: float) -> list[float]:
+        n = round(width / self.li_pitch)
+        return [round(self.li_x0 + k * self.li_pitch, 3) for k in range(n)]
+
+
+SC7T = Template()
+
+# The vertical stack at the smallest devices (N 0.36, P 0.42) and the rule that
+# binds each edge (architecture section 3). Numbers follow from the rules above.
+VERTICAL_STACK = [
+    # (edge, bound, value um, binding rule)
+    ("N diffusion bottom", ">=", round(rule("poly.8") + rule("poly.2") / 2, 3), "poly.8 plus half of poly.2"),
+    ("N diffusion top", "<=", round(SC7T.y_nwell - rule("diff/tap.9"), 3), "diff/tap.9 to nwell"),
+    ("P diffusion bottom", ">=", round(SC7T.y_nwell + rule("diff/tap.8"), 3), "diff/tap.8 inside nwell"),
+    ("P diffusion top", "<=", round(SC7T.height - rule("poly.8") - rule("poly.2") / 2, 3),
+     "poly.8 plus half of poly.2 at the VPWR edge"),
+]
+
+
+def half_spacing(layer: str) -> float:
+    """The least distance from a cell side for a shape on this layer (half the kit spacing)."""
+    spacing = {
+        "diff": "diff/tap.3", "tap": "diff/tap.3", "poly": "poly.2", "licon": "licon.2",
+        "li1": "li.3", "mcon": "mcon.2", "met1": "met1.2", "npc": "npc.1",
+    }[layer]
+    return rule(spacing) / 2
