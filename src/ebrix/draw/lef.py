@@ -95,8 +95,8 @@ def lef_text(gds: Path, cell_name: str, ports: list[tuple[str, str, str]], *,
         for text, pt in _labels(ly, cell, label_layer):
             if text not in names:
                 raise LefError(f"{cell_name}: label {text} on {m} is no port of the generator ({names})")
-            probe = db.Region(db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
-            hit = metal[m].interacting(probe)
+            # the label point itself: on a shape or its edge, not one dbu beside it
+            hit = metal[m].interacting(db.Texts(db.Text(text, pt.x, pt.y)))
             if hit.is_empty():
                 raise LefError(f"{cell_name}: label {text} at {pt.x * dbu:.3f},{pt.y * dbu:.3f} is on no {m} shape")
             if text in pins and pins[text][0] != m:

@@ -76,3 +76,50 @@ def rails(c: gdstk.Cell, w: float, t: Template = SC7T) -> None:
         rect(c, "li1", 0, y - hl, w, y + hl)
         for x in t.li_tracks(w):
             rect(c, "mcon", x - m, y - m, x + m, y + m)
+
+
+# Layers whose shapes may reach a side only as part of a rail, and the rail bands.
+_RAIL_METALS = ("li1", "mcon", "met1")
+_INNER = ("diff", "tap", "poly", "licon", "npc", "li1", "mcon", "met1")
+
+
+def edge_findings(cell: gdstk.Cell, t: Template = SC7T) -> list[str]:
+    """Shapes other than rails, wells and implants that come nearer a cell side than
+    half of their layer's kit spacing rule (architecture section 4).
+
+    Left and right sides bind every such layer; the bottom and top edges bind the
+    layers that carry no rail (diff, tap, poly, licon, npc). On li1, mcon and met1 a
+    shape that lies wholly inside a rail band is the rail and is not judged.
+    One line per finding: 'edge CELL LAYER: ... at x,y um'.
+    """
+    from ebrix.tech.sky130 import half_spacing
+
+    boundary = [p for p in cell.polygons if (p.layer, p.datatype) == LAYERS["prBoundary"]]
+    if len(boundary) != 1:
+        raise ValueError(f"{cell.name}: expected one boundary on 235/4, found {len(boundary)}")
+    (bx0, by0), (bx1, by1) = boundary[0].bounding_box()
+    band = max(t.rail_width, t.li_rail_width) / 2
+    rails = ((by0 - band, by0 + band), (by1 - band, by1 + band))
+    out = []
+    eps = 1e-6
+    for layer in _INNER:
+        key = LAYERS[layer]
+        m = half_spacing(layer)
+        for p in cell.polygons:
+            if (p.layer, p.datatype) != key:
+                continue
+            (x0, y0), (x1, y1) = p.bounding_box()
+            if layer in _RAIL_METALS and any(lo - eps <= y0 and y1 <= hi + eps for lo, hi in rails):
+                continue
+            where = f"at {x0:.3f},{y0:.3f} um"
+            if x0 < bx0 + m - eps:
+                out.append(f"edge {cell.name} {layer}: {x0 - bx0:.3f} um from the left side, under {m:.3f} {where}")
+            if x1 > bx1 - m + eps:
+                out.append(f"edge {cell.name} {layer}: {bx1 - x1:.3f} um from the right side, under {m:.3f} {where}")
+            if layer in _RAIL_METALS:
+                continue
+            if y0 < by0 + m - eps:
+                out.append(f"edge {cell.name} {layer}: {y0 - by0:.3f} um from the bottom edge, under {m:.3f} {where}")
+            if y1 > by1 - m + eps:
+                out.append(f"edge {cell.name} {layer}: {by1 - y1:.3f} um from the top edge, under {m:.3f} {where}")
+    return out

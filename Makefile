@@ -1,0 +1,42 @@
+# ebrix: `make` sets up .venv and draws ebrix_sc7t; `make test` draws, runs pytest, then signoff.
+PYTHON ?= python3
+VENV   := .venv
+BIN    := $(VENV)/bin
+SIGNOFF ?= signoff
+CONFIG := signoff/ebrix_sc7t.toml
+
+.PHONY: all draw lef test pytest signoff clean
+
+all: draw
+
+$(BIN)/ebrix: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e ".[test]"
+	touch $@
+
+# Draw every cell: build/gds, build/lef, build/techlef; the GDS goes to lib/gds (never committed).
+draw: $(BIN)/ebrix
+	$(BIN)/ebrix draw build
+	mkdir -p lib/gds
+	cp build/gds/*.gds lib/gds/
+
+# After a layout change: rewrite the committed LEF from the drawn GDS (signoff's rebuilt check compares them).
+lef: draw
+	cp build/lef/*.lef lib/lef/
+	cp build/techlef/*.tlef lib/techlef/
+
+pytest: draw
+	$(BIN)/python -m pytest -q
+
+# signoff exits 1 on FAIL and 2 on ERROR; only a last line of SIGNOFF PASS is signed off,
+# and SIGNOFF OPEN (everything failing is on signoff/pending) lets CI go on.
+signoff: draw
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
+	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
+
+test: pytest signoff
+
+clean:
+	rm -rf build lib/gds

@@ -1,0 +1,242 @@
+"""The LEF writer (src/ebrix/draw/lef.py) and `ebrix draw` (src/ebrix/cli.py).
+
+Every fixture GDS is drawn here with gdstk in tmp_path; none is committed.
+Lengths are in um; the database unit is 0.001 um.
+"""
+from __future__ import annotations
+
+import random
+import re
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from ebrix.cli import main
+from ebrix.cells import GENERATORS, inv
+from ebrix.draw.lef import LefError, lef_text
+from ebrix.tech.sky130 import LAYERS, METALS, SC7T
+
+CELL = "X"
+PORTS = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+         ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND")]
+# A two-site cell: li1 bars for A and Y, met1 rails for VGND and VPWR, one li1
+# and one met1 shape with no label.
+A_BAR = (0.145, 0.50, 0.315, 1.80)
+Y_BAR = (0.605, 0.50, 0.775, 1.80)
+VGND_RAIL = (0.0, -0.24, 0.92, 0.24)
+VPWR_RAIL = (0.0, 2.14, 0.92, 2.62)
+LI1_FREE = (0.375, 0.50, 0.545, 0.90)
+MET1_FREE = (0.10, 1.12, 0.80, 1.26)
+SHAPES = [("li1", A_BAR), ("li1", Y_BAR), ("li1", LI1_FREE),
+          ("met1", VGND_RAIL), ("met1", VPWR_RAIL), ("met1", MET1_FREE)]
+LABELS = [("li1", "A", 0.23, 1.15), ("li1", "Y", 0.69, 1.15),
+          ("met1", "VGND", 0.46, 0.0), ("met1", "VPWR", 0.46, 2.38)]
+
+
+def _gds(path: Path, *, boundary=(0.0, 0.0, 0.92, 2.38), shapes=SHAPES, labels=LABELS,
+         name: str = CELL) -> Path:
+    """A flat fixture cell: boundary on prBoundary, rectangles on kit layers, labels on label purposes."""
+    c = gdstk.Cell(name)
+    boxes = [("prBoundary", boundary)] if boundary else []
+    for layer, (x0, y0, x1, y1) in boxes + list(shapes):
+        ln, dt = LAYERS[layer]
+        c.add(gdstk.rectangle((x0, y0), (x1, y1), layer=ln, datatype=dt))
+    for metal, text, x, y in labels:
+        ln, dt = LAYERS[f"{metal}.label"]
+        c.add(gdstk.Label(text, (x, y), layer=ln, texttype=dt))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(c)
+    lib.write_gds(str(path))
+    return path
+
+
+def _pins(lef: str) -> list[str]:
+    return re.findall(r"^  PIN (\S+)$", lef, re.M)
+
+
+def _pin_block(lef: str, name: str) -> str:
+    return re.search(rf"^  PIN {name}\n(.*?)^  END {name}$", lef, re.M | re.S).group(1)
+
+
+def _rect(box) -> str:
+    return "RECT " + " ".join(f"{v:.3f}" for v in box) + " ;"
+
+
+# --------------------------------------------------------------------------
+# SIZE: what the boundary draws.
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("width, size", [(0.92, "SIZE 0.920 BY 2.380 ;"),
+                                         (0.925, "SIZE 0.925 BY 2.380 ;")])
+def test_size_is_the_boundary(tmp_path, width, size):
+    # 0.925 is one grid step past two sites: the writer reports it as drawn.
+    lef = lef_text(_gds(tmp_path / "x.gds", boundary=(0, 0, width, 2.38)), CELL, PORTS)
+    assert f"  {size}" in lef.splitlines()
+    assert f"  SITE {SC7T.site} ;" in lef.splitlines()
+
+
+# --------------------------------------------------------------------------
+# PIN order: the generator's port list, never the schematic (DR4).
+# --------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [["A", "Y", "VPWR", "VGND"], ["VGND", "VPWR", "Y", "A"]])
+def test_pin_order_follows_the_port_list(tmp_path, order):
+    gds = _gds(tmp_path / "x.gds")
+    # a schematic beside the GDS with yet another order; the writer must not follow it
+    (tmp_path / "x.spice").write_text(f".subckt {CELL} Y A VGND VPWR\n.ends\n")
+    ports = sorted(PORTS, key=lambda p: order.index(p[0]))
+    assert _pins(lef_text(gds, CELL, ports)) == order
+
+
+def test_pin_rects_obs_and_rail_use(tmp_path):
+    lef = lef_text(_gds(tmp_path / "x.gds"), CELL, PORTS)
+    for name, box in (("A", A_BAR), ("Y", Y_BAR)):
+        block = _pin_block(lef, name)
+        assert "LAYER li1 ;" in block and _rect(box) in block
+        assert len(re.findall(r"^\s+RECT ", block, re.M)) == 1
+    vgnd = _pin_block(lef, "VGND")
+    assert "USE GROUND ;" in vgnd and "SHAPE ABUTMENT ;" in vgnd
+    assert "LAYER met1 ;" in vgnd and _rect(VGND_RAIL) in vgnd
+    assert "USE POWER ;" in _pin_block(lef, "VPWR")
+    # unlabelled metal goes to OBS on its own layer, and only there
+    obs = re.search(r"^  OBS\n(.*?)^  END$", lef, re.M | re.S).group(1)
+    assert re.findall(r"LAYER (\S+) ;\n\s+(RECT [^;]*;)", obs) == [
+        ("li1", _rect(LI1_FREE)), ("met1", _rect(MET1_FREE))]
+    assert lef.count(_rect(LI1_FREE)) == 1 and lef.count(_rect(MET1_FREE)) == 1
+
+
+# --------------------------------------------------------------------------
+# Failures: a LefError naming the port, label, cell or file.
+# --------------------------------------------------------------------------
+def test_missing_file(tmp_path):
+    gds = tmp_path / "none.gds"
+    with pytest.raises(LefError, match=re.escape(str(gds))):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_garbled_gds_random_bytes(tmp_path):
+    gds = tmp_path / "noise.gds"
+    gds.write_bytes(random.Random(130).randbytes(4096))
+    with pytest.raises(LefError, match=rf"{re.escape(str(gds))}: cannot read GDS"):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_garbled_gds_truncated(tmp_path):
+    whole = _gds(tmp_path / "whole.gds").read_bytes()
+    gds = tmp_path / "half.gds"
+    gds.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(LefError, match=rf"{re.escape(str(gds))}: cannot read GDS"):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_no_such_cell(tmp_path):
+    with pytest.raises(LefError, match="no cell named Z"):
+        lef_text(_gds(tmp_path / "x.gds"), "Z", PORTS)
+
+
+@pytest.mark.parametrize("kw, msg", [
+    (dict(boundary=None), "X: no boundary"),
+    (dict(boundary=(0.46, 0, 1.38, 2.38)), "X: the boundary does not start at the origin"),
+    (dict(shapes=SHAPES + [("prBoundary", (0.92, 0, 1.38, 1.0))]), "X: the boundary .* is not one rectangle"),
+])
+def test_bad_boundary(tmp_path, kw, msg):
+    with pytest.raises(LefError, match=msg):
+        lef_text(_gds(tmp_path / "x.gds", **kw), CELL, PORTS)
+
+
+def test_port_with_no_label(tmp_path):
+    gds = _gds(tmp_path / "x.gds", labels=[lb for lb in LABELS if lb[1] != "Y"])
+    with pytest.raises(LefError, match=r"no label for port\(s\) Y\b"):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_label_that_is_no_port(tmp_path):
+    gds = _gds(tmp_path / "x.gds", labels=LABELS + [("li1", "B", 0.46, 0.70)])
+    with pytest.raises(LefError, match="label B on li1 is no port"):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_port_labelled_on_two_metals(tmp_path):
+    # a second A label on the met1 shape that has none
+    gds = _gds(tmp_path / "x.gds", labels=LABELS + [("met1", "A", 0.46, 1.19)])
+    with pytest.raises(LefError, match="A is labelled on both li1 and met1"):
+        lef_text(gds, CELL, PORTS)
+
+
+@pytest.mark.parametrize("dx", [0.005, 0.001])
+def test_label_off_its_shape(tmp_path, dx):
+    # the A bar's right edge is at 0.315; a label past it is on no li1
+    x = round(A_BAR[2] + dx, 3)
+    gds = _gds(tmp_path / "x.gds", labels=[("li1", "A", x, 1.15)] + LABELS[1:])
+    with pytest.raises(LefError, match=rf"label A at {x:.3f},1.150 is on no li1 shape"):
+        lef_text(gds, CELL, PORTS)
+
+
+def test_label_on_the_shape_edge(tmp_path):
+    # on the edge is on the shape: just inside the limit
+    gds = _gds(tmp_path / "x.gds", labels=[("li1", "A", A_BAR[2], 1.15)] + LABELS[1:])
+    assert _rect(A_BAR) in _pin_block(lef_text(gds, CELL, PORTS), "A")
+
+
+# --------------------------------------------------------------------------
+# The CLI: `ebrix draw OUT_DIR`.
+# --------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory) -> Path:
+    out = tmp_path_factory.mktemp("draw") / "out"
+    assert main(["draw", str(out)]) == 0
+    return out
+
+
+def test_draw_writes_one_gds_and_lef_per_generator(drawn):
+    names = {g.NAME for g in GENERATORS}
+    assert {p.stem for p in (drawn / "gds").iterdir()} == names
+    assert {p.stem for p in (drawn / "lef").iterdir()} == names
+    assert {p.suffix for p in (drawn / "gds").iterdir()} == {".gds"}
+    assert {p.suffix for p in (drawn / "lef").iterdir()} == {".lef"}
+    for name in names:
+        assert (drawn / "lef" / f"{name}.lef").read_text().startswith("# Generated by ebrix draw")
+    assert (drawn / "techlef" / f"{SC7T.library}.tlef").is_file()
+
+
+def test_draw_inv_1_lef(drawn):
+    lef = (drawn / "lef" / f"{inv.NAME}.lef").read_text()
+    assert _pins(lef) == ["A", "Y", "VPWR", "VGND"]
+    assert "  SIZE 1.380 BY 2.380 ;" in lef.splitlines()
+
+
+def test_draw_twice_gives_the_same_gds(drawn, tmp_path):
+    # the Liberty stamp hashes these files: a second run must write the same bytes
+    again = tmp_path / "again"
+    assert main(["draw", str(again)]) == 0
+    for g in GENERATORS:
+        assert (again / "gds" / f"{g.NAME}.gds").read_bytes() == (drawn / "gds" / f"{g.NAME}.gds").read_bytes()
+
+
+# --------------------------------------------------------------------------
+# Read back: klayout's LEF reader sees PIN and OBS cover the cell's li1 and met1.
+# --------------------------------------------------------------------------
+def _layer_region(ly: db.Layout, cell: db.Cell, pred) -> db.Region:
+    reg = db.Region()
+    for idx in ly.layer_indexes():
+        if pred(ly.get_info(idx)):
+            reg.insert(cell.begin_shapes_rec(idx))
+    return reg.merged()
+
+
+@pytest.mark.parametrize("name", [g.NAME for g in GENERATORS])
+def test_lef_read_back_covers_the_metal(drawn, name):
+    lef_ly = db.Layout()
+    lef_ly.read(str(drawn / "lef" / f"{name}.lef"), db.LoadLayoutOptions())
+    gds_ly = db.Layout()
+    gds_ly.read(str(drawn / "gds" / f"{name}.gds"))
+    lc, gc = lef_ly.cell(name), gds_ly.cell(name)
+    assert lc is not None and gc is not None
+    assert lef_ly.dbu == gds_ly.dbu
+    for m in METALS:
+        # klayout names the LEF purposes "li1.PIN" and "li1.OBS"
+        lef_m = _layer_region(lef_ly, lc, lambda i: i.name in (f"{m}.PIN", f"{m}.OBS"))
+        gds_m = _layer_region(gds_ly, gc, lambda i: (i.layer, i.datatype) == LAYERS[m])
+        assert not gds_m.is_empty(), f"{name}: no {m} in the GDS"
+        assert (gds_m - lef_m).is_empty(), f"{name}: {m} in the GDS that no PIN or OBS covers"
+        assert (lef_m - gds_m).is_empty(), f"{name}: PIN or OBS on {m} where the GDS has none"
