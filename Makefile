@@ -5,7 +5,7 @@ BIN    := $(VENV)/bin
 SIGNOFF ?= signoff
 CONFIG := signoff/ebrix_sc7t.toml
 
-.PHONY: all draw lef test pytest signoff clean
+.PHONY: all draw lef test pytest signoff clean drive
 
 all: draw
 
@@ -40,3 +40,13 @@ test: pytest signoff
 
 clean:
 	rm -rf build lib/gds
+
+# Output drive of inv_1 beside sky130_fd_sc_hd__inv_1 at tt (docs/library.md); not part of make test.
+drive: draw
+	$(SIGNOFF) extract $(CONFIG) ebrix_sc7t__inv_1
+	rm -rf build/drive && mkdir -p build/drive
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/drive/.spiceinit
+	sed -e 's#PDK_ROOT#$(PDK_ROOT)#g' -e 's#ROOT/build#$(CURDIR)/build#g' bench/inv_drive.sp > build/drive/inv_drive.sp
+	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
+	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
+	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
