@@ -4,6 +4,9 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 SIGNOFF ?= signoff
 CONFIG := signoff/ebrix_sc7t.toml
+# a pipe fails when any command in it fails (signoff run | tee keeps signoff's exit status)
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
 
 .PHONY: all draw lef test pytest signoff clean drive
 
