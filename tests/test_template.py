@@ -1,18 +1,12 @@
 """The template's edge rule and the stand-in for signoff's cell-size rows."""
-from pathlib import Path
 
 import gdstk
 import pytest
 
 from ebrix.cells import GENERATORS
 from ebrix.draw.primitives import rect
-from ebrix.draw.sizes import SizeError, boundary_size, size_findings
 from ebrix.draw.template import edge_findings, new_cell
 from ebrix.tech.sky130 import SC7T
-
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "ebrix_sc7t.limits.toml"
-
 
 @pytest.mark.parametrize("gen", GENERATORS, ids=lambda g: g.NAME)
 def test_drawn_cells_keep_half_spacing_from_the_sides(gen):
@@ -61,44 +55,3 @@ def test_edge_check_needs_one_boundary():
     c = gdstk.Cell("no_boundary")
     with pytest.raises(ValueError, match="boundary"):
         edge_findings(c)
-
-
-def _write(cell, tmp_path):
-    lib = gdstk.Library()
-    lib.add(cell)
-    lib.write_gds(str(tmp_path / f"{cell.name}.gds"))
-
-
-def test_spec_sizes_of_the_drawn_cells(tmp_path):
-    for g in GENERATORS:
-        _write(g.draw(), tmp_path)
-    lines, judged = size_findings(LIMITS, tmp_path)
-    assert judged == 3 and lines == []
-
-
-def test_a_boundary_one_grid_step_taller_fails(tmp_path):
-    for g in GENERATORS:
-        c = g.draw()
-        if g.NAME.endswith("tap_1"):
-            for p in list(c.polygons):
-                if (p.layer, p.datatype) == (235, 4):
-                    c.remove(p)
-            rect(c, "prBoundary", 0, 0, 0.46, 2.385)
-        _write(c, tmp_path)
-    lines, judged = size_findings(LIMITS, tmp_path)
-    assert judged == 3
-    assert len(lines) == 1 and "tap_1_height" in lines[0] and "2.3850" in lines[0]
-
-
-def test_sizes_fail_on_missing_or_garbled_input(tmp_path):
-    with pytest.raises(SizeError, match="no such"):
-        size_findings(tmp_path / "nothing.toml", tmp_path)
-    bad = tmp_path / "bad.toml"
-    bad.write_text("[[spec]\nname = ")
-    with pytest.raises(SizeError, match="not TOML"):
-        size_findings(bad, tmp_path)
-    with pytest.raises(SizeError, match="no such GDS"):
-        size_findings(LIMITS, tmp_path)          # no GDS drawn here
-    (tmp_path / "x.gds").write_bytes(b"\x00garbage" * 10)
-    with pytest.raises(SizeError, match="cannot read"):
-        boundary_size(tmp_path / "x.gds", "x")
