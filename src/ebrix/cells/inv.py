@@ -23,6 +23,8 @@ PORTS = [
     ("VPWR", "INOUT", "POWER"),
     ("VGND", "INOUT", "GROUND"),
 ]
+# Liberty function of each output, for the characteriser
+FUNCTIONS = {"Y": "!A"}
 WN, WP, L = 0.52, 0.79, 0.15
 
 

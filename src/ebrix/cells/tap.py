@@ -18,6 +18,7 @@ PORTS = [
     ("VPWR", "INOUT", "POWER"),
     ("VGND", "INOUT", "GROUND"),
 ]
+FUNCTIONS: dict[str, str] = {}
 
 
 def draw() -> gdstk.Cell:
