@@ -1,4 +1,3 @@
-"""The ebrix command: one sub-command per job; exit 2 on bad input."""
 from __future__ import annotations
 
 import argparse

@@ -1,10 +1,3 @@
-"""Rules of the project's open-items list, signoff/pending (DR3).
-
-Rows read 'KEY  reason'. A signoff row's key is NAME:CHECK:ITEM; it must name
-its item, and no '*' in it may cover a cell that is built, so that a built cell
-can never turn a FAIL into OPEN unseen. Rows under 'brief:' are the project's own
-list of what the plan has that is not built yet.
-"""
 from __future__ import annotations
 
 import re

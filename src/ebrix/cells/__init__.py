@@ -1,4 +1,3 @@
-"""The cell generators of ebrix_sc7t, in the order they are drawn."""
 from ebrix.cells import inv, tap
 
 GENERATORS = [inv, tap]

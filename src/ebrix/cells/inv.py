@@ -1,22 +1,14 @@
-"""ebrix_sc7t__inv_1: a static inverter in three sites.
-
-One N and one P device share a vertical gate. Sources are on the left column and
-run to the rails; drains on the right column are joined by the Y bar on the li1
-x-track at 1.15. The gate contact sits in the strip between the rows, under the
-A bar on the li1 x-track at 0.69, so that A reaches met1 y-tracks 0.85 and 1.19.
-N 0.52 um (nfet_01v8), P 0.79 um (pfet_01v8_hvt), L 0.15 um.
-"""
 from __future__ import annotations
 
 import gdstk
 
 from ebrix.draw.primitives import contact, fet, place, rect, snap
 from ebrix.draw.template import label, new_cell, pin
-from ebrix.tech.sky130 import SC7T, rule
+from ebrix.tech.sky130 import SC7T, diffusion_rows, rule
 
 NAME = "ebrix_sc7t__inv_1"
 SITES = 3
-# PIN order of the LEF and the port order meant for signoff (DR4): the generator's.
+# the LEF's pin order and signoff's port order come from here, never from the schematic (DR4)
 PORTS = [
     ("A", "INPUT", "SIGNAL"),
     ("Y", "OUTPUT", "SIGNAL"),
@@ -25,7 +17,8 @@ PORTS = [
 ]
 # Liberty function of each output, for the characteriser
 FUNCTIONS = {"Y": "!A"}
-WN, WP, L = 0.52, 0.79, 0.15
+WN, WP = 0.52, 0.79
+L = rule("poly.1a")
 
 
 def draw() -> gdstk.Cell:
@@ -33,9 +26,8 @@ def draw() -> gdstk.Cell:
     c = new_cell(NAME, SITES)
     x_a, x_y = t.li_tracks(SITES * t.site_width)[1:3]          # 0.69, 1.15
     lic = rule("licon.1")
-    n_bot = snap(rule("poly.8") + rule("poly.2") / 2)          # 0.235
-    p_top = snap(t.height - n_bot)                             # 2.145
-    # both devices: source column on the A track, drain column right of the gate
+    n_bot, p_top = diffusion_rows(WN, WP)
+    # sources on the A track, drains right of the gate
     nf = fet("n", WN, L, li="xy")
     pf = fet("p", WP, L, li="xy")
     x0 = snap(x_a - nf.points["sd_x"][0])                      # diffusion left edge

@@ -1,8 +1,3 @@
-"""ebrix_sc7t__tap_1: one site that ties the nwell to VPWR and the substrate to VGND.
-
-A P tap under psdm in the lower band joins the VGND rail; an N tap under nsdm in
-the nwell joins the VPWR rail. The template swaps the implants of the inner bands.
-"""
 from __future__ import annotations
 
 import gdstk

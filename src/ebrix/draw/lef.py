@@ -1,10 +1,3 @@
-"""LEF from the drawn GDS.
-
-SIZE comes from the boundary (prBoundary 235/4), SITE from the template, each PIN
-from the metal shape under its label (li1 67/5 on li1 67/20, met1 68/5 on met1
-68/20), OBS from all other li1 and met1. PIN order and DIRECTION/USE come from
-the cell generator's port list, never from the schematic (DR4).
-"""
 from __future__ import annotations
 
 from pathlib import Path

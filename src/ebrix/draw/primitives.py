@@ -1,22 +1,15 @@
-"""Drawing primitives on the kit's layers: fingered FET, contact, via stack, tap.
-
-Each primitive returns a Prim: a gdstk cell in its own coordinates (um) and the
-points a generator needs to wire it. place() copies a primitive's shapes into a
-cell, moved; cells stay flat. Every size comes from the rule table.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 import gdstk
 
-from ebrix.tech.sky130 import LAYERS, device_model, rule
+from ebrix.tech.sky130 import LAYERS, SC7T, device_model, rule
 
-GRID = 0.005
+GRID = SC7T.grid
 
 
 def snap(v: float) -> float:
-    """Round to the 0.005 um manufacturing grid."""
     return round(round(v / GRID) * GRID, 3)
 
 
@@ -67,7 +60,7 @@ def contact_stack_y(y0: float, y1: float, encl: float) -> list[float]:
     return [snap(start + k * (c + s)) for k in range(n)]
 
 
-def fet(kind: str, w: float, l: float = 0.15, fingers: int = 1, *, contacts: str = "all",
+def fet(kind: str, w: float, l: float | None = None, fingers: int = 1, *, contacts: str = "all",
         li: str | None = None, clock: bool = False) -> Prim:
     """A fingered FET: diffusion from x=0, y=0 to (length, w); gates vertical.
 
@@ -82,6 +75,10 @@ def fet(kind: str, w: float, l: float = 0.15, fingers: int = 1, *, contacts: str
     """
     if fingers < 1:
         raise ValueError("fingers must be at least 1")
+    if l is None:
+        l = rule("poly.1a")
+    if l < rule("poly.1a") - 1e-9:
+        raise ValueError(f"gate length {l} um is under poly.1a")
     model = device_model(kind, w, clock=clock)
     cols = fingers + 1
     if contacts == "all":
@@ -93,13 +90,11 @@ def fet(kind: str, w: float, l: float = 0.15, fingers: int = 1, *, contacts: str
     if len(li) != cols or set(li) - set("xy-"):
         raise ValueError(f"li string {li!r} needs one of x, y, - for each of {cols} columns")
     c = rule("licon.1")
-    e_x = rule("licon.5a")           # diffusion past a licon across the gate direction
-    e_y = rule("licon.5c")           # and along it
-    g2c = rule("licon.11")           # licon to gate
+    e_x = rule("licon.5a")
+    e_y = rule("licon.5c")
+    g2c = rule("licon.11")
     poly_end = rule("poly.8")
     cell = _cell("fet")
-    # column pitch: licon + 2 * licon-to-gate + gate length
-    x = 0.0
     sd_x, gate_x = [], []
     for k in range(cols):
         if k == 0:

@@ -1,11 +1,3 @@
-"""The ebrix_sc7t template: rails, wells, implants, hvtp, areaid.standardc, boundary.
-
-Only these shapes reach a cell's sides. Rails are met1 0.48 wide centred on the
-bottom (VGND) and top (VPWR) edges, with li1 under them joined by mcon on every
-li1 x-track. The nwell has one horizontal edge at y_nwell and runs past the top
-edge and past each side; nsdm lies below y_implant and psdm above it. A tap cell swaps the implants
-in its inner band so that each tap has its own implant.
-"""
 from __future__ import annotations
 
 import gdstk

@@ -1,14 +1,3 @@
-"""Rule values and device splits read from the kit's Magic tech file.
-
-Magic writes a DRC rule as one statement in the `drc` section, e.g.
-    spacing pc alldiff 190 touching_illegal "poly contact spacing to diffusion < %d (licon.14)"
-with lengths in nm, areas in nm2, and the kit rule name in parentheses at the end of
-the message. One rule name may sit on several statements (MV devices, SRAM core
-cells, diodes); _DRC below names the statement taken for each of our rules.
-Implant and marker layers (NSDM, PSDM, HVTP, NPC) carry no DRC statement: Magic
-derives them on GDS output, so their rules are read from the `cifoutput` section,
-style gdsii (_CIF below).
-"""
 from __future__ import annotations
 
 import re
@@ -82,7 +71,7 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     # ndc,pdc to nfet,...,pfetmvt 55, "Diffusion contact to gate"; not mvndc,mvpdc, SRAM or SONOS gates.
     "licon.11": ("licon.11", "spacing", "l2", ("nfet,nfetlvt,pfet,pfethvt,pfetlvt,pfetmvt",)),
     # ndc,pdc to scnfet,scpfet,scpfethvt 50, "Diffusion contact to standard cell gate".
-    "licon.11.standardc": ("licon.11", "spacing", "l2", ("scnfet,scpfet,scpfethvt",)),
+    "licon.11a": ("licon.11", "spacing", "l2", ("scnfet,scpfet,scpfethvt",)),
     "licon.14": ("licon.14", "spacing", "l1", ("pc",)),
     "licon.9+psdm.5a": ("licon.9+psdm.5a", "spacing", "l1", ("pc",)),
     "li.1": ("li.1", "width", "l1", ("*li",)),
@@ -111,14 +100,18 @@ _CIF: dict[str, tuple[str, str | None, str, str, tuple[int, ...]]] = {
     "nsd.5a": ("baseNSDM", None, "bloat-or:allnactivenontap", "all", (2,)),
     "psd.5a": ("basePSDM", None, "bloat-or:allpactivenontap", "all", (2,)),
     # bridge 380 380 (width, spacing) sits on templayer extendNSDM/extendPSDM, which layer NSDM/PSDM take in.
-    "nsd.1": ("extendNSDM", None, "bridge", "all", (0, 1)),
-    "psd.1": ("extendPSDM", None, "bridge", "all", (0, 1)),
+    "nsd.1": ("extendNSDM", None, "bridge", "all", (0,)),
+    "nsd.2": ("extendNSDM", None, "bridge", "all", (1,)),
+    "psd.1": ("extendPSDM", None, "bridge", "all", (0,)),
+    "psd.2": ("extendPSDM", None, "bridge", "all", (1,)),
     # layer HVTP: grow 180 from the device, then bridge 380 380; the later grow 185 / shrink 185 is a close.
-    "hvtp.1": ("HVTP", None, "bridge", "all", (0, 1)),
+    "hvtp.1": ("HVTP", None, "bridge", "all", (0,)),
+    "hvtp.2": ("HVTP", None, "bridge", "all", (1,)),
     "hvtp.3": ("HVTP", None, "grow", "first", (0,)),
     # layer NPC pc (not xpc,xhrpoly,uhrpoly): grow 100 around the contact, bridge 270 270 (twice).
     "licon.15": ("NPC", "pc", "grow", "first", (0,)),
-    "npc.1": ("NPC", "pc", "bridge", "all", (0, 1)),
+    "npc.1": ("NPC", "pc", "bridge", "all", (0,)),
+    "npc.2": ("NPC", "pc", "bridge", "all", (1,)),
 }
 
 KNOWN_RULES = tuple(_DRC) + tuple(_CIF)

@@ -1,12 +1,3 @@
-"""The schematic check: each device's kit model agrees with its width (DR8).
-
-Reads SPICE subcircuits with devices written as
-    X<name> d g s b <model> w=<num> l=<num>
-w in um (plain number, or with a `u` or `n` suffix); `+` continues a line, `*`
-begins a comment. The model a width calls for is device_model's: N special_nfet_01v8
-for 0.36 <= W < 0.42 um, nfet_01v8 from 0.42; P special_pfet_01v8_hvt below 0.42,
-pfet_01v8_hvt from 0.42; pfet_01v8 is a clock device, allowed from 0.42 only.
-"""
 from __future__ import annotations
 
 import re

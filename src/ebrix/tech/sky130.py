@@ -1,16 +1,8 @@
-"""The SKY130 rule table and the ebrix_sc7t template.
-
-Every kit rule value below carries the rule name that the kit's Magic tech file
-(libs.tech/magic/sky130A.tech) prints with it; tests/test_rules.py reads each value
-back from that file and fails if ours differs. Lengths are in um.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
-# --------------------------------------------------------------------------
-# Layers by GDS (layer, datatype), as the kit numbers them.
-# --------------------------------------------------------------------------
+# layers by gds number and datatype
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -32,21 +24,25 @@ LAYERS: dict[str, tuple[int, int]] = {
     "prBoundary": (235, 4),
 }
 
-# Layers that reach a cell's sides; every other shape keeps half of each kit
-# spacing rule away from them (architecture section 4).
+# only these reach a cell's sides; every other shape keeps half a spacing rule away
 EDGE_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "areaid.standardc", "prBoundary")
 
-# Metal layers that carry pins and obstructions, with their pin and label purposes.
+# pin and label purposes of the metals that carry pins
 METALS = {"li1": ("li1.pin", "li1.label"), "met1": ("met1.pin", "met1.label")}
 
 
 @dataclass(frozen=True)
 class Rule:
-    name: str      # the rule name as the kit prints it, e.g. "licon.14"
-    value: float   # um (um2 for areas)
-    what: str      # what it bounds
+    name: str
+    value: float   # um, or um2 for an area
+    what: str
 
 
+# Each value is read back from the kit's Magic tech file by tests/test_rules.py. Most
+# carry the rule name that Magic prints with their drc statement. Magic draws the
+# implant and marker layers itself on GDS output and prints no rule for them, so
+# the implant and marker values at the end of the list come from its cifoutput
+# section instead, under the names of the kit's rule table.
 _RULES = [
     Rule("nwell.1", 0.84, "nwell width"),
     Rule("nwell.2a", 1.27, "nwell spacing"),
@@ -70,7 +66,7 @@ _RULES = [
     Rule("licon.8", 0.05, "poly enclosure of a poly licon"),
     Rule("licon.8a", 0.08, "poly enclosure of a poly licon, one direction"),
     Rule("licon.11", 0.055, "diffusion licon to gate"),
-    Rule("licon.11.standardc", 0.05, "diffusion licon to a standard-cell gate"),
+    Rule("licon.11a", 0.05, "diffusion licon to a gate under areaid.standardc"),
     Rule("licon.14", 0.19, "poly licon to diffusion"),
     Rule("licon.9+psdm.5a", 0.235, "poly licon to P diffusion"),
     Rule("li.1", 0.17, "li1 width"),
@@ -86,27 +82,27 @@ _RULES = [
     Rule("met1.6", 0.083, "met1 area (um2)"),
     Rule("nsd.10b", 0.07011, "N tap area (um2)"),
     Rule("psd.10b", 0.07011, "P tap area (um2)"),
-    # Implant and marker rules: Magic derives these layers from the device types
-    # on output; the values are read from its cifoutput section (grow, bridge).
-    Rule("nsd.5a", 0.125, "nsdm enclosure of N diffusion (cifoutput grow)"),
-    Rule("psd.5a", 0.125, "psdm enclosure of P diffusion (cifoutput grow)"),
-    Rule("nsd.1", 0.38, "nsdm width and spacing (cifoutput bridge)"),
-    Rule("psd.1", 0.38, "psdm width and spacing (cifoutput bridge)"),
-    Rule("hvtp.1", 0.38, "hvtp width and spacing (cifoutput bridge)"),
-    Rule("hvtp.3", 0.18, "hvtp enclosure of a pfet_01v8_hvt gate (cifoutput grow)"),
-    Rule("licon.15", 0.10, "npc enclosure of a poly licon (cifoutput grow)"),
-    Rule("npc.1", 0.27, "npc width and spacing (cifoutput bridge)"),
+    Rule("nsd.5a", 0.125, "nsdm enclosure of N diffusion"),
+    Rule("psd.5a", 0.125, "psdm enclosure of P diffusion"),
+    Rule("nsd.1", 0.38, "nsdm width"),
+    Rule("nsd.2", 0.38, "nsdm spacing"),
+    Rule("psd.1", 0.38, "psdm width"),
+    Rule("psd.2", 0.38, "psdm spacing"),
+    Rule("hvtp.1", 0.38, "hvtp width"),
+    Rule("hvtp.2", 0.38, "hvtp spacing"),
+    Rule("hvtp.3", 0.18, "hvtp enclosure of a pfet_01v8_hvt gate"),
+    Rule("licon.15", 0.10, "npc enclosure of a poly licon"),
+    Rule("npc.1", 0.27, "npc width"),
+    Rule("npc.2", 0.27, "npc spacing"),
 ]
 RULES: dict[str, Rule] = {r.name: r for r in _RULES}
 
 
 def rule(name: str) -> float:
-    """The value of one kit rule, by its kit name."""
     return RULES[name].value
 
 
-# The width at which an N device stops being special_nfet_01v8 and becomes
-# nfet_01v8 under areaid.standardc (DR8), and the P split likewise.
+# under areaid.standardc Magic extracts the special models below this width (DR8)
 SPECIAL_SPLIT_UM = 0.42
 NMOS_SPECIAL = "sky130_fd_pr__special_nfet_01v8"
 NMOS = "sky130_fd_pr__nfet_01v8"
@@ -116,11 +112,9 @@ PMOS_CLOCK = "sky130_fd_pr__pfet_01v8"
 
 
 def device_model(kind: str, w: float, *, clock: bool = False) -> str:
-    """The kit model name for a device of width w (um) in an ebrix_sc7t cell.
+    """The kit model for a device of kind "n" or "p" and width w um in an ebrix_sc7t cell.
 
-    kind is "n" or "p". N: special_nfet_01v8 for 0.36 <= W < 0.42, nfet_01v8 from
-    0.42. P: pfet_01v8_hvt from 0.42 (special_pfet_01v8_hvt below); pfet_01v8 only
-    on clock nodes, and only from 0.42 (it has no special variant).
+    pfet_01v8 is for clock nodes only and has no special variant, so it starts at 0.42 um.
     """
     wmin = rule("diff/tap.2.standardc")
     if w < wmin - 1e-9:
@@ -139,24 +133,21 @@ def device_model(kind: str, w: float, *, clock: bool = False) -> str:
     raise ValueError(f"unknown device kind {kind!r}")
 
 
-# --------------------------------------------------------------------------
-# The ebrix_sc7t template (architecture section 3).
-# --------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Template:
     library: str = "ebrix_sc7t"
     site: str = "ebrix_sc7t_site"
     site_width: float = 0.46
-    height: float = 2.38             # 7 x 0.34, the specification's
-    rail_width: float = 0.48         # met1 rails, centred on the top and bottom edges
-    li_rail_width: float = 0.17      # li1 under each met1 rail, joined by mcon
-    y_nwell: float = 1.095           # the one nwell edge; nwell runs to height + well_over
+    height: float = 2.38             # 7 x 0.34
+    rail_width: float = 0.48         # met1, centred on the top and bottom edges
+    li_rail_width: float = rule("li.1")
+    y_nwell: float = 1.095           # nwell runs from here to height + well_over
     well_over: float = 0.19          # nwell past the top edge and the sides; implants past top and bottom
-    y_implant: float = 1.095         # nsdm below, psdm above, full width
-    y_hvtp: float = 1.095            # hvtp from here to the top edge, full width
-    li_x0: float = 0.23              # li1 x-tracks: li_x0 + k * li_pitch
+    y_implant: float = 1.095         # nsdm below, psdm above
+    y_hvtp: float = 1.095
+    li_x0: float = 0.23
     li_pitch: float = 0.46
-    m1_y0: float = 0.17              # met1 y-tracks: m1_y0 + k * m1_pitch
+    m1_y0: float = 0.17
     m1_pitch: float = 0.34
     grid: float = 0.005
 
@@ -183,10 +174,8 @@ class Template:
 
 SC7T = Template()
 
-# The vertical stack at the smallest devices (N 0.36, P 0.42) and the rule that
-# binds each edge (architecture section 3). Numbers follow from the rules above.
+# the vertical stack of the diffusion rows, with the rule that binds each edge
 VERTICAL_STACK = [
-    # (edge, bound, value um, binding rule)
     ("N diffusion bottom", ">=", round(rule("poly.8") + rule("poly.2") / 2, 3), "poly.8 plus half of poly.2"),
     ("N diffusion top", "<=", round(SC7T.y_nwell - rule("diff/tap.9"), 3), "diff/tap.9 to nwell"),
     ("P diffusion bottom", ">=", round(SC7T.y_nwell + rule("diff/tap.8"), 3), "diff/tap.8 inside nwell"),
@@ -195,10 +184,30 @@ VERTICAL_STACK = [
 ]
 
 
+def stack_edge(edge: str) -> float:
+    for name, _, value, _ in VERTICAL_STACK:
+        if name == edge:
+            return value
+    raise KeyError(f"no edge {edge!r} in the vertical stack")
+
+
+def diffusion_rows(wn: float, wp: float) -> tuple[float, float]:
+    """Bottom of the N diffusion and top of the P diffusion for devices wn and wp um wide.
+
+    Both rows sit at the stack's outer bounds; a device too wide for its row is an error.
+    """
+    n_bottom, p_top = stack_edge("N diffusion bottom"), stack_edge("P diffusion top")
+    if n_bottom + wn > stack_edge("N diffusion top") + 1e-9:
+        raise ValueError(f"an N device of {wn} um passes the stack's N diffusion top (diff/tap.9)")
+    if p_top - wp < stack_edge("P diffusion bottom") - 1e-9:
+        raise ValueError(f"a P device of {wp} um passes the stack's P diffusion bottom (diff/tap.8)")
+    return n_bottom, p_top
+
+
 def half_spacing(layer: str) -> float:
-    """The least distance from a cell side for a shape on this layer (half the kit spacing)."""
+    """The least distance from a cell side for a shape on this layer."""
     spacing = {
         "diff": "diff/tap.3", "tap": "diff/tap.3", "poly": "poly.2", "licon": "licon.2",
-        "li1": "li.3", "mcon": "mcon.2", "met1": "met1.2", "npc": "npc.1",
+        "li1": "li.3", "mcon": "mcon.2", "met1": "met1.2", "npc": "npc.2",
     }[layer]
     return rule(spacing) / 2
