@@ -1,8 +1,3 @@
-"""The LEF writer (src/ebrix/draw/lef.py) and `ebrix draw` (src/ebrix/cli.py).
-
-Every fixture GDS is drawn here with gdstk in tmp_path; none is committed.
-Lengths are in um; the database unit is 0.001 um.
-"""
 from __future__ import annotations
 
 import random
@@ -14,8 +9,8 @@ import klayout.db as db
 import pytest
 
 from ebrix.cli import main
-from ebrix.cells import GENERATORS, inv
-from ebrix.draw.lef import LefError, lef_text
+from ebrix.cells import GENERATORS, inv, tap
+from ebrix.draw.lef import LefError, lef_text, site_lef
 from ebrix.tech.sky130 import LAYERS, METALS, SC7T
 
 CELL = "X"
@@ -64,9 +59,6 @@ def _rect(box) -> str:
     return "RECT " + " ".join(f"{v:.3f}" for v in box) + " ;"
 
 
-# --------------------------------------------------------------------------
-# SIZE: what the boundary draws.
-# --------------------------------------------------------------------------
 @pytest.mark.parametrize("width, size", [(0.92, "SIZE 0.920 BY 2.380 ;"),
                                          (0.925, "SIZE 0.925 BY 2.380 ;")])
 def test_size_is_the_boundary(tmp_path, width, size):
@@ -76,9 +68,6 @@ def test_size_is_the_boundary(tmp_path, width, size):
     assert f"  SITE {SC7T.site} ;" in lef.splitlines()
 
 
-# --------------------------------------------------------------------------
-# PIN order: the generator's port list, never the schematic (DR4).
-# --------------------------------------------------------------------------
 @pytest.mark.parametrize("order", [["A", "Y", "VPWR", "VGND"], ["VGND", "VPWR", "Y", "A"]])
 def test_pin_order_follows_the_port_list(tmp_path, order):
     gds = _gds(tmp_path / "x.gds")
@@ -105,9 +94,6 @@ def test_pin_rects_obs_and_rail_use(tmp_path):
     assert lef.count(_rect(LI1_FREE)) == 1 and lef.count(_rect(MET1_FREE)) == 1
 
 
-# --------------------------------------------------------------------------
-# Failures: a LefError naming the port, label, cell or file.
-# --------------------------------------------------------------------------
 def test_missing_file(tmp_path):
     gds = tmp_path / "none.gds"
     with pytest.raises(LefError, match=re.escape(str(gds))):
@@ -178,9 +164,6 @@ def test_label_on_the_shape_edge(tmp_path):
     assert _rect(A_BAR) in _pin_block(lef_text(gds, CELL, PORTS), "A")
 
 
-# --------------------------------------------------------------------------
-# The CLI: `ebrix draw OUT_DIR`.
-# --------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory) -> Path:
     out = tmp_path_factory.mktemp("draw") / "out"
@@ -213,9 +196,6 @@ def test_draw_twice_gives_the_same_gds(drawn, tmp_path):
         assert (again / "gds" / f"{g.NAME}.gds").read_bytes() == (drawn / "gds" / f"{g.NAME}.gds").read_bytes()
 
 
-# --------------------------------------------------------------------------
-# Read back: klayout's LEF reader sees PIN and OBS cover the cell's li1 and met1.
-# --------------------------------------------------------------------------
 def _layer_region(ly: db.Layout, cell: db.Cell, pred) -> db.Region:
     reg = db.Region()
     for idx in ly.layer_indexes():
@@ -240,3 +220,40 @@ def test_lef_read_back_covers_the_metal(drawn, name):
         assert not gds_m.is_empty(), f"{name}: no {m} in the GDS"
         assert (gds_m - lef_m).is_empty(), f"{name}: {m} in the GDS that no PIN or OBS covers"
         assert (lef_m - gds_m).is_empty(), f"{name}: PIN or OBS on {m} where the GDS has none"
+
+
+def _macro_line(lef: str, word: str) -> str:
+    (line,) = [x.strip() for x in lef.splitlines() if x.strip().startswith(word + " ")]
+    return line
+
+
+@pytest.mark.parametrize("direction", ["INPUT", "OUTPUT", "INOUT"])
+def test_direction_and_use_follow_the_port_list(tmp_path, direction):
+    ports = [("A", direction, "SIGNAL")] + PORTS[1:]
+    block = _pin_block(lef_text(_gds(tmp_path / "x.gds"), CELL, ports), "A")
+    assert f"DIRECTION {direction} ;" in block.split("\n")[0]
+    assert "USE SIGNAL ;" in block
+
+
+@pytest.mark.parametrize("cls", ["CORE", "CORE WELLTAP", "CORE SPACER"])
+def test_class_is_the_generators(tmp_path, cls):
+    assert _macro_line(lef_text(_gds(tmp_path / "x.gds"), CELL, PORTS, cls=cls), "CLASS") == f"CLASS {cls} ;"
+
+
+def test_drawn_classes(drawn):
+    assert _macro_line((drawn / "lef" / f"{tap.NAME}.lef").read_text(), "CLASS") == "CLASS CORE WELLTAP ;"
+    assert _macro_line((drawn / "lef" / f"{inv.NAME}.lef").read_text(), "CLASS") == "CLASS CORE ;"
+
+
+def test_macro_symmetry_and_site(tmp_path):
+    lef = lef_text(_gds(tmp_path / "x.gds"), CELL, PORTS)
+    assert _macro_line(lef, "SYMMETRY") == "SYMMETRY X Y ;"
+    assert _macro_line(lef, "SITE") == "SITE ebrix_sc7t_site ;"
+    assert _macro_line(lef, "ORIGIN") == "ORIGIN 0.000 0.000 ;"
+
+
+def test_site_is_the_specifications():
+    lines = [x.strip() for x in site_lef().splitlines()]
+    assert "SITE ebrix_sc7t_site" in lines
+    assert "SIZE 0.460 BY 2.380 ;" in lines
+    assert "CLASS CORE ;" in lines and "SYMMETRY Y ;" in lines

@@ -1,4 +1,3 @@
-"""signoff/pending: every row readable; no signoff row's wildcard covers a built cell (DR3)."""
 import tomllib
 from pathlib import Path
 
@@ -35,6 +34,19 @@ def test_brief_rows_name_no_built_cell():
     ("ebrix_sc7t:lvs:ebrix_sc7t__inv_1/*", True),
     ("ebrix_sc7t:liberty:*/present", True),
     ("ebrix_*:drc:*", True),
+    ("ebrix_sc7t:spec:inv_*", True),
+    ("ebrix_sc7t:abutment:rows*", True),
+    ("ebrix_sc7t:rebuilt:lib/*", True),
+    ("ebrix_sc7t:logic:corner*", True),
+    ("ebrix_sc7t:goals:*", True),
+    ("ebrix_sc7t:lvs:*_1", True),
+    ("ebrix_sc7t:lvs:ebrix_sc7t_*", True),
+    ("ebrix_sc7t:lvs:ebrix_sc7t__*", True),
+    ("ebrix_sc7t:lvs:ebrix_sc7t__i*", True),
+    ("ebrix_sc7t:lvs:ebrix_sc7t__inv_1x*", True),
+    ("ebrix_sc7t:lvs:ebrix_sc7t__j*", False),
+    ("ebrix_sc7t:arcs:ebrix_sc7t__dff_ppc_1/*", False),
+    ("ebrix_sc7t:spec:inv_1_delay", False),
     ("ebrix_sc7t:lvs:ebrix_sc7t__dff_ppc_1*", False),
     ("ebrix_sc7t:lvs:ebrix_sc7t__inv_1", False),
     ("ebrix_sc7t:liberty:run", False),

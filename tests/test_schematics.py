@@ -1,8 +1,8 @@
-"""The schematic check: kit model against device width (DR8)."""
 from pathlib import Path
 
 import pytest
 
+from ebrix.cells import no_logic
 from ebrix.tech.schematic import SchematicError, check_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,7 +11,43 @@ SPICE = sorted((ROOT / "lib" / "spice").glob("*.spice"))
 
 def test_library_schematic_models_agree_with_widths():
     assert SPICE, "no lib/spice/*.spice"
-    assert [f for p in SPICE for f in check_schematic(p)] == []
+    assert [f for p in SPICE for f in check_schematic(p, no_logic())] == []
+
+
+# CDL writes devices as M lines; they are judged as the X lines are
+@pytest.mark.parametrize("model,w,found", [
+    ("nfet_01v8", "0.36", True),
+    ("special_nfet_01v8", "0.36", False),
+    ("pfet_01v8_hvt", "0.42", False),
+    ("special_pfet_01v8_hvt", "0.42", True),
+])
+def test_m_lines_are_devices(tmp_path, model, w, found):
+    p = tmp_path / "probe.cdl"
+    p.write_text(f".subckt probe A Y VPWR VGND\nM0 Y A VGND VGND sky130_fd_pr__{model} w={w} l=0.15\n.ends\n")
+    assert bool(check_schematic(p)) is found
+
+
+def test_m_line_with_unknown_model_raises(tmp_path):
+    p = tmp_path / "probe.cdl"
+    p.write_text(".subckt probe A Y VPWR VGND\nM0 Y A VGND VGND nshort w=0.5 l=0.15\n.ends\n")
+    with pytest.raises(SchematicError, match="not a kit model"):
+        check_schematic(p)
+
+
+def test_a_cell_with_no_device_is_a_finding_unless_it_has_no_logic(tmp_path):
+    p = tmp_path / "probe.spice"
+    p.write_text(".subckt empty A Y VPWR VGND\n.ends\n.subckt tap VPWR VGND\n.ends\n")
+    lines = check_schematic(p, {"tap"})
+    assert len(lines) == 1 and "empty: no device" in lines[0]
+    assert len(check_schematic(p, {"tap", "empty"})) == 0
+    assert len(check_schematic(p)) == 2
+
+
+def test_a_cell_of_local_instances_has_devices(tmp_path):
+    p = tmp_path / "probe.spice"
+    p.write_text(".subckt leaf A Y VPWR VGND\nXM0 Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.5 l=0.15\n.ends\n"
+                 ".subckt top A Y VPWR VGND\nX1 A Y VPWR VGND leaf\n.ends\n")
+    assert check_schematic(p) == []
 
 
 def _one_device(tmp_path, model, w):

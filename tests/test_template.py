@@ -1,4 +1,3 @@
-"""The template's edge rule and the stand-in for signoff's cell-size rows."""
 
 import gdstk
 import pytest
@@ -19,8 +18,14 @@ def test_width_is_whole_sites_and_height_is_the_template(gen):
     b = [p for p in c.polygons if (p.layer, p.datatype) == (235, 4)]
     (x0, y0), (x1, y1) = b[0].bounding_box()
     assert (x0, y0) == (0, 0)
-    assert y1 == pytest.approx(SC7T.height, abs=1e-9)
-    assert (x1 / SC7T.site_width) == pytest.approx(gen.SITES, abs=1e-9)
+    # the specification's numbers, not the template's fields that drew the cell
+    assert y1 == pytest.approx(2.38, abs=1e-9)
+    assert x1 == pytest.approx(gen.SITES * 0.46, abs=1e-9)
+
+
+def test_template_fields_are_the_specification():
+    assert (SC7T.height, SC7T.site_width, SC7T.rail_width, SC7T.grid) == (2.38, 0.46, 0.48, 0.005)
+    assert SC7T.m1_tracks_in_cell == [0.51, 0.85, 1.19, 1.53, 1.87]
 
 
 def _cell_with(layer, x0, y0, x1, y1):
@@ -55,3 +60,28 @@ def test_edge_check_needs_one_boundary():
     c = gdstk.Cell("no_boundary")
     with pytest.raises(ValueError, match="boundary"):
         edge_findings(c)
+
+
+# bottom edge: diffusion keeps half of diff/tap.3 (0.135 um)
+@pytest.mark.parametrize("y0,found", [(0.135, False), (0.130, True)])
+def test_bottom_edge_limit_on_diffusion(y0, found):
+    lines = edge_findings(_cell_with("diff", 0.3, y0, 0.6, y0 + 0.5))
+    assert bool(lines) is found
+    assert all("bottom edge" in line for line in lines)
+
+
+# left side, one layer at a time: half of licon.2, diff/tap.3, npc.2 and mcon.2
+@pytest.mark.parametrize("layer,half", [("licon", 0.085), ("tap", 0.135), ("npc", 0.135), ("mcon", 0.095),
+                                        ("li1", 0.085), ("met1", 0.07)])
+@pytest.mark.parametrize("slack,found", [(0.0, False), (-0.005, True)])
+def test_left_side_limit_per_layer(layer, half, slack, found):
+    x0 = round(half + slack, 3)
+    lines = edge_findings(_cell_with(layer, x0, 1.0, x0 + 0.17, 1.17))
+    assert bool(lines) is found
+    assert all(f" {layer}: " in line and "left side" in line for line in lines)
+
+
+# rail metals are judged at the sides only; the other layers at the top and bottom too
+@pytest.mark.parametrize("layer,found", [("licon", True), ("npc", True), ("tap", True), ("mcon", False)])
+def test_top_edge_binds_layers_with_no_rail(layer, found):
+    assert bool(edge_findings(_cell_with(layer, 0.4, 2.38 - 0.08 - 0.17, 0.57, 2.38 - 0.08))) is found

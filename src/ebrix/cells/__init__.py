@@ -5,3 +5,8 @@ GENERATORS = [inv, tap]
 
 def by_name() -> dict:
     return {g.NAME: g for g in GENERATORS}
+
+
+def no_logic() -> set[str]:
+    """Cells that hold no device: well taps and fillers."""
+    return {g.NAME for g in GENERATORS if getattr(g, "CLASS", "CORE") in ("CORE WELLTAP", "CORE SPACER")}

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import gdstk
@@ -150,9 +151,8 @@ def contact(layer_from: str, layer_to: str = "li1") -> Prim:
         rect(cell, "mcon", -h, -h, h, h)
         rect(cell, "li1", -h, -h, h, h)
         ex, ey = rule("met1.4"), rule("met1.5")
-        # grow in y until the pad meets met1.6
         wx = 2 * (h + ex)
-        hy = max(h + ey, snap(rule("met1.6") / wx / 2 + GRID))
+        hy = max(h + ey, math.ceil(rule("met1.6") / wx / 2 / GRID - 1e-9) * GRID)
         rect(cell, "met1", -h - ex, -hy, h + ex, hy)
         return Prim(cell, {"met1": (-h - ex, -hy, h + ex, hy)})
     raise ValueError(f"no contact from {layer_from} to {layer_to}")

@@ -47,30 +47,40 @@ def _logical_lines(path: Path) -> list[tuple[int, str]]:
     return out
 
 
-def check_schematic(path: str | Path) -> list[str]:
-    """One finding line per device whose kit model disagrees with its width."""
+def check_schematic(path: str | Path, no_logic: frozenset[str] | set[str] = frozenset()) -> list[str]:
+    """One finding line per device whose kit model disagrees with its width, and one per
+    subcircuit with no device or instance unless it is named in no_logic (taps, fillers).
+
+    Devices are X lines (the kit's subcircuit models) and M lines (CDL style).
+    """
     path = Path(path)
     lines = _logical_lines(path)
     # Instances of subcircuits defined in the same file are not devices.
     local = {s.split()[1].lower() for _, s in lines if s.lower().startswith(".subckt") and len(s.split()) > 1}
     findings: list[str] = []
     cell = "(top)"
+    content, start = 0, 0
     for n, s in lines:
         words = s.split()
         head = words[0].lower()
         if head == ".subckt":
             cell = words[1] if len(words) > 1 else cell
+            content = 0
+            start = n
             continue
         if head == ".ends":
+            if content == 0 and cell not in no_logic:
+                findings.append(f"{path.name}:{start} {cell}: no device in a cell that is no tap or filler")
             cell = "(top)"
             continue
-        if not head.startswith("x"):
+        if not head.startswith(("x", "m")):
             continue
+        content += 1
         where = f"{path.name}:{n} {cell} {words[0]}"
         plain = [w for w in words if "=" not in w]
         params = dict(w.lower().split("=", 1) for w in words if "=" in w)
         model = plain[-1].lower()
-        if model in local:
+        if head.startswith("x") and model in local:
             continue
         if model not in KIT_MODELS:
             raise SchematicError(f"{where}: model {plain[-1]} is not a kit model this check knows")
