@@ -1,4 +1,3 @@
-# ebrix: `make` sets up .venv and draws ebrix_sc7t; `make test` draws, runs pytest, then signoff.
 PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
@@ -18,13 +17,13 @@ $(BIN)/ebrix: pyproject.toml
 	$(BIN)/pip install -q -e ".[test]"
 	touch $@
 
-# Draw every cell: build/gds, build/lef, build/techlef; the GDS goes to lib/gds (never committed).
+# gds goes to lib/gds, never committed
 draw: $(BIN)/ebrix
 	$(BIN)/ebrix draw build
 	mkdir -p lib/gds
 	cp build/gds/*.gds lib/gds/
 
-# After a layout change: rewrite the committed LEF from the drawn GDS (signoff's rebuilt check compares them).
+# after a layout change; signoff's rebuilt check compares the committed lef
 lef: draw
 	cp build/lef/*.lef lib/lef/
 	cp build/techlef/*.tlef lib/techlef/
@@ -32,8 +31,7 @@ lef: draw
 pytest: draw
 	$(BIN)/python -m pytest -q
 
-# signoff exits 1 on FAIL and 2 on ERROR; only a last line of SIGNOFF PASS is signed off,
-# and SIGNOFF OPEN (everything failing is on signoff/pending) lets CI go on.
+# SIGNOFF OPEN, with all that fails on signoff/pending, lets ci go on
 signoff: draw
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
@@ -44,7 +42,7 @@ test: pytest signoff
 clean:
 	rm -rf build lib/gds
 
-# Output drive of inv_1 beside sky130_fd_sc_hd__inv_1 at tt (docs/library.md); not part of make test.
+# inv_1 drive beside the kit's (doc/library.md); not part of make test
 drive: draw
 	$(SIGNOFF) extract $(CONFIG) ebrix_sc7t__inv_1
 	rm -rf build/drive && mkdir -p build/drive

@@ -16,8 +16,7 @@ from ebrix.tech.sky130 import LAYERS, METALS, SC7T
 CELL = "X"
 PORTS = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
          ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND")]
-# A two-site cell: li1 bars for A and Y, met1 rails for VGND and VPWR, one li1
-# and one met1 shape with no label.
+# two sites: li1 bars for A and Y, met1 rails, one li1 and one met1 shape with no label
 A_BAR = (0.145, 0.50, 0.315, 1.80)
 Y_BAR = (0.605, 0.50, 0.775, 1.80)
 VGND_RAIL = (0.0, -0.24, 0.92, 0.24)

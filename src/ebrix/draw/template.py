@@ -21,7 +21,7 @@ def pin(cell: gdstk.Cell, metal: str, text: str, x0: float, y0: float, x1: float
 
 def tap_split(t: Template = SC7T) -> float:
     """Where a tap cell's inner psdm band ends and its nsdm band begins."""
-    return snap(t.y_implant + rule("nsd.1"))
+    return snap(t.y_implant + rule("nsd.2"))
 
 
 def new_cell(name: str, sites: int, *, kind: str = "logic", t: Template = SC7T) -> gdstk.Cell:
@@ -35,20 +35,15 @@ def new_cell(name: str, sites: int, *, kind: str = "logic", t: Template = SC7T) 
     c = gdstk.Cell(name)
     rect(c, "prBoundary", 0, 0, w, h)
     rect(c, "areaid.standardc", 0, 0, w, h)
-    # the nwell also runs well_over past each side, so that a tap's N tap keeps
-    # diff/tap.10 at a row's end; neighbours' wells overlap and merge.
+    # nwell runs past each side so that a tap keeps diff/tap.10 at a row's end
     rect(c, "nwell", -t.well_over, t.y_nwell, w + t.well_over, h + t.well_over)
     rect(c, "hvtp", 0, t.y_hvtp, w, h)
     if kind == "logic":
         rect(c, "nsdm", 0, -t.well_over, w, t.y_implant)
         rect(c, "psdm", 0, t.y_implant, w, h + t.well_over)
     else:
-        # The outer bands match the logic cells' implants at the row edges; the
-        # inner bands carry the tap implants: psdm over the substrate tap, nsdm over
-        # the nwell tap. The inner psdm runs nsd.1 past y_implant, so that beside a
-        # logic cell it overlaps that cell's psdm along the side and the tap's nsdm
-        # keeps nsd.1 from the logic cell's nsdm: no two implants of one kind meet
-        # at a corner. Each band is at least nsd.1 / psd.1 tall.
+        # the inner psdm runs nsd.2 past y_implant so that the tap's nsdm keeps nsd.2
+        # from a neighbour's nsdm and no two implants of one kind meet at a corner
         band = rule("nsd.1")
         y_split = tap_split(t)
         rect(c, "nsdm", 0, -t.well_over, w, -t.well_over + band)
@@ -70,7 +65,7 @@ def rails(c: gdstk.Cell, w: float, t: Template = SC7T) -> None:
             rect(c, "mcon", x - m, y - m, x + m, y + m)
 
 
-# Layers whose shapes may reach a side only as part of a rail, and the rail bands.
+# layers that reach a side only as part of a rail
 _RAIL_METALS = ("li1", "mcon", "met1")
 _INNER = ("diff", "tap", "poly", "licon", "npc", "li1", "mcon", "met1")
 

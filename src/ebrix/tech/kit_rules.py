@@ -27,7 +27,7 @@ class KitDevice:
     w_below: float | None     # w< bound, um
 
 
-# Index of the value among a statement's words, by kind (area: the first number, nm2).
+# index of the value among a statement's words, by kind (area: the first number, nm2).
 _VALUE_AT = {"width": 1, "area": 1, "spacing": 2, "surround": 2, "overhang": 2, "extend": 2,
              "edge4way": 2}
 
@@ -59,7 +59,7 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     "poly.8": ("poly.8", "overhang", "l2", ("allfetsstd,allfetsspecial",)),
     # LV contacts ndc, nsc, pdc, psc, pc; not the diode or mv contacts.
     "licon.1": ("licon.1", "width", "l1", ("ndc/li", "nsc/li", "pdc/li", "psc/li", "pc/li")),
-    # The four LV statements: pdiff/ndiff contacts to each other and pc to pc.
+    # the four LV statements: pdiff/ndiff contacts to each other and pc to pc.
     "licon.2": ("licon.2", "spacing", "l1", ("allpdiffcont", "allndiffcont", "pc")),
     # ndc/a and pdc/a; not the diode (ndic, pdic) or mv statements.
     "licon.5a": ("licon.5a", "surround", "l1", ("ndc/a", "pdc/a")),
@@ -87,7 +87,7 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     "met1.4": ("met1.4", "surround", "l1", ("mcon/m1",)),
     "met1.5": ("met1.5", "surround", "l1", ("mcon/m1",)),
     "met1.6": ("met1.6", "area", "l1", ("allm1,*obsm1",)),
-    # One statement each, LV and MV taps together.
+    # one statement each, LV and MV taps together.
     "nsd.10b": ("nsd.10b", "area", "l1", ("*nsd,*mvnsd",)),
     "psd.10b": ("psd.10b", "area", "l1", ("*psd,*mvpsd",)),
 }
@@ -95,7 +95,7 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
 # our rule name: (layer or templayer in cifoutput style gdsii, its input types or None,
 # operation, which of them, argument indexes). Values in nm.
 _CIF: dict[str, tuple[str, str | None, str, str, tuple[int, ...]]] = {
-    # The drc section's edge4way (nsd.5a), (psd.5a) statements check butted junctions only; not read.
+    # the drc section's edge4way (nsd.5a), (psd.5a) statements check butted junctions only; not read.
     # templayer baseNSDM: bloat-or allnactivenontap * 125 (N diffusion); the grow 125 is ndiffres.
     "nsd.5a": ("baseNSDM", None, "bloat-or:allnactivenontap", "all", (2,)),
     "psd.5a": ("basePSDM", None, "bloat-or:allpactivenontap", "all", (2,)),

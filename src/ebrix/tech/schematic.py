@@ -10,7 +10,7 @@ class SchematicError(Exception):
     """The netlist is missing or a device line cannot be read."""
 
 
-# Kit model: (device kind, clock device).
+# kit model: device kind, clock device
 KIT_MODELS = {
     NMOS_SPECIAL: ("n", False),
     NMOS: ("n", False),
@@ -55,7 +55,6 @@ def check_schematic(path: str | Path, no_logic: frozenset[str] | set[str] = froz
     """
     path = Path(path)
     lines = _logical_lines(path)
-    # Instances of subcircuits defined in the same file are not devices.
     local = {s.split()[1].lower() for _, s in lines if s.lower().startswith(".subckt") and len(s.split()) > 1}
     findings: list[str] = []
     cell = "(top)"

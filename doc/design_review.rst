@@ -1,0 +1,161 @@
+Design review table
+===================
+
+This table answers the findings of the plan's design review (DR1 to DR12) and
+the cases of its second review (SR1 to SR3). Each row gives the failing case in
+short, its severity, the fix in this project or the reason there is none yet,
+and the test or run that covers it. A part that is not built yet says so, and
+its case stands as a ``brief:`` row in signoff/pending.
+
+Severity is high where the fault breaks a chip or lets sign-off pass a broken
+one, medium where it blocks the flow or a check, and low where it costs time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Test or run
+   * - DR1
+     - clkgen_1 built as two bare NOR gates passes gate_trans to a clock in
+       mid-phase, so a register opens mid-cycle and captures a mix of two items.
+     - high
+     - Not built yet. clkgen_1 is to latch gate_trans twice, once open on CLK
+       low and once open on CLK high, with setup and hold of gate_trans in
+       Liberty.
+     - None yet. Pending rows ``brief:cell:clkgen_1`` and
+       ``brief:case:mode_change_bench``.
+   * - DR2
+     - Without a buffer, filler and tie cell the flow stops in repair_design and
+       CTS, and unfilled gaps of one or two sites break nwell.2a.
+     - medium
+     - Not built yet. buf_2, fill_1, fill_2 and tie_1 come before the routed
+       block.
+     - None yet. Pending rows ``brief:cell:buf_2``, ``brief:cell:fill_1``,
+       ``brief:cell:fill_2``, ``brief:cell:tie_1``, ``brief:block:sampler`` and
+       the signoff row ``ebrix_sc7t:routed:run``.
+   * - DR3
+     - On a fresh clone nothing is built, and a wildcard pending row turns the
+       verdict to OPEN over checks that judged nothing.
+     - high
+     - ``make test`` draws every cell into lib/gds and build/lef, runs pytest,
+       then ``signoff run``, and fails on FAIL or ERROR. A pending row names
+       one check and one item, and a ``*`` stands only in a check whose items
+       are cell names, after the library's cell prefix, and over no built
+       cell. The block flow is not built yet.
+     - tests/test_pending.py, with rows over spec, abutment, rebuilt and logic
+       items that must be refused and one over an unbuilt cell that must
+       stand. ``.ci/run`` on a clean clone with an empty HOME.
+   * - DR4
+     - A LEF whose pin order follows the schematic hides a swap of clock1 and
+       clock2, since signoff's port order follows the LEF.
+     - high
+     - The LEF writer takes pin order, direction and use from the generator's
+       port list. signoff/ebrix_sc7t.toml states ``ports`` for every cell. The
+       swap fault needs dff_dclk_1, which is not built yet.
+     - tests/test_lef.py, pin order against a schematic of another order, in
+       both orders. signoff's lvs ``port_order`` items. Pending row
+       ``brief:fault:swap_dclk_clocks``.
+   * - DR5
+     - Case scripts that damage a temporary copy leave the planted copy clean,
+       so signoff's faults check cannot catch them, and one entry cannot name
+       two commands.
+     - medium
+     - Not built yet. No ebrix QA command exists. Each case script is to
+       damage a given built file in place, with one fault entry per command.
+     - None yet. Pending rows ``brief:fault:*``, one per entry.
+   * - DR6
+     - A 0.30 x 0.40 um nwell notch at a cell edge and a 0.005 um pin shift
+       both pass the checks as first stated.
+     - medium
+     - Not built yet. ``ebrix wells`` is to hold the nwell to the library's
+       well range at each side, and ``ebrix grid`` each pin bar to an li1
+       track.
+     - None yet. Pending rows ``brief:case:notch_0.30x0.40`` and
+       ``brief:case:pin_shift_0.005``.
+   * - DR7
+     - The kit's own views break naive readers: outlines on 236/0 or none, one
+       GDS with hundreds of top cells, two-row cells, and an ``ss`` corner that
+       matches nine Liberty files.
+     - medium
+     - Not built yet. The library reader comes with ``ebrix grid``.
+     - None yet. Pending rows ``brief:case:kit_no_outline``,
+       ``brief:case:kit_two_row_cell`` and ``brief:case:kit_corner_1v40_1v60``.
+   * - DR8
+     - An nfet_01v8 of 0.36 um has no model in ngspice, and Magic extracts it as
+       special_nfet_01v8, so LVS fails.
+     - high
+     - ``device_model`` in the rule table gives special_nfet_01v8 for
+       0.36 <= W < 0.42 um and nfet_01v8 from 0.42 um, and likewise for the
+       pull-ups. The split is read back from the kit's Magic tech file. The
+       schematic check reads X and M lines.
+     - tests/test_rules.py reads the split from the kit. tests/test_schematics.py
+       tries 0.415 and 0.42 um with each model. signoff lvs passes inv_1.
+   * - DR9
+     - Characterisation of the first release is about 2,300 transients, about
+       3.8 h on two cores at one model load per transient.
+     - medium
+     - Not built yet. The characteriser is to load the models once per session
+       and step its points inside it.
+     - None yet. Pending row ``brief:view:liberty_tt_ss`` and the signoff rows
+       ``ebrix_sc7t:liberty:run`` and ``ebrix_sc7t:arcs:run``.
+   * - DR10
+     - ``ebrix abut`` on the kit cannot meet its budget by grouping edge
+       profiles, and skipping offsets misses two P diffusions 0.20 um apart at
+       a four-site offset.
+     - medium
+     - Not built yet. abut is to keep, per cell, side and layer, the least
+       distance to the edge per 0.005 um step, and check only candidate pairs.
+     - None yet. Pending rows ``brief:command:abut`` and
+       ``brief:case:abut_offset_4site``.
+   * - DR11
+     - The 2.38 um strip between the rows holds no li1-only channel at the
+       smallest devices.
+     - medium
+     - The vertical stack is in the rule table with the rule that binds each
+       edge, and the generators place their rows from it. inv_1 keeps one gate
+       contact in a 0.60 um strip. The router and dff_ppc_1 are not built yet.
+     - tests/test_rules.py checks the stack against the kit's values.
+       signoff drc passes inv_1. Pending row ``brief:cell:dff_ppc_1``.
+   * - DR12
+     - A 1 ps sweep of D's arrival for the study takes about 53 min on two
+       cores for three flip-flops.
+     - low
+     - Not built yet. The study is to use a bracketed golden-section search
+       in one ngspice session.
+     - None yet. Pending row ``brief:study:table2_delay``.
+   * - SR1
+     - In clocked mode clock1 falls at CLK fall before clock2 has risen, for
+       example when CTS buffers clock2 alone. Both latches are open, the next
+       item passes half a cycle early, and STA does not see it, since Liberty
+       checks D only at clock1's rise.
+     - high
+     - Not built yet. clkgen_1 is to end in a cross-coupled stage in which
+       clock1 falls only after clock2 has risen and the reverse, and CTS is
+       never to buffer the pair apart.
+     - None yet. Pending row ``brief:case:clock_order_at_clk_fall``, the order
+       at the pins of eight routed flip-flops with parasitics at tt and ss.
+   * - SR2
+     - An enable that falls just before CLK rises makes icg_1 start a gated
+       clock edge and cut it. No edge was due, so setup by clock-to-Q push-out
+       accepts the arrival and STA passes a runt. clkgen_1 has the same window
+       on clock1.
+     - high
+     - Not built yet. For icg_1 and clkgen_1, setup and hold are also to keep
+       each gated clock within 10% of its rail where no edge is due, taking the
+       stricter limit.
+     - None yet. Pending row ``brief:case:runt_gated_clock``, an enable just
+       inside and just outside the window.
+   * - SR3
+     - li1 corners 0.100 um apart across a seam and 0.050 um apart along it are
+       0.112 um apart, under li.3's 0.17 um, yet no 0.005 um step holds both
+       shapes, so a per-step sum never falls under the rule.
+     - medium
+     - Not built yet. abut is to replace each step's distance on one side by
+       the least within plus or minus the rule's spacing along the edge before
+       summing.
+     - None yet. Pending row ``brief:case:abut_diagonal``, a pair just under
+       li.3 and one just over.

@@ -4,7 +4,8 @@ ebrix is a QA kit for standard-cell libraries, written in Python on gdstk and th
 klayout module. It is proved on ebrix_sc7t, a dense 7-track SKY130 library that
 ebrix draws itself (cell height 2.38 um, site `ebrix_sc7t_site` 0.46 x 2.38 um),
 and on a study of transparent-mode flip-flops. The plan is the architecture
-document; the design review's findings DR1 to DR12 are answered in docs/review.md.
+document; the design review's findings DR1 to DR12 and SR1 to SR3 are answered in
+doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
@@ -47,4 +48,4 @@ GDS is drawn into lib/gds by `make` and never committed.
     lib/                          spice/ verilog/ lef/ techlef/ (gds/ drawn)
     signoff/                      ebrix_sc7t.toml, ebrix_sc7t.limits.toml (locked copy), pending
     tests/                        pytest
-    docs/                         library.md (datasheet), review.md (the review table)
+    doc/                          library.md (datasheet), design_review.rst (the review table)

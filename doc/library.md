@@ -16,10 +16,11 @@ are SIZE in sky130_fd_sc_hd's LEF (libs.ref/sky130_fd_sc_hd/lef), height 2.72 um
 | ebrix_sc7t__inv_1 | 3 | 1.38 x 2.38 | 3.2844 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.754 | 0.875 |
 | ebrix_sc7t__tap_1 | 1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
 
-inv_1 needs three sites: one finger with a contacted source and drain is 0.675 um
-of diffusion (licon 0.17 twice, licon.11 0.055 twice, gate 0.15, licon.5a 0.04
-twice), and diff/tap.3 keeps 0.135 um from each side, 0.945 um in all, over the
-0.92 um of two sites.
+inv_1 needs three sites. Its one finger with a contacted source and drain is
+0.680 um of diffusion in the drawn GDS (x 0.565 to 1.245 um): two licons of
+0.17 um, licon.11's 0.055 um twice, the 0.15 um gate and licon.5a's 0.04 um at
+each end. With diff/tap.3's half spacing of 0.135 um at each side that is
+0.950 um, over the 0.92 um of two sites.
 
 ## Devices
 
