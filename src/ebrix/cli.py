@@ -34,6 +34,37 @@ def cmd_draw(args: argparse.Namespace) -> int:
     return 0
 
 
+def report(findings: list, as_json: bool) -> int:
+    """One line per finding on stdout; exit 1 with any, 0 with none."""
+    from ebrix.findings import sort_key
+
+    for finding in sorted(findings, key=sort_key):
+        print(finding.json() if as_json else finding.line())
+    return 1 if findings else 0
+
+
+def cmd_grid(args: argparse.Namespace) -> int:
+    from ebrix.checks import grid
+    from ebrix.library import LibraryError, library_tracks, read_library
+
+    try:
+        library = read_library(args.library, check=grid.CHECK, profile=args.profile)
+        tracks = library_tracks(library, args.tracks)
+        findings = grid.run(library, tracks)
+    except LibraryError as exc:
+        print(f"ebrix grid: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix grid: internal error", file=sys.stderr)
+        return 2
+    print(f"grid: {len(library.cells)} cells of {library.profile.name} in {library.root},"
+          f" tracks from {tracks.path or 'the profile'}: {len(findings)} findings", file=sys.stderr)
+    return report(findings, args.json)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -48,6 +79,13 @@ def main(argv: list[str] | None = None) -> int:
     d = sub.add_parser("draw", help="draw every ebrix_sc7t cell: OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef")
     d.add_argument("out_dir")
     d.set_defaults(func=cmd_draw)
+    g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, li1 pins on their tracks")
+    g.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    g.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    g.add_argument("--tracks", help="a tracks.toml (default: the profile's tracks, or its tracks file"
+                                    " in the library folder or above it)")
+    g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    g.set_defaults(func=cmd_grid)
     args = p.parse_args(argv)
     return args.func(args)
 

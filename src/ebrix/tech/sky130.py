@@ -211,3 +211,57 @@ def half_spacing(layer: str) -> float:
         "li1": "li.3", "mcon": "mcon.2", "met1": "met1.2", "npc": "npc.2",
     }[layer]
     return rule(spacing) / 2
+
+
+# library profiles: what differs between libraries that ebrix reads
+
+@dataclass(frozen=True)
+class Site:
+    name: str
+    width: float
+    height: float
+
+
+@dataclass(frozen=True)
+class Profile:
+    name: str
+    sites: tuple[Site, ...]          # the first is the row site
+    boundary: tuple[int, int]        # gds layer of the cell outline
+    li1_x_pitch: float | None        # None: from the library's tracks.toml
+    li1_x_offset: float | None
+    tracks_file: str | None = None
+    grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
+    li1: tuple[int, int] = LAYERS["li1"]
+    li1_pin: tuple[int, int] = LAYERS["li1.pin"]
+    li1_label: tuple[int, int] = LAYERS["li1.label"]
+
+    @property
+    def row(self) -> Site:
+        return self.sites[0]
+
+    def site(self, name: str | None) -> Site | None:
+        for site in self.sites:
+            if site.name == name:
+                return site
+        return None
+
+
+PROFILES: dict[str, Profile] = {p.name: p for p in (
+    Profile(
+        name=SC7T.library,
+        sites=(Site(SC7T.site, SC7T.site_width, SC7T.height),),
+        boundary=LAYERS["prBoundary"],
+        li1_x_pitch=None,
+        li1_x_offset=None,
+        tracks_file="tracks.toml",
+    ),
+    # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
+    # its li1 tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
+    Profile(
+        name="sky130_fd_sc_hd",
+        sites=(Site("unithd", 0.46, 2.72), Site("unithddbl", 0.46, 5.44)),
+        boundary=(236, 0),
+        li1_x_pitch=0.46,
+        li1_x_offset=0.23,
+    ),
+)}

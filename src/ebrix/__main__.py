@@ -1,0 +1,5 @@
+import sys
+
+from ebrix.cli import main
+
+sys.exit(main())
