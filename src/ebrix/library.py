@@ -245,7 +245,6 @@ def read_library(root: Path | str, *, check: str, profile: str | None = None) ->
             macros[name] = LefMacro(name, path, layout, layout.cell(name), site)
     for path in views["techlef"]:
         sites += read_techlef(path)
-    chosen = choose_profile(macro_sites, sites, profile)
 
     findings: list[Finding] = []
     gds_layouts, gds_cells, tops = [], {}, set()
@@ -262,6 +261,7 @@ def read_library(root: Path | str, *, check: str, profile: str | None = None) ->
                 tops.add(cell.name)
     if not macros and not gds_cells:
         raise LibraryError(f"{root}: no cell found in its GDS or LEF files")
+    chosen = choose_profile(macro_sites, sites, profile)
 
     # a GDS cell that no MACRO names and that is placed in another cell is a part, not a cell
     names = sorted(set(macros) | tops)

@@ -159,20 +159,20 @@ def lef_sizes(library: Library) -> list[Finding]:
 def vertical_bars(region: db.Region) -> list[db.Box]:
     """The region's maximal vertical rectangles.
 
-    Each polygon is cut into vertical trapezoids, whose top and bottom lie on the
-    polygon's edges; the rectangle inside each is kept, and rectangles that share a
-    side and the same span in y are joined.
+    The region is cut at every vertex's x into slabs; in a slab each piece runs
+    from one edge of the region to the next in y, and the rectangle inside it is
+    kept. Rectangles that share a side and the same span in y are joined.
     """
     pieces: dict[tuple[int, int], list[tuple[int, int]]] = defaultdict(list)
-    for polygon in region.merged().each():
-        for part in polygon.decompose_trapezoids(db.Polygon.TD_vtrapezoids):
-            points = list(part.each_point())
-            left = min(p.x for p in points)
-            right = max(p.x for p in points)
-            if left == right:
+    merged = region.merged()
+    box = merged.bbox()
+    xs = sorted({point.x for polygon in merged.each() for point in polygon.each_point_hull()})
+    for left, right in zip(xs, xs[1:]):
+        for part in (merged & db.Region(db.Box(left, box.bottom, right, box.top))).each():
+            ys_left = [p.y for p in part.each_point_hull() if p.x == left]
+            ys_right = [p.y for p in part.each_point_hull() if p.x == right]
+            if not ys_left or not ys_right:
                 continue
-            ys_left = [p.y for p in points if p.x == left]
-            ys_right = [p.y for p in points if p.x == right]
             bottom = max(min(ys_left), min(ys_right))
             top = min(max(ys_left), max(ys_right))
             if top > bottom:
@@ -188,7 +188,7 @@ def vertical_bars(region: db.Region) -> list[db.Box]:
                 bars.append(db.Box(left, bottom, right, top))
                 left, right = a, b
         bars.append(db.Box(left, bottom, right, top))
-    return sorted(bars, key=lambda box: (box.left, box.bottom, box.right, box.top))
+    return sorted(bars, key=lambda bar: (bar.left, bar.bottom, bar.right, bar.top))
 
 
 def tallest_bars(bars: list[db.Box]) -> list[db.Box]:
@@ -251,7 +251,12 @@ def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
                 out.append(Finding(CHECK, cell.name, "no-pin-shape", f"label on no li1 pin shape ({ln}/{dt})",
                                    pin=name, at=(first.x * dbu, first.y * dbu)))
                 continue
-            for bar in tallest_bars(vertical_bars(hit)):
+            bars = tallest_bars(vertical_bars(hit))
+            if not bars:
+                box = hit.bbox()
+                out.append(Finding(CHECK, cell.name, "pin-off-track", "no vertical rectangle in its pin shapes",
+                                   pin=name, at=(box.center().x * dbu, box.center().y * dbu)))
+            for bar in bars:
                 twice, track = off_track(bar, x0, pitch, offset)
                 if twice:
                     out.append(Finding(CHECK, cell.name, "pin-off-track",
