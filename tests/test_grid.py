@@ -1,0 +1,329 @@
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import gdstk
+import klayout.db as db
+import pytest
+
+from ebrix.checks.grid import off_track, tallest_bars, vertical_bars
+from ebrix.cli import main
+from ebrix.findings import um
+from ebrix.library import read_tracks
+from ebrix.tech.sky130 import SC7T
+from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+INV = "ebrix_sc7t__inv_1"
+
+
+def grid(capsys, *args) -> tuple[int, list[str]]:
+    code = main(["grid", *map(str, args)])
+    captured = capsys.readouterr()
+    assert code != 2, captured.err
+    return code, captured.out.splitlines()
+
+
+def rules(lines: list[str]) -> list[str]:
+    return [line.split()[2].rstrip(":") for line in lines]
+
+
+def case(script: str, *args) -> None:
+    subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory) -> Path:
+    folder = tmp_path_factory.mktemp("drawn")
+    assert main(["draw", str(folder / "lib")]) == 0
+    shutil.copy(ROOT / "tracks.toml", folder / "tracks.toml")
+    return folder
+
+
+@pytest.fixture
+def ours(drawn, tmp_path) -> Path:
+    shutil.copytree(drawn, tmp_path / "project")
+    return tmp_path / "project" / "lib"
+
+
+def edit_gds(path: Path, change) -> None:
+    layout = db.Layout()
+    layout.read(str(path))
+    (top,) = layout.top_cells()
+    change(layout, top)
+    layout.write(str(path))
+
+
+def add_box(path: Path, layer: tuple[int, int], box: tuple[float, float, float, float]) -> None:
+    def change(layout, top):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    edit_gds(path, change)
+
+
+def set_boundary(path: Path, width: float, height: float) -> None:
+    def change(layout, top):
+        index = layout.find_layer(235, 4)
+        top.shapes(index).clear()
+        top.shapes(index).insert(db.DBox(0, 0, width, height))
+    edit_gds(path, change)
+
+
+def test_our_library_is_clean(ours, capsys):
+    assert grid(capsys, ours) == (0, [])
+
+
+# cell_wider: the boundary of the built GDS, a grid step either side of a whole site count
+@pytest.mark.parametrize("dx, width", [(0.005, "1.385"), (-0.005, "1.375"), (0.455, "1.835"), (0.465, "1.845"),
+                                       (0.0, None), (0.46, None)])
+def test_cell_wider_case(ours, capsys, dx, width):
+    case("cell_wider.py", ours / "gds" / f"{INV}.gds", "--dx", dx)
+    code, out = grid(capsys, ours)
+    if width is None:
+        assert (code, out) == (0, [])
+    else:
+        assert code == 1 and len(out) == 1
+        assert out[0].startswith(f"grid {INV} width-not-sites: boundary width {width} um is not a whole number"
+                                 " of 0.460 um sites")
+
+
+@pytest.mark.parametrize("height, finding", [(2.385, True), (2.375, True), (4.755, True), (4.76, False)])
+def test_boundary_height_in_whole_rows(ours, capsys, height, finding):
+    set_boundary(ours / "gds" / f"{INV}.gds", 1.38, height)
+    code, out = grid(capsys, ours)
+    assert rules(out) == (["height-not-rows"] if finding else [])
+
+
+@pytest.mark.parametrize("size, rule", [("1.385 BY 2.380", "lef-width-not-sites"),
+                                        ("1.375 BY 2.380", "lef-width-not-sites"),
+                                        ("1.380 BY 2.385", "lef-height-not-rows"),
+                                        ("1.840 BY 2.380", None), ("1.380 BY 4.760", None)])
+def test_lef_size_in_whole_sites_and_rows(ours, capsys, size, rule):
+    lef = ours / "lef" / f"{INV}.lef"
+    lef.write_text(lef.read_text().replace("SIZE 1.380 BY 2.380", f"SIZE {size}"))
+    code, out = grid(capsys, ours)
+    assert rules(out) == ([rule] if rule else [])
+
+
+@pytest.mark.parametrize("site", ["unithd", None])
+def test_macro_site_outside_the_profile_is_a_finding(ours, capsys, site):
+    lef = ours / "lef" / f"{INV}.lef"
+    lef.write_text(lef.read_text().replace("SITE ebrix_sc7t_site ;", f"SITE {site} ;" if site else ""))
+    code, out = grid(capsys, ours, "--profile", "ebrix_sc7t")
+    assert rules(out) == ["lef-site"]
+
+
+@pytest.mark.parametrize("x, finding", [(0.101, True), (0.104, True), (0.105, False), (0.106, True)])
+def test_gds_vertex_on_the_grid(ours, capsys, x, finding):
+    add_box(ours / "gds" / f"{INV}.gds", (67, 20), (x, 0.5, 0.2, 0.6))
+    code, out = grid(capsys, ours)
+    if finding:
+        assert out == [f"grid {INV} offgrid: 2 vertices on li1 67/20 off the 0.005 um grid, the first"
+                       f" at {x:.3f},0.500 um"]
+    else:
+        assert out == []
+
+
+@pytest.mark.parametrize("x, angle, finding", [(0.002, 0, True), (0.005, 0, False), (0.005, 45, True)])
+def test_placement_on_the_grid(ours, capsys, x, angle, finding):
+    def change(layout, top):
+        part = layout.create_cell("part")
+        part.shapes(layout.layer(67, 20)).insert(db.Box(0, 0, 100, 100))
+        top.insert(db.DCellInstArray(part.cell_index(), db.DCplxTrans(1, angle, False, x, 0.5)))
+    edit_gds(ours / "gds" / f"{INV}.gds", change)
+    code, out = grid(capsys, ours)
+    offgrid = [line for line in out if f"{INV} offgrid: instance of part" in line]
+    assert len(offgrid) == (1 if finding else 0), out
+
+
+@pytest.mark.parametrize("left, finding", [("0.6075", True), ("0.6049", True), ("0.610", False), ("0.600", False)])
+def test_lef_coordinate_on_the_grid(ours, capsys, left, finding):
+    lef = ours / "lef" / f"{INV}.lef"
+    lef.write_text(lef.read_text().replace("RECT 0.605 0.750", f"RECT {left} 0.750"))
+    code, out = grid(capsys, ours)
+    if finding:
+        assert out == [f"grid {INV} lef-offgrid: 2 vertices on LEF li1.PIN off the 0.005 um grid, the first"
+                       f" at {um(float(left))},0.750 um"]
+    else:
+        assert out == []
+
+
+# pin_off_track: DR6's 0.005 um shift either way, and a bar widened on both sides that stays centred
+@pytest.mark.parametrize("pin, dx, grow, off", [("A", 0.005, 0.0, "0.610 to 0.780"), ("A", -0.005, 0.0, "0.600 to 0.770"),
+                                                ("Y", 0.005, 0.0, "1.070 to 1.240"), ("Y", -0.005, 0.0, "1.060 to 1.230"),
+                                                ("A", 0.0, 0.0, None), ("A", 0.0, 0.005, None), ("Y", 0.0, 0.005, None)])
+def test_pin_off_track_case(ours, capsys, pin, dx, grow, off):
+    case("pin_off_track.py", ours / "gds" / f"{INV}.gds", "--pin", pin, "--dx", dx, "--grow", grow)
+    code, out = grid(capsys, ours)
+    if off is None:
+        assert (code, out) == (0, [])
+    else:
+        assert code == 1 and len(out) == 1
+        assert out[0].startswith(f"grid {INV}/{pin} pin-off-track: vertical bar x {off} um is 0.005 um off")
+
+
+def pin_library(tmp_path: Path, pins: list[tuple[str, list[tuple[float, float]]]],
+                labels: list[tuple[str, float, float]]) -> Path:
+    """A three-site cell of ours with li1 pin shapes (as polygons) and labels."""
+    cell = gdstk.Cell("c_1")
+    cell.add(gdstk.rectangle((0, 0), (1.38, 2.38), layer=235, datatype=4))
+    for _, points in pins:
+        for datatype in (20, 16):
+            cell.add(gdstk.Polygon(points, layer=67, datatype=datatype))
+    for text, x, y in labels:
+        cell.add(gdstk.Label(text, (x, y), layer=67, texttype=5))
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell)
+    (tmp_path / "lib" / "gds").mkdir(parents=True)
+    (tmp_path / "lib" / "lef").mkdir()
+    library.write_gds(str(tmp_path / "lib" / "gds" / "c_1.gds"))
+    (tmp_path / "lib" / "lef" / "c_1.lef").write_text(
+        "VERSION 5.7 ;\nMACRO c_1\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  SIZE 1.380 BY 2.380 ;\n"
+        "  SITE ebrix_sc7t_site ;\nEND c_1\nEND LIBRARY\n")
+    shutil.copy(ROOT / "tracks.toml", tmp_path / "tracks.toml")
+    return tmp_path / "lib"
+
+
+def rect(x0, y0, x1, y1):
+    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+
+
+# two bars of one pin, a tall one and a short one, each on or off its track; the tall one decides
+@pytest.mark.parametrize("tall_x, short_x, finding", [(0.23, 0.695, False), (0.235, 0.69, True),
+                                                      (0.695, 0.23, True), (0.69, 0.235, False)])
+def test_tallest_bar_decides_in_either_order(tmp_path, capsys, tall_x, short_x, finding):
+    tall = rect(tall_x - 0.085, 0.5, tall_x + 0.085, 1.8)
+    short = rect(short_x - 0.085, 0.5, short_x + 0.085, 1.0)
+    lib = pin_library(tmp_path, [("A", tall), ("A", short)], [("A", tall_x, 1.0), ("A", short_x, 0.7)])
+    code, out = grid(capsys, lib)
+    assert rules(out) == (["pin-off-track"] if finding else [])
+
+
+# a bar notched at its foot leaves two equally tall bars, 0.145 to x0 and x1 to 1.235; each is held
+@pytest.mark.parametrize("notch, finding", [((0.315, 1.065), False), ((0.325, 1.065), True),
+                                            ((0.315, 1.055), True)])
+def test_equally_tall_bars_are_each_held(tmp_path, capsys, notch, finding):
+    x0, x1 = notch
+    shape = [(0.145, 0.5), (x0, 0.5), (x0, 0.7), (x1, 0.7), (x1, 0.5), (1.235, 0.5), (1.235, 1.8), (0.145, 1.8)]
+    lib = pin_library(tmp_path, [("A", shape)], [("A", 0.69, 1.5)])
+    code, out = grid(capsys, lib)
+    assert rules(out) == (["pin-off-track"] if finding else [])
+
+
+def test_pin_with_no_vertical_rectangle_is_a_finding(tmp_path, capsys):
+    lib = pin_library(tmp_path, [("A", [(0.1, 0.5), (0.4, 0.5), (0.25, 0.8)])], [("A", 0.25, 0.6)])
+    code, out = grid(capsys, lib)
+    assert out == ["grid c_1/A pin-off-track: no vertical rectangle in its pin shapes at 0.250,0.650 um"]
+
+
+def test_l_shaped_pin_is_held_by_its_vertical_bar(tmp_path, capsys):
+    shape = [(0.145, 0.5), (0.6, 0.5), (0.6, 0.67), (0.315, 0.67), (0.315, 1.8), (0.145, 1.8)]
+    lib = pin_library(tmp_path, [("A", shape)], [("A", 0.23, 1.2)])
+    assert grid(capsys, lib) == (0, [])
+
+
+def test_slanted_pin_end_is_held_by_the_rectangle_inside(tmp_path, capsys):
+    shape = [(0.145, 0.5), (0.315, 0.5), (0.315, 1.8), (0.145, 1.7)]
+    lib = pin_library(tmp_path, [("A", shape)], [("A", 0.23, 1.2)])
+    assert grid(capsys, lib) == (0, [])
+
+
+def test_label_on_no_pin_shape_is_a_finding(tmp_path, capsys):
+    lib = pin_library(tmp_path, [("A", rect(0.145, 0.5, 0.315, 1.8))], [("A", 0.23, 1.2), ("B", 0.69, 1.2)])
+    code, out = grid(capsys, lib)
+    assert out == ["grid c_1/B no-pin-shape: label on no li1 pin shape (67/16) at 0.690,1.200 um"]
+
+
+def test_vertical_bars_of_a_t_shape():
+    region = db.Region(db.Box(0, 1000, 600, 1170)) + db.Region(db.Box(215, 0, 385, 1000))
+    bars = vertical_bars(region)
+    assert bars == [db.Box(0, 1000, 215, 1170), db.Box(215, 0, 385, 1170), db.Box(385, 1000, 600, 1170)]
+    assert tallest_bars(bars) == [db.Box(215, 0, 385, 1170)]
+    assert tallest_bars(list(reversed(bars))) == [db.Box(215, 0, 385, 1170)]
+
+
+def test_off_track_at_a_half_database_unit():
+    assert off_track(db.Box(605, 0, 775, 10), 0, 460, 230) == (0, 690)
+    assert off_track(db.Box(605, 0, 776, 10), 0, 460, 230) == (1, 690)
+    assert off_track(db.Box(604, 0, 775, 10), 0, 460, 230) == (-1, 690)
+    assert off_track(db.Box(1065, 0, 1235, 10), 1380, 460, 230) == (0, 1150)
+
+
+def test_kit_cut_two_row_cell_passes_and_no_outline_cell_is_found(tmp_path, capsys):
+    lib = write_library(tmp_path / "kit")
+    code, out = grid(capsys, lib)
+    assert code == 1
+    assert [(line.split()[1], rules([line])[0]) for line in out] == [
+        (f"{TWO_ROWS}/A", "pin-off-track"), (f"{TWO_ROWS}/X", "pin-off-track"),
+        (NO_OUTLINE, "no-boundary"), (f"{NO_OUTLINE}/VPB", "pin-off-track")]
+
+
+@pytest.mark.parametrize("cell, finding", [(TWO_ROWS, False), (NO_OUTLINE, True)])
+def test_kit_cut_double_height_site(tmp_path, capsys, cell, finding):
+    lib = write_library(tmp_path / "kit")
+    lef = next((lib / "lef").glob("*.lef"))
+    text = lef.read_text()
+    start = text.index(f"MACRO {cell}")
+    lef.write_text(text[:start] + text[start:].replace("SITE unithd ;", "SITE unithddbl ;", 1))
+    code, out = grid(capsys, lib)
+    said = f"grid {cell} lef-height-not-rows: SIZE height 2.720 um is not a whole number of 5.440 um rows" \
+           " of unithddbl (0.500) at 0.000,2.720 um"
+    assert (said in out) is finding
+
+
+def test_kit_library_counts(capsys):
+    code, out = grid(capsys, KIT)
+    counts = Counter(rules(out))
+    assert code == 1
+    assert counts["no-boundary"] == 13
+    assert [line for line in out if "unpaired" in line] == [
+        f"grid sky130_ef_sc_hd__fill_2 unpaired: GDS top cell in {KIT / 'gds' / 'sky130_fd_sc_hd.gds'} has no LEF MACRO"]
+
+
+def test_json_lines(ours, capsys):
+    case("cell_wider.py", ours / "gds" / f"{INV}.gds")
+    case("pin_off_track.py", ours / "gds" / f"{INV}.gds")
+    code, out = grid(capsys, ours, "--json")
+    import json
+    records = [json.loads(line) for line in out]
+    assert code == 1
+    assert [(r["cell"], r["pin"], r["rule"]) for r in records] == [(INV, "A", "pin-off-track"),
+                                                                    (INV, None, "width-not-sites")]
+    assert (records[1]["x_um"], records[1]["y_um"]) == (1.385, 0.0)
+
+
+def test_module_entry_runs_the_tree_it_is_pointed_at(drawn):
+    result = subprocess.run([sys.executable, "-m", "ebrix", "grid", str(drawn / "lib")], capture_output=True,
+                            text=True, env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    assert (result.returncode, result.stdout) == (0, "")
+
+
+def _tlef_pitches(text: str) -> dict[str, tuple[list[float], list[float]]]:
+    out = {}
+    for name, body in re.findall(r"^LAYER (\S+)\n(.*?)^END \1", text, re.M | re.S):
+        pitch = re.search(r"^\s*PITCH ([\d.]+)(?: ([\d.]+))? ;", body, re.M)
+        offset = re.search(r"^\s*OFFSET ([\d.]+)(?: ([\d.]+))? ;", body, re.M)
+        if pitch and offset:
+            out[name] = ([float(v) for v in pitch.groups() if v], [float(v) for v in offset.groups() if v])
+    return out
+
+
+def test_tracks_file_agrees_with_the_kit_and_the_template():
+    tracks = read_tracks(ROOT / "tracks.toml").layers
+    kit = _tlef_pitches((KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef").read_text())
+    for layer in ("met1", "met2", "met3", "met4", "met5"):
+        (pitch,), (offset,) = kit[layer]
+        assert (tracks[layer]["x_pitch"], tracks[layer]["y_pitch"]) == (pitch, pitch), layer
+        assert (tracks[layer]["x_offset"], tracks[layer]["y_offset"]) == (offset, offset), layer
+    li1 = tracks["li1"]
+    assert [li1["x_pitch"], li1["y_pitch"]] == kit["li1"][0]
+    assert [li1["x_offset"], li1["y_offset"]] == kit["li1"][1]
+    assert (li1["x_pitch"], li1["x_offset"]) == (SC7T.li_pitch, SC7T.li_x0)
+    assert (li1["y_pitch"], li1["y_offset"]) == (SC7T.m1_pitch, SC7T.m1_y0)
