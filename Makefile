@@ -8,7 +8,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive
+.PHONY: all draw lef test pytest signoff clean drive hd-report
 
 all: draw
 
@@ -23,6 +23,7 @@ draw: $(BIN)/ebrix
 	$(BIN)/ebrix draw build
 	mkdir -p lib/gds
 	cp build/gds/*.gds lib/gds/
+	$(BIN)/ebrix grid lib/
 
 # After a layout change: rewrite the committed LEF from the drawn GDS (signoff's rebuilt check compares them).
 lef: draw
@@ -53,3 +54,10 @@ drive: draw
 	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
 	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
 	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
+
+# Every ebrix command on the kit's sky130_fd_sc_hd: doc/hd-findings.md. Exit 1 (findings) is
+# expected there; an exit of 2 stops the report.
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+hd-report: $(BIN)/ebrix
+	mkdir -p doc
+	$(BIN)/python -m ebrix.checks.report $(HD) doc/hd-findings.md
