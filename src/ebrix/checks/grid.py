@@ -93,7 +93,7 @@ def lef_offgrid(library: Library) -> list[Finding]:
                 continue
             points = _offgrid_points(db.Region(cell.lef.cell.begin_shapes_rec(layer)), grid)
             if points:
-                where = "SIZE" if name == LEF_OUTLINE else f"LEF {name}"
+                where = "LEF SIZE" if name == LEF_OUTLINE else f"LEF {name}"
                 out.append(_offgrid_finding(cell.name, where, points, LEF_DBU, grid_um, "lef-offgrid"))
     return out
 
@@ -214,7 +214,21 @@ def off_track(bar: db.Box, x0: int, pitch: int, offset: int) -> tuple[int, int]:
     return twice - 2 * pitch * k, x0 + offset + k * pitch
 
 
-# A pin's shapes are its label's shapes on li1's pin purpose (67/16): ebrix_sc7t
+def lef_li1_pins(cell: LibraryCell) -> set[str]:
+    if cell.lef is None:
+        return set()
+    layer = cell.lef.layout.find_layer(db.LayerInfo("li1.PIN"))
+    if layer is None:
+        return set()
+    names = set()
+    for shape in cell.lef.cell.shapes(layer).each():
+        name = shape.property(1)
+        if name is not None:
+            names.add(str(name))
+    return names
+
+
+# a pin's shapes are its label's shapes on li1's pin purpose (67/16): ebrix_sc7t
 # draws the whole bar there, sky130_fd_sc_hd a 0.17 um square at each access
 # point. The pin's vertical bar is the tallest of their maximal vertical
 # rectangles; where several are equally tall, each of them is held.
@@ -228,17 +242,21 @@ def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
         layout, gds_cell = cell.gds.layout, cell.gds.cell
         dbu = layout.dbu
         label_layer = layout.find_layer(*profile.li1_label)
-        if label_layer is None:
-            continue
         labels: dict[str, list[db.Text]] = defaultdict(list)
-        for shape in gds_cell.shapes(label_layer).each():
-            if shape.is_text():
-                labels[shape.text.string].append(shape.text)
+        if label_layer is not None:
+            for shape in gds_cell.shapes(label_layer).each():
+                if shape.is_text():
+                    labels[shape.text.string].append(shape.text)
+        for name in sorted(lef_li1_pins(cell) - set(labels)):
+            out.append(Finding(CHECK, cell.name, "no-pin-label",
+                               "LEF PIN on li1 has no li1 label in the GDS, so its bar is not held", pin=name))
         if not labels:
             continue
         pin_layer = layout.find_layer(*profile.li1_pin)
         shapes = db.Region(gds_cell.begin_shapes_rec(pin_layer)) if pin_layer is not None else db.Region()
         shapes.merge()
+        li1_layer = layout.find_layer(*profile.li1)
+        li1 = db.Region(gds_cell.begin_shapes_rec(li1_layer)) if li1_layer is not None else db.Region()
         pitch = steps(pitch_um, dbu, "the li1 x pitch")
         offset = steps(offset_um, dbu, "the li1 x offset")
         x0 = cell_x0(cell, dbu)
@@ -251,6 +269,12 @@ def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
                 out.append(Finding(CHECK, cell.name, "no-pin-shape", f"label on no li1 pin shape ({ln}/{dt})",
                                    pin=name, at=(first.x * dbu, first.y * dbu)))
                 continue
+            bare = hit - li1
+            if not bare.is_empty():
+                box = bare.bbox()
+                out.append(Finding(CHECK, cell.name, "pin-off-li1",
+                                   f"pin shape reaches {um(min(box.width(), box.height()) * dbu)} um past its li1",
+                                   pin=name, at=(box.left * dbu, box.bottom * dbu)))
             bars = tallest_bars(vertical_bars(hit))
             if not bars:
                 box = hit.bbox()
