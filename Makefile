@@ -53,9 +53,8 @@ drive: draw
 	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
 	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
 
-# Every ebrix command on the kit's sky130_fd_sc_hd: doc/hd-findings.md. Exit 1 (findings) is
-# expected there; an exit of 2 stops the report.
+# the kit's sky130_fd_sc_hd; exit 1 (findings) is expected there, exit 2 stops the report
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 hd-report: $(BIN)/ebrix
 	mkdir -p doc
-	$(BIN)/python -m ebrix.checks.report $(HD) doc/hd-findings.md
+	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md

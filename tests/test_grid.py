@@ -13,7 +13,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from ebrix.checks import report
+from ebrix import hd_report as report
 from ebrix.checks.grid import off_track, tallest_bars, vertical_bars
 from ebrix.cli import main
 from ebrix.findings import Finding, um
