@@ -64,26 +64,41 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        so signoff's faults check cannot catch them, and one entry cannot name
        two commands.
      - medium
-     - Not built yet. No ebrix QA command exists. Each case script is to
-       damage a given built file in place, with one fault entry per command.
-     - None yet. Pending rows ``brief:fault:*``, one per entry.
+     - Each case script takes the path of a built file and damages it in
+       place. Its fault entry runs it on the copy's own file by a relative
+       path, and runs ``ebrix`` from the copy's own src/ with one entry per
+       command. cell_wider and pin_off_track guard ``ebrix grid``. The cases of
+       wells, abut, lefgds and clockload come with those commands.
+     - signoff's faults check catches cell_wider and pin_off_track.
+       tests/test_grid.py runs both scripts on tmp_path copies, with a case
+       with no slack that must pass. Pending rows ``brief:fault:*`` for the
+       other entries.
    * - DR6
      - A 0.30 x 0.40 um nwell notch at a cell edge and a 0.005 um pin shift
        both pass the checks as first stated.
      - medium
-     - Not built yet. ``ebrix wells`` is to hold the nwell to the library's
-       well range at each side, and ``ebrix grid`` each pin bar to an li1
-       track.
-     - None yet. Pending rows ``brief:case:notch_0.30x0.40`` and
-       ``brief:case:pin_shift_0.005``.
+     - ``ebrix grid`` holds the tallest vertical rectangle of each li1 pin
+       centred on an li1 x-track of tracks.toml to the grid. ``ebrix wells``,
+       which is to hold the nwell to the library's well range at each side, is
+       not built yet.
+     - tests/test_grid.py shifts a pin by 0.005 um each way and widens its bar
+       by 0.005 um on each side, which must pass. Pending row
+       ``brief:case:notch_0.30x0.40``.
    * - DR7
      - The kit's own views break naive readers: outlines on 236/0 or none, one
        GDS with hundreds of top cells, two-row cells, and an ``ss`` corner that
        matches nine Liberty files.
      - medium
-     - Not built yet. The library reader comes with ``ebrix grid``.
-     - None yet. Pending rows ``brief:case:kit_no_outline``,
-       ``brief:case:kit_two_row_cell`` and ``brief:case:kit_corner_1v40_1v60``.
+     - The library reader finds the profile from the LEF SITE, pairs MACROs
+       with GDS top cells by name (an unpaired one is a finding), reports a
+       cell with no outline as ``no-boundary`` and takes its LEF SIZE, and
+       holds a cell's height to a whole number of rows. The corner choice
+       comes with ``ebrix clockload``.
+     - tests/test_library.py and tests/test_grid.py on fixtures cut from the
+       kit by a committed script (tap_1 with no outline, a 5.44 um lpflow
+       cell). ``make hd-report`` on the whole kit (doc/hd-findings.md).
+       Pending rows ``brief:case:kit_two_row_cell`` (abut) and
+       ``brief:case:kit_corner_1v40_1v60``.
    * - DR8
      - An nfet_01v8 of 0.36 um has no model in ngspice, and Magic extracts it as
        special_nfet_01v8, so LVS fails.
