@@ -1,6 +1,6 @@
-from ebrix.cells import fill, inv, tap
+from ebrix.cells import fill, inv, tap, tie
 
-GENERATORS = [inv, tap, fill.FILL_1, fill.FILL_2]
+GENERATORS = [inv, tap, tie, fill.FILL_1, fill.FILL_2]
 
 
 def by_name() -> dict:
