@@ -8,7 +8,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive
+.PHONY: all draw lef test pytest signoff clean drive drive-buf
 
 all: draw
 
@@ -53,3 +53,15 @@ drive: draw
 	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
 	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
 	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
+
+# Output drive of buf_2 beside sky130_fd_sc_hd__buf_2 at tt, with the width ratios of the
+# output devices (the hand calculation) beside the simulated ratios; not part of make test.
+drive-buf: draw
+	$(SIGNOFF) extract $(CONFIG) ebrix_sc7t__buf_2
+	rm -rf build/drive-buf && mkdir -p build/drive-buf
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/drive-buf/.spiceinit
+	echo 'set num_threads=1' >> build/drive-buf/.spiceinit
+	sed -e 's#PDK_ROOT#$(PDK_ROOT)#g' -e 's#ROOT/build#$(CURDIR)/build#g' bench/buf_drive.sp > build/drive-buf/buf_drive.sp
+	cd build/drive-buf && ngspice -b buf_drive.sp > buf_drive.out 2>&1 || { cat buf_drive.out; exit 1; }
+	@grep -E '^(pull_|ratio_|width_ratio_)' build/drive-buf/buf_drive.out | tee build/drive-buf/figures.txt
+	@test $$(grep -cE '^(pull_|ratio_|width_ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive-buf/figures.txt) -eq 8 || { echo "drive-buf: figures missing" >&2; exit 1; }
