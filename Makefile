@@ -49,6 +49,7 @@ drive: draw
 	$(SIGNOFF) extract $(CONFIG) ebrix_sc7t__inv_1
 	rm -rf build/drive && mkdir -p build/drive
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/drive/.spiceinit
+	echo 'set num_threads=1' >> build/drive/.spiceinit
 	sed -e 's#PDK_ROOT#$(PDK_ROOT)#g' -e 's#ROOT/build#$(CURDIR)/build#g' bench/inv_drive.sp > build/drive/inv_drive.sp
 	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
 	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
