@@ -43,15 +43,21 @@ test: pytest signoff
 clean:
 	rm -rf build lib/gds
 
-# inv_1 drive beside the kit's (doc/library.md); not part of make test
-drive: draw
-	$(SIGNOFF) extract $(CONFIG) ebrix_sc7t__inv_1
-	rm -rf build/drive && mkdir -p build/drive
-	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/drive/.spiceinit
-	sed -e 's#PDK_ROOT#$(PDK_ROOT)#g' -e 's#ROOT/build#$(CURDIR)/build#g' bench/inv_drive.sp > build/drive/inv_drive.sp
-	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
-	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
-	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
+# output drive beside the kit's cell at tt (doc/library.md); not part of make test
+DRIVE_CELL_inv := ebrix_sc7t__inv_1
+DRIVE_CELL_buf := ebrix_sc7t__buf_2
+DRIVE_FIGURES_inv := 6
+DRIVE_FIGURES_buf := 8
+drive: drive-inv drive-buf
+drive-%: draw
+	$(SIGNOFF) extract $(CONFIG) $(DRIVE_CELL_$*)
+	rm -rf build/drive-$* && mkdir -p build/drive-$*
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/drive-$*/.spiceinit
+	echo 'set num_threads=1' >> build/drive-$*/.spiceinit
+	sed -e 's#PDK_ROOT#$(PDK_ROOT)#g' -e 's#ROOT/build#$(CURDIR)/build#g' bench/$*_drive.sp > build/drive-$*/drive.sp
+	cd build/drive-$* && ngspice -b drive.sp > drive.out 2>&1 || { cat drive.out; exit 1; }
+	@grep -E '^(pull_|ratio_|width_ratio_)' build/drive-$*/drive.out | tee build/drive-$*/figures.txt
+	@test $$(grep -cE '^(pull_|ratio_|width_ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive-$*/figures.txt) -eq $(DRIVE_FIGURES_$*) || { echo "drive-$*: figures missing" >&2; exit 1; }
 
 # the kit's sky130_fd_sc_hd; exit 1 (findings) is expected there, exit 2 stops the report
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

@@ -8,6 +8,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
+from ebrix.cells import GENERATORS
 from ebrix.cli import main
 from ebrix.library import (LibraryError, find_views, library_tracks, read_library, read_tracks)
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
@@ -82,7 +83,7 @@ def test_views_are_found_by_extension_in_any_folder(tmp_path):
 def test_ours_reads_clean_with_its_profile(ours):
     library = read_library(ours, check="grid")
     assert library.profile.name == "ebrix_sc7t"
-    assert sorted(library.cells) == ["ebrix_sc7t__inv_1", "ebrix_sc7t__tap_1"]
+    assert sorted(library.cells) == sorted(g.NAME for g in GENERATORS)
     assert all(c.gds and c.lef and c.boundary for c in library.cells.values())
     assert library.findings == []
     assert library_tracks(library).path == ours.parent / "tracks.toml"
