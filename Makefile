@@ -8,7 +8,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive
+.PHONY: all draw lef test pytest signoff clean drive liberty
 
 all: draw
 
@@ -53,3 +53,10 @@ drive: draw
 	cd build/drive && ngspice -b inv_drive.sp > inv_drive.out 2>&1 || { cat inv_drive.out; exit 1; }
 	@grep -E '^(pull_|ratio_)' build/drive/inv_drive.out | tee build/drive/figures.txt
 	@test $$(grep -cE '^(pull_|ratio_)[a-z_A-Z]+ = [0-9.e+-]+$$' build/drive/figures.txt) -eq 6 || { echo "drive: figures missing" >&2; exit 1; }
+
+# Characterise every cell at every corner and rewrite lib/lib/*.lib; not part of make test.
+# JOBS sets the worker processes (default: the core count); each runs one ngspice at a time.
+CELLS = $(shell $(BIN)/python -c "from ebrix.cells import GENERATORS; print(' '.join(g.NAME for g in GENERATORS))")
+liberty: draw
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(BIN)/python -m ebrix.char $(if $(JOBS),--jobs $(JOBS)) --out lib/lib
