@@ -56,6 +56,11 @@ def main(argv: list[str] | None = None) -> int:
     except FAILURES as exc:
         print(f"liberty: {exc}", file=sys.stderr)
         return 2
+    for (name, corner), model in models.items():
+        if model.largest_load is not None:
+            probe = ", ".join(f"{slew:.3g} ns at {load:.4g} pF" for load, slew in model.probe[-2:])
+            print(f"{name} at {corner}: largest load {model.largest_load * 1e12:.4g} pF "
+                  f"(slowest output slew {probe}), {model.transients} transients")
     transients = sum(m.transients for m in models.values())
     sessions = sum(m.sessions for m in models.values())
     points = sum(m.operating_points for m in models.values())
