@@ -13,6 +13,10 @@ document; the design review's findings DR1 to DR12 are answered in docs/review.m
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change.
+`make liberty` (not part of `make test`) extracts the cells, characterises them in
+ngspice at every corner and rewrites lib/lib/ebrix_sc7t__CORNER.lib; `JOBS=N` sets
+its worker processes. A pytest case fails when a drawn cell or its schematic no
+longer matches the stamp in the Liberty header, so run it after a layout change.
 
 ## Tools the project needs
 
@@ -30,8 +34,8 @@ document; the design review's findings DR1 to DR12 are answered in docs/review.m
 
 | cell | sites | devices | views |
 | --- | --- | --- | --- |
-| ebrix_sc7t__inv_1 | 3 | N 0.52/0.15 nfet_01v8, P 0.79/0.15 pfet_01v8_hvt | GDS, LEF, SPICE, Verilog |
-| ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog |
+| ebrix_sc7t__inv_1 | 3 | N 0.52/0.15 nfet_01v8, P 0.79/0.15 pfet_01v8_hvt | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog, Liberty |
 
 `ebrix draw OUT_DIR` writes OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef and
 OUT_DIR/techlef/ebrix_sc7t.tlef. lib/spice holds the schematics, written apart
@@ -44,7 +48,9 @@ GDS is drawn into lib/gds by `make` and never committed.
     src/ebrix/tech/sky130.py      rule table (kit rule values with their names), template, vertical stack
     src/ebrix/draw/               primitives, template, LEF writer, size and edge checks
     src/ebrix/cells/              one generator per cell
-    lib/                          spice/ verilog/ lef/ techlef/ (gds/ drawn)
+    src/ebrix/spice/              the ngspice session
+    src/ebrix/char/               the characteriser and the Liberty writer
+    lib/                          spice/ verilog/ lef/ techlef/ lib/ (gds/ drawn)
     signoff/                      ebrix_sc7t.toml, ebrix_sc7t.limits.toml (locked copy), pending
     tests/                        pytest
     docs/                         library.md (datasheet), review.md (the review table)

@@ -46,5 +46,100 @@ rail, output held at 0.90 V), commit 64ac03b. Ours is the netlist that
 The simulated ratios lie within 3.5% of the width ratios, so neither figure is off
 by a factor or swapped between the pull-up and the pull-down. inv_1 drives about
 0.8 of the kit's inv_1: the 2.38 um height holds no 0.65 um N and 1.00 um P
-device in one finger. Delay, slew, capacitance and energy tables come with the
-characteriser.
+device in one finger. Delay, slew, capacitance and energy are in section Timing and
+power.
+
+## Timing and power
+
+Run: `make liberty JOBS=3` (ngspice 45: 16 transients and 6 operating points in 4
+ngspice sessions, 26 s on 3 workers), commit 0510844, corners tt_025C_1v80 and
+ss_100C_1v60. The comparison rows come from
+`python -m ebrix.char.compare tt_025C_1v80 ss_100C_1v60` at the same commit. The
+kit's figures are sky130_fd_sc_hd__inv_1's in sky130_fd_sc_hd's Liberty of the same
+corner (libs.ref/sky130_fd_sc_hd/lib).
+
+The characteriser simulates the netlist that `signoff extract` writes, with the
+kit's models (libs.tech/combined, section tt or ss). Each input is a straight ramp
+from rail to rail in the input slew divided by 0.6. Delay is taken at 50% of the
+supply and slew from 20% to 80%, as each Liberty header states. One transient per
+input slew holds seven copies of the cell, one per load, each with its own supply
+sources, and carries a rising and then a falling input edge. Internal energy is
+the supplies' energy over an edge's window less leakage and, where the output
+rises, less the load's C V^2. The kit splits the load's C V^2 between its rise and
+fall tables, so the table below compares the sum of rise and fall. Input
+capacitance is the input's charge over the swing. Leakage is the power of every
+source, supplies and inputs, at gmin 1e-15.
+
+### Table index
+
+The input slews are sky130_fd_sc_hd__inv_1's tt index at both corners, 0.01 to
+1.5 ns. The kit's largest load, 0.1813 pF, would take inv_1's rising output slew to
+2.41 ns at tt and 3.35 ns at ss, past the 1.5 ns max_transition of every pin. The
+largest load is therefore the load at which the slowest output slew, at the 10 ps
+input slew, reaches 1.5 ns. It is interpolated between the kit's loads in one probe
+transient and rounded down to three digits, and it is also the output's
+max_capacitance. The kit's loads that lie at least a factor of 1.2 below it fill the
+rest of the table when there are six of them, as at tt. At ss only five are, so the
+loads there are a geometric series from 0.0005 pF to the largest.
+
+| corner | loads (pF) | largest load (pF) |
+| --- | --- | --- |
+| tt_025C_1v80 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.112 | 0.112 |
+| ss_100C_1v60 | 0.0005, 0.001166, 0.00272, 0.006344, 0.0148, 0.03451, 0.0805 | 0.0805 |
+
+### Beside sky130_fd_sc_hd__inv_1
+
+The tt points lie on the kit's grid. The kit's ss index differs from ours, so its ss
+figures, marked (i), are interpolated bilinearly in its tables.
+
+| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__inv_1 | sky130_fd_sc_hd__inv_1 | ours / kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output rising (ps) | 74.31 | 56.63 | 1.312 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output falling (ps) | 43.69 | 41.05 | 1.064 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, rising (ps) | 61.85 | 40.42 | 1.530 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, falling (ps) | 28.92 | 25.35 | 1.141 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 4.785 | 5.419 | 0.883 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output rising (ps) | 384.2 | 279.9 | 1.372 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output falling (ps) | 222.5 | 202.4 | 1.099 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, rising (ps) | 350.6 | 225.9 | 1.552 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, falling (ps) | 168 | 147.7 | 1.137 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 4.913 | 4.871 | 1.009 |
+| tt_025C_1v80 | | | input capacitance, rising (fF) | 2.025 | 2.39 | 0.847 |
+| tt_025C_1v80 | | | input capacitance, falling (fF) | 2.025 | 2.214 | 0.915 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output rising (ps) | 86.72 | 69.3 (i) | 1.251 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output falling (ps) | 54.33 | 59.23 (i) | 0.917 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, rising (ps) | 71.86 | 52.26 (i) | 1.375 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, falling (ps) | 34.28 | 36.88 (i) | 0.930 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | internal energy, rise plus fall (fJ) | 4.068 | 5.041 (i) | 0.807 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output rising (ps) | 358.6 | 277.2 (i) | 1.294 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output falling (ps) | 232.5 | 243.2 (i) | 0.956 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, rising (ps) | 293.9 | 210.9 (i) | 1.394 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, falling (ps) | 155.3 | 154.7 (i) | 1.004 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | internal energy, rise plus fall (fJ) | 4.027 | 4.733 (i) | 0.851 |
+| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.979 | 2.306 | 0.858 |
+| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.979 | 2.174 | 0.910 |
+
+inv_1's falling output is within 15% of the kit's at both corners, in line with its
+0.52 um N device against the kit's 0.65 um (section Devices). Its rising output is
+25 to 37% slower in delay and 37 to 55% in slew, more than the P widths (0.79 against
+1.00 um) explain. The kit's own tables are quicker on the rising side than its drive
+currents suggest: at tt, at the 10 ps input slew and 0.06789 pF, the kit's rise to
+fall slew ratio is 1.82, while its pull-down to pull-up current ratio from
+`make drive` is 2.41. For inv_1 the same two ratios are 2.41 and 2.34. Part of the
+gap may thus lie in how the kit's Liberty was made; the cause was not investigated.
+inv_1's internal energy is 0.81 to 1.01 of the kit's and its input capacitance 0.85
+to 0.92.
+
+### Second method
+
+At the 10 ps input slew and the largest tt load, 0.112 pF, a constant-current
+estimate of the delay, C (VDD / 2) / I with the output currents of section Drive
+(commit 64ac03b), gives 496 ps for the falling output (203.2 uA) and 1159 ps for
+the rising output (87.0 uA). The tt tables give 477 ps and 1061 ps, 0.962 and
+0.916 of the estimates. A factor of 2 or a swap of rise and fall would fall far
+outside; a pytest case holds the two table entries to within 15% of the estimates.
+
+In `make test` at commit 3902d8c, signoff's arcs check reran ngspice at one grid
+point of each delay and slew table, for the energy at one point and for the input
+capacitance, at both corners. Every delay, slew and energy of inv_1 it compared lay
+within 0.5% of the tables, and the input capacitance within 0.1%.
