@@ -5,11 +5,12 @@ import pytest
 
 from ebrix.cells import by_name
 from ebrix.char import grid
-from ebrix.char.characterise import Bench, Sweep, combine
+from ebrix.char.characterise import (RETRIES, Bench, CharacterisationError, Sweep, combine, edge_pair, max_step,
+                                     slowest_slews)
 from ebrix.char.liberty import read_library
 from ebrix.char.logic import FunctionError, arcs, evaluate, parse
-from ebrix.char.reduce import NotSettled, ReductionError, crossing, edge, integral
-from ebrix.char.views import Cell, Corner, ViewError, lef_area, subckt_ports
+from ebrix.char.reduce import Edge, NotSettled, ReductionError, crossing, edge, integral
+from ebrix.char.views import Cell, Corner, ViewError, cell_view, corners, lef_area, subckt_ports
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -214,3 +215,90 @@ def test_inv_1_delay_against_its_drive_current():
     fall = timing.get_group("cell_fall").get_array("values")[0][-1] * 1e-9
     assert rise == pytest.approx(load * 0.9 / pull_up, rel=0.15)
     assert fall == pytest.approx(load * 0.9 / pull_down, rel=0.15)
+
+
+class LinearSession:
+    """Stands in for ngspice: each output moves linearly over `duration` from its input's 50% crossing."""
+
+    def __init__(self, bench, duration):
+        self.bench = bench
+        self.duration = duration
+        self.transients = 0
+
+    def transient(self, alters, step, stop, max_step, vectors, label):
+        self.transients += 1
+        (line,) = [a for a in alters if a.startswith("alter @vin_a[pwl]")]
+        values = [float(x) for x in line.split("[")[2].split("]")[0].split()]
+        corners = list(zip(values[::2], values[1::2]))
+        time = np.arange(0, stop, 1e-12)
+        source = np.interp(time, *zip(*corners))
+        falls = corners[1][0] + (corners[2][0] - corners[1][0]) / 2
+        rises = corners[3][0] + (corners[4][0] - corners[3][0]) / 2
+        output = np.interp(time, [falls, falls + self.duration, rises, rises + self.duration], [VDD, 0, 0, VDD])
+        columns = []
+        for name in vectors:
+            if name == "v(in_a)":
+                columns.append(source)
+            elif name.startswith("v(o"):
+                columns.append(output)
+            else:
+                columns.append(np.zeros_like(time))
+        return np.column_stack([time] + columns), {}
+
+
+def inverter_bench(tmp_path):
+    cell = Cell("demo", (("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"), ("VPWR", "INOUT", "POWER"),
+                         ("VGND", "INOUT", "GROUND")), (("Y", "!A"),), 1.0, tmp_path / "demo.spice",
+                ("A", "Y", "VPWR", "VGND"))
+    return Bench(cell, Corner("tt_025C_1v80", "tt", VDD, 25), 7)
+
+
+@pytest.mark.parametrize("share,settles", [(0.98, True), (1.05, False)])
+def test_hold_doubles_a_counted_number_of_times(tmp_path, share, settles):
+    bench = inverter_bench(tmp_path)
+    (arc,) = arcs(["A"], {"Y": "!A"})
+    slew, hold = 10e-12, 100e-12
+    ramp = slew / 0.6
+    # a window holds the rest of the ramp after 50% and the hold after it
+    last_hold = hold * 2 ** RETRIES
+    session = LinearSession(bench, (ramp / 2 + ramp + last_hold) * share)
+    loads = [1e-15] * 7
+    if settles:
+        result = edge_pair(session, bench, arc, {}, False, slew, loads, hold, "demo")
+        assert session.transients == RETRIES + 1
+        assert result.edges[0]["fall"].delay == pytest.approx(session.duration / 2, rel=1e-3)
+    else:
+        with pytest.raises(CharacterisationError, match="did not settle"):
+            edge_pair(session, bench, arc, {}, False, slew, loads, hold, "demo")
+        assert session.transients == RETRIES + 1
+
+
+def test_slowest_slews_take_either_edge():
+    edges = [{"rise": Edge(0, 2e-9), "fall": Edge(0, 1e-9)}, {"rise": Edge(0, 1e-9), "fall": Edge(0, 3e-9)}]
+    assert slowest_slews([0.0, 0.0], edges) == pytest.approx([2.0, 3.0])
+    assert slowest_slews([2.5, 0.0], edges) == pytest.approx([2.5, 3.0])
+
+
+def test_max_step_limits():
+    assert max_step(1e-12) == 0.25e-12
+    assert max_step(50e-12) == pytest.approx(1e-12)
+    assert max_step(1e-9) == 5e-12
+
+
+def test_views_need_their_files(tmp_path):
+    generator = by_name()["ebrix_sc7t__inv_1"]
+    with pytest.raises(ViewError, match="cannot read the netlist"):
+        cell_view(generator, tmp_path)
+    netlist = tmp_path / "build/extracted/ebrix_sc7t__inv_1.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text(".subckt ebrix_sc7t__inv_1 A Y VPWR\n.ends\n")
+    with pytest.raises(ViewError, match="differ"):
+        cell_view(generator, tmp_path)
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(ViewError, match="cannot read the corners"):
+        corners(limits)
+    limits.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(ViewError, match="no 'process'"):
+        corners(limits)
+    assert corners(ROOT / "signoff/ebrix_sc7t.limits.toml")["ss_100C_1v60"] == Corner("ss_100C_1v60", "ss", 1.6, 100)

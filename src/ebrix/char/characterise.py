@@ -7,7 +7,7 @@ import numpy as np
 
 from ebrix.char import grid
 from ebrix.char.logic import Arc, arcs, condition, states
-from ebrix.char.reduce import SLEW_LEVELS, NotSettled, edge, integral
+from ebrix.char.reduce import SLEW_LEVELS, Edge, NotSettled, edge, integral
 from ebrix.char.views import Cell, Corner
 from ebrix.spice.ngspice import Session, kit_models
 
@@ -215,15 +215,19 @@ def edge_pair(session: Session, bench: Bench, arc: Arc, side: dict[str, bool], p
 def probe(session: Session, bench: Bench, cell_arcs: list[Arc], model: CellModel) -> float:
     """The largest load: where the slowest output slew at the smallest input slew reaches the slew limit."""
     loads = [load * PF for load in grid.KIT_LOADS]
-    slowest = np.zeros(len(loads))
+    slowest = [0.0] * len(loads)
     for a, arc in enumerate(cell_arcs):
         for s, (side, positive) in enumerate(arc.sides):
             result = edge_pair(session, bench, arc, dict(side), positive, grid.KIT_SLEWS[0] * NS, loads,
                                PROBE_HOLD, f"probe-{a}-{s}")
-            for k, edges in enumerate(result.edges):
-                slowest[k] = max(slowest[k], *(e.slew / NS for e in edges.values()))
-    model.probe = list(zip(grid.KIT_LOADS, slowest.tolist()))
-    return grid.largest_load(list(grid.KIT_LOADS), slowest.tolist())
+            slowest = slowest_slews(slowest, result.edges)
+    model.probe = list(zip(grid.KIT_LOADS, slowest))
+    return grid.largest_load(list(grid.KIT_LOADS), slowest)
+
+
+def slowest_slews(so_far: list[float], edges: list[dict[str, Edge]]) -> list[float]:
+    """Per copy, the larger of so_far and the slew (ns) of each output edge."""
+    return [max(previous, *(e.slew / NS for e in copy.values())) for previous, copy in zip(so_far, edges)]
 
 
 def sweep(session: Session, bench: Bench, arc: Arc, a: int, slews: list[float], loads: list[float]) -> list[Sweep]:

@@ -84,135 +84,135 @@ def header(corner: Corner, models: list[CellModel], root: Path) -> list[str]:
 
 
 def liberty_text(library: str, corner: Corner, models: list[CellModel], root: Path) -> str:
-    w = Writer()
-    w.lines += header(corner, models, root)
-    w.open(f'library ("{library_name(library, corner)}")')
-    w.line('technology ("cmos");')
-    w.attribute("delay_model", "table_lookup")
+    writer = Writer()
+    writer.lines += header(corner, models, root)
+    writer.open(f'library ("{library_name(library, corner)}")')
+    writer.line('technology ("cmos");')
+    writer.attribute("delay_model", "table_lookup")
     for name, unit in (("time_unit", "1ns"), ("voltage_unit", "1V"), ("current_unit", "1mA"),
                        ("leakage_power_unit", "1nW"), ("pulling_resistance_unit", "1kohm")):
-        w.attribute(name, unit, quoted=True)
-    w.line('capacitive_load_unit (1, "pf");')
+        writer.attribute(name, unit, quoted=True)
+    writer.line('capacitive_load_unit (1, "pf");')
     for name in ("default_cell_leakage_power", "default_inout_pin_cap", "default_input_pin_cap",
                  "default_output_pin_cap", "default_leakage_power_density"):
-        w.attribute(name, 0.0)
-    w.attribute("default_fanout_load", 1.0)
-    w.attribute("default_max_transition", float(grid.MAX_TRANSITION))
+        writer.attribute(name, 0.0)
+    writer.attribute("default_fanout_load", 1.0)
+    writer.attribute("default_max_transition", float(grid.MAX_TRANSITION))
     for edge in ("rise", "fall"):
-        w.attribute(f"input_threshold_pct_{edge}", DELAY_LEVEL * 100)
-        w.attribute(f"output_threshold_pct_{edge}", DELAY_LEVEL * 100)
-        w.attribute(f"slew_lower_threshold_pct_{edge}", SLEW_LEVELS[0] * 100)
-        w.attribute(f"slew_upper_threshold_pct_{edge}", SLEW_LEVELS[1] * 100)
-    w.attribute("slew_derate_from_library", 1.0)
-    w.attribute("nom_process", 1.0)
-    w.attribute("nom_temperature", float(corner.temp))
-    w.attribute("nom_voltage", float(corner.vdd))
-    w.open(f'operating_conditions ("{corner.name}")')
-    w.attribute("process", 1.0)
-    w.attribute("temperature", float(corner.temp))
-    w.attribute("voltage", float(corner.vdd))
-    w.attribute("tree_type", "balanced_tree", quoted=True)
-    w.close()
-    w.attribute("default_operating_conditions", corner.name, quoted=True)
+        writer.attribute(f"input_threshold_pct_{edge}", DELAY_LEVEL * 100)
+        writer.attribute(f"output_threshold_pct_{edge}", DELAY_LEVEL * 100)
+        writer.attribute(f"slew_lower_threshold_pct_{edge}", SLEW_LEVELS[0] * 100)
+        writer.attribute(f"slew_upper_threshold_pct_{edge}", SLEW_LEVELS[1] * 100)
+    writer.attribute("slew_derate_from_library", 1.0)
+    writer.attribute("nom_process", 1.0)
+    writer.attribute("nom_temperature", float(corner.temp))
+    writer.attribute("nom_voltage", float(corner.vdd))
+    writer.open(f'operating_conditions ("{corner.name}")')
+    writer.attribute("process", 1.0)
+    writer.attribute("temperature", float(corner.temp))
+    writer.attribute("voltage", float(corner.vdd))
+    writer.attribute("tree_type", "balanced_tree", quoted=True)
+    writer.close()
+    writer.attribute("default_operating_conditions", corner.name, quoted=True)
     supplies = {}
     for model in models:
         for name, use in model.cell.supplies:
             supplies[name] = corner.vdd if use == "POWER" else 0.0
     for name, level in supplies.items():
-        w.line(f'voltage_map ("{name}", {number(level)});')
+        writer.line(f'voltage_map ("{name}", {number(level)});')
     index = '"' + ", ".join(str(i + 1) for i in range(grid.POINTS)) + '"'
-    w.open('lu_table_template ("delay_template")')
-    w.attribute("variable_1", "input_net_transition")
-    w.attribute("variable_2", "total_output_net_capacitance")
-    w.line(f"index_1 ({index});")
-    w.line(f"index_2 ({index});")
-    w.close()
-    w.open('power_lut_template ("energy_template")')
-    w.attribute("variable_1", "input_transition_time")
-    w.attribute("variable_2", "total_output_net_capacitance")
-    w.line(f"index_1 ({index});")
-    w.line(f"index_2 ({index});")
-    w.close()
+    writer.open('lu_table_template ("delay_template")')
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line(f"index_1 ({index});")
+    writer.line(f"index_2 ({index});")
+    writer.close()
+    writer.open('power_lut_template ("energy_template")')
+    writer.attribute("variable_1", "input_transition_time")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.line(f"index_1 ({index});")
+    writer.line(f"index_2 ({index});")
+    writer.close()
     for model in models:
-        cell_group(w, model, corner)
-    w.close()
-    return "\n".join(w.lines) + "\n"
+        cell_group(writer, model, corner)
+    writer.close()
+    return "\n".join(writer.lines) + "\n"
 
 
-def cell_group(w: Writer, model: CellModel, corner: Corner) -> None:
+def cell_group(writer: Writer, model: CellModel, corner: Corner) -> None:
     cell = model.cell
-    w.open(f'cell ("{cell.name}")')
-    w.attribute("area", float(cell.area))
+    writer.open(f'cell ("{cell.name}")')
+    writer.attribute("area", float(cell.area))
     powers = [power for _, power in model.leakage]
     if not powers:
         raise LibertyError(f"{cell.name} at {corner.name}: no leakage state was simulated")
-    w.attribute("cell_leakage_power", float(np.mean(powers)) * NW)
+    writer.attribute("cell_leakage_power", float(np.mean(powers)) * NW)
     if cell.inputs:
         for state, power in model.leakage:
-            w.open("leakage_power ()")
-            w.attribute("when", condition(state), quoted=True)
-            w.attribute("value", power * NW)
-            w.close()
+            writer.open("leakage_power ()")
+            writer.attribute("when", condition(state), quoted=True)
+            writer.attribute("value", power * NW)
+            writer.close()
     power_pin = next((name for name, use in cell.supplies if use == "POWER"), None)
     ground_pin = next((name for name, use in cell.supplies if use == "GROUND"), None)
     for name, use in cell.supplies:
-        w.open(f'pg_pin ("{name}")')
-        w.attribute("pg_type", "primary_power" if use == "POWER" else "primary_ground", quoted=True)
-        w.attribute("voltage_name", name, quoted=True)
-        w.close()
+        writer.open(f'pg_pin ("{name}")')
+        writer.attribute("pg_type", "primary_power" if use == "POWER" else "primary_ground", quoted=True)
+        writer.attribute("voltage_name", name, quoted=True)
+        writer.close()
     for pin in cell.inputs:
         if pin not in model.capacitance:
             raise LibertyError(f"{cell.name} at {corner.name}: input {pin} has no capacitance")
         rise, fall = model.capacitance[pin]
-        w.open(f'pin ("{pin}")')
-        w.attribute("direction", "input", quoted=True)
-        w.attribute("capacitance", (rise + fall) / 2 * PF)
-        w.attribute("rise_capacitance", rise * PF)
-        w.attribute("fall_capacitance", fall * PF)
-        w.attribute("max_transition", float(grid.MAX_TRANSITION))
-        related(w, power_pin, ground_pin)
-        w.close()
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", "input", quoted=True)
+        writer.attribute("capacitance", (rise + fall) / 2 * PF)
+        writer.attribute("rise_capacitance", rise * PF)
+        writer.attribute("fall_capacitance", fall * PF)
+        writer.attribute("max_transition", float(grid.MAX_TRANSITION))
+        related(writer, power_pin, ground_pin)
+        writer.close()
     functions = dict(cell.functions)
     for pin in cell.outputs:
         if pin not in functions:
             raise LibertyError(f"{cell.name}: output {pin} has no function")
-        w.open(f'pin ("{pin}")')
-        w.attribute("direction", "output", quoted=True)
-        w.attribute("function", functions[pin], quoted=True)
+        writer.open(f'pin ("{pin}")')
+        writer.attribute("direction", "output", quoted=True)
+        writer.attribute("function", functions[pin], quoted=True)
         groups = [tables for tables in model.tables if tables.output == pin]
         if groups:
-            w.attribute("max_capacitance", model.largest_load * PF)
-            w.attribute("max_transition", float(grid.MAX_TRANSITION))
-        related(w, power_pin, ground_pin)
+            writer.attribute("max_capacitance", model.largest_load * PF)
+            writer.attribute("max_transition", float(grid.MAX_TRANSITION))
+        related(writer, power_pin, ground_pin)
         for tables in groups:
-            w.open("timing ()")
-            w.attribute("related_pin", tables.pin, quoted=True)
-            w.attribute("timing_sense", tables.sense, quoted=True)
-            w.attribute("timing_type", "combinational", quoted=True)
+            writer.open("timing ()")
+            writer.attribute("related_pin", tables.pin, quoted=True)
+            writer.attribute("timing_sense", tables.sense, quoted=True)
+            writer.attribute("timing_type", "combinational", quoted=True)
             if tables.when:
-                w.attribute("when", tables.when, quoted=True)
-                w.attribute("sdf_cond", tables.when, quoted=True)
+                writer.attribute("when", tables.when, quoted=True)
+                writer.attribute("sdf_cond", tables.when, quoted=True)
             for kind, key, source in (("cell_rise", "rise", tables.delay), ("cell_fall", "fall", tables.delay),
                                       ("rise_transition", "rise", tables.slew), ("fall_transition", "fall", tables.slew)):
-                w.table(kind, "delay_template", model.slews, model.loads, source[key], NS)
-            w.close()
+                writer.table(kind, "delay_template", model.slews, model.loads, source[key], NS)
+            writer.close()
         for tables in groups:
-            w.open("internal_power ()")
-            w.attribute("related_pin", tables.pin, quoted=True)
+            writer.open("internal_power ()")
+            writer.attribute("related_pin", tables.pin, quoted=True)
             if tables.when:
-                w.attribute("when", tables.when, quoted=True)
+                writer.attribute("when", tables.when, quoted=True)
             for kind, key in (("rise_power", "rise"), ("fall_power", "fall")):
-                w.table(kind, "energy_template", model.slews, model.loads, tables.energy[key], PJ)
-            w.close()
-        w.close()
-    w.close()
+                writer.table(kind, "energy_template", model.slews, model.loads, tables.energy[key], PJ)
+            writer.close()
+        writer.close()
+    writer.close()
 
 
-def related(w: Writer, power_pin: str | None, ground_pin: str | None) -> None:
+def related(writer: Writer, power_pin: str | None, ground_pin: str | None) -> None:
     if power_pin:
-        w.attribute("related_power_pin", power_pin, quoted=True)
+        writer.attribute("related_power_pin", power_pin, quoted=True)
     if ground_pin:
-        w.attribute("related_ground_pin", ground_pin, quoted=True)
+        writer.attribute("related_ground_pin", ground_pin, quoted=True)
 
 
 def read_library(path: Path):
