@@ -15,7 +15,7 @@ so; every such part has a `brief:` row in signoff/pending.
 | DR6 | wells and grid as stated miss a notch and a 0.005 um shift | not built yet | pending: brief:case:notch_0.30x0.40, brief:case:pin_shift_0.005 |
 | DR7 | the kit's own views break the readers | not built yet | pending: brief:case:kit_no_outline, brief:case:kit_two_row_cell, brief:case:kit_corner_1v40_1v60 |
 | DR8 | a 0.36 um nfet_01v8 has no model and extracts as another device | `device_model` in src/ebrix/tech/sky130.py: special_nfet_01v8 for 0.36 <= W < 0.42 um, nfet_01v8 from 0.42; the split is read back from the kit's Magic tech file; inv_1's N device is 0.52 um nfet_01v8 | tests/test_rules.py::test_special_split_agrees_with_the_kit_devices; tests/test_schematics.py::test_model_against_width at 0.415 and 0.42 um, both orders of model and width; signoff lvs passes ebrix_sc7t__inv_1 (2 devices and 4 ports match) |
-| DR9 | characterisation is in no budget | not built yet: the characteriser comes in step 2 | pending: brief:view:liberty_tt_ss; ebrix_sc7t:liberty:run and ebrix_sc7t:arcs:run are open |
+| DR9 | characterisation is in no budget | src/ebrix/spice/ngspice.py keeps one ngspice session per cell, corner and worker, with the kit's models loaded once and each point set by `alter`; one transient per input slew holds seven copies of the cell, one per load, each with its own supplies; `make liberty` runs it over a process pool and is not part of `make test`; each Liberty header stamps the sha256 of every cell's GDS and schematic; staggered copies for setup and hold come with dff_ppc_1 | `taskset -c 0,1 make liberty JOBS=2` at commit 0efc9a8: 16 transients and 6 operating points in 4 ngspice sessions, 61 s (another worker's openroad held core 0 throughout); tests/test_liberty.py::test_one_changed_byte_breaks_the_stamp (one byte changed in a copy of the GDS, then of the schematic) and ::test_committed_liberty_matches_the_drawn_cells |
 | DR10 | `ebrix abut` on the kit cannot meet its budget by grouping edge profiles | not built yet | pending: brief:command:abut, brief:case:abut_offset_4site |
 | DR11 | the 2.38 um strip leaves no room for an li1-only channel | the vertical stack is in the rule table (VERTICAL_STACK: 0.235, 0.755, 1.275, 2.145 um, each with its binding rule); inv_1 keeps its one gate contact in a 0.60 um strip (N diffusion top 0.755, P diffusion bottom 1.355: licon.14 0.19 + licon 0.17 + licon.9+psdm.5a 0.235, rounded up to 0.24); the router and dff_ppc_1 are not built yet | tests/test_rules.py::test_vertical_stack; signoff drc passes inv_1; pending: brief:cell:dff_ppc_1 |
 | DR12 | a D-arrival sweep at 1 ps for the study blows CI | not built yet | pending: brief:study:table2_delay |
