@@ -159,7 +159,7 @@ class Bench:
 @dataclass
 class PairResult:
     """Both windows of one transient: the input rises in the first and falls in the second."""
-    edges: list[dict[str, object]]
+    edges: list[dict[str, Edge]]
     supply_energy: list[dict[str, float]]
     window: dict[str, float]
     charge: dict[str, float]
@@ -172,7 +172,7 @@ def edge_pair(session: Session, bench: Bench, arc: Arc, side: dict[str, bool], p
     ramp = slew / RAMP_SHARE
     vectors = bench.vectors()
     column = {name: i + 1 for i, name in enumerate(vectors)}
-    for attempt in range(RETRIES + 1):
+    for _ in range(RETRIES + 1):
         wait = ramp + hold
         t0 = LEAD
         t1 = t0 + ramp + wait
