@@ -83,7 +83,7 @@ class Session:
         (self.run_dir / ".spiceinit").write_text(SPICEINIT)
         deck_path = self.run_dir / f"{self.name}.sp"
         deck_path.write_text("\n".join(self.deck) + "\n.end\n")
-        # ngspice buffers its standard output in a pipe; stdbuf makes it line by line
+        # ngspice 45 flushes each line in pipe mode; stdbuf keeps it so should a build buffer its output
         command = ([stdbuf, "-oL", "-eL"] if stdbuf else []) + [executable, "-p", deck_path.name]
         self.process = subprocess.Popen(
             command, cwd=self.run_dir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
