@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive hd-report
+.PHONY: all draw lef test pytest signoff clean drive hd-report liberty
 
 all: draw
 
@@ -64,3 +64,10 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 hd-report: $(BIN)/ebrix
 	mkdir -p doc
 	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md
+
+# every cell at every corner into lib/lib; not part of make test. JOBS sets the workers
+# (default: the core count), each running one ngspice at a time.
+CELLS = $(shell $(BIN)/python -c "from ebrix.cells import GENERATORS; print(' '.join(g.NAME for g in GENERATORS))")
+liberty: draw
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+	$(BIN)/python -m ebrix.char $(if $(JOBS),--jobs $(JOBS)) --out lib/lib
