@@ -6,7 +6,8 @@ import pytest
 
 from ebrix.cells import GENERATORS
 from ebrix.char.characterise import ArcTables, CellModel
-from ebrix.char.liberty import FIRST_LINE, LibertyError, liberty_text, read_library, stale, stamps
+from ebrix.char.liberty import (FIRST_LINE, LibertyError, liberty_text, read_library, specify_findings, stale,
+                                 stamps)
 from ebrix.char.views import Cell, Corner, lef_area
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -155,3 +156,40 @@ def test_a_missing_stamp_is_reported(tmp_path):
     bare.write_text("library (x) { }\n")
     with pytest.raises(LibertyError, match="no stamp"):
         stamps(bare)
+
+
+def specify_text(rise: str, fall: str, arc: str = "(A => Y)") -> str:
+    return f"module m (A, Y);\n  specify\n    {arc} = ({rise}, {fall});\n  endspecify\nendmodule\n"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_verilog_delays_are_the_tt_table_centre(cell):
+    library = read_library(ROOT / "lib/lib/ebrix_sc7t__tt_025C_1v80.lib")
+    assert specify_findings(ROOT / f"lib/verilog/{cell}.v", library, cell) == []
+
+
+@pytest.mark.parametrize("rise,fall,found", [
+    ("0.162", "0.095", False),
+    ("0.163", "0.095", True),
+    ("0.162", "0.094", True),
+    ("0.095", "0.162", True),
+])
+def test_specify_delay_against_the_table(tmp_path, rise, fall, found):
+    library = read_library(ROOT / "lib/lib/ebrix_sc7t__tt_025C_1v80.lib")
+    model = tmp_path / "m.v"
+    model.write_text(specify_text(rise, fall))
+    assert bool(specify_findings(model, library, "ebrix_sc7t__inv_1")) is found
+
+
+def test_specify_missing_extra_or_garbled(tmp_path):
+    library = read_library(ROOT / "lib/lib/ebrix_sc7t__tt_025C_1v80.lib")
+    model = tmp_path / "m.v"
+    model.write_text("module m (A, Y);\nendmodule\n")
+    assert specify_findings(model, library, "ebrix_sc7t__inv_1") == ["ebrix_sc7t__inv_1: no specify delay for A => Y"]
+    model.write_text(specify_text("0.162", "0.095", "(B => Y)"))
+    assert len(specify_findings(model, library, "ebrix_sc7t__inv_1")) == 2
+    model.write_text(specify_text("0.1x", "0.095"))
+    with pytest.raises(LibertyError, match="cannot read the specify line"):
+        specify_findings(model, library, "ebrix_sc7t__inv_1")
+    with pytest.raises(LibertyError, match="cannot read"):
+        specify_findings(tmp_path / "none.v", library, "ebrix_sc7t__inv_1")

@@ -258,3 +258,50 @@ def stale(path: Path, root: Path, cells: list[str]) -> list[str]:
             if actual != digest:
                 messages.append(f"{path}: {cell}'s {view} {relative} has changed since it was characterised")
     return messages
+
+
+SPECIFY = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)\s*;\s*$")
+
+
+def specify_findings(verilog: Path, library, cell: str, point: tuple[int, int] = (3, 3)) -> list[str]:
+    """One line per Verilog specify delay that is not the Liberty table entry at `point`,
+    to the model's 1 ps, and one per arc of the Liberty with no specify delay.
+
+    The model's (rise, fall) are cell_rise and cell_fall of the arc at that index pair.
+    """
+    try:
+        text = Path(verilog).read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise LibertyError(f"cannot read {verilog}: {exc}") from None
+    delays = {}
+    inside = False
+    for n, line in enumerate(text.splitlines(), 1):
+        if line.strip() == "specify":
+            inside = True
+        elif line.strip() == "endspecify":
+            inside = False
+        elif inside and line.strip() and not line.strip().startswith("//"):
+            m = SPECIFY.match(line)
+            if not m:
+                raise LibertyError(f"{verilog}:{n}: cannot read the specify line {line.strip()!r}")
+            delays[(m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
+    groups = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell]
+    if len(groups) != 1:
+        raise LibertyError(f"the Liberty holds {len(groups)} cells named {cell}")
+    out, arcs = [], set()
+    for pin in groups[0].get_groups("pin"):
+        output = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            related_pin = str(timing["related_pin"]).strip('"')
+            arcs.add((related_pin, output))
+            want = tuple(float(timing.get_group(kind).get_array("values")[point[0]][point[1]])
+                         for kind in ("cell_rise", "cell_fall"))
+            got = delays.get((related_pin, output))
+            if got is None:
+                out.append(f"{cell}: no specify delay for {related_pin} => {output}")
+            elif any(abs(g - w) > 0.0005 + 1e-9 for g, w in zip(got, want)):
+                out.append(f"{cell}: specify ({related_pin} => {output}) = ({got[0]}, {got[1]}) ns, "
+                           f"the Liberty's entry is ({want[0]:.3f}, {want[1]:.3f}) ns")
+    for extra in sorted(set(delays) - arcs):
+        out.append(f"{cell}: specify delay {extra[0]} => {extra[1]} has no Liberty arc")
+    return out
