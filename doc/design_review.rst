@@ -113,10 +113,17 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - Characterisation of the first release is about 2,300 transients, about
        3.8 h on two cores at one model load per transient.
      - medium
-     - Not built yet. The characteriser is to load the models once per session
-       and step its points inside it.
-     - None yet. Pending row ``brief:view:liberty_tt_ss`` and the signoff rows
-       ``ebrix_sc7t:liberty:run`` and ``ebrix_sc7t:arcs:run``.
+     - The characteriser keeps one ngspice session per cell, corner and
+       worker, loads the kit's models once and sets each point by ``alter``.
+       One transient per input slew holds seven copies of the cell, one per
+       load, each with its own supplies. ``make liberty`` runs it over a
+       process pool and is not part of ``make test``. Each Liberty header
+       stamps the sha256 of every cell's GDS and schematic. Staggered copies
+       for setup and hold come with dff_ppc_1.
+     - ``make liberty JOBS=4`` on all six cells at two corners: 32 transients
+       and 16 operating points in 12 ngspice sessions, 88 s. The stamp tests in
+       tests/test_liberty.py, with one byte changed in a copy of a GDS and of a
+       schematic. signoff's arcs check re-simulates the tables.
    * - DR10
      - ``ebrix abut`` on the kit cannot meet its budget by grouping edge
        profiles, and skipping offsets misses two P diffusions 0.20 um apart at
