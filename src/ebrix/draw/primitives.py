@@ -62,7 +62,8 @@ def contact_stack_y(y0: float, y1: float, encl: float) -> list[float]:
 
 
 def fet(kind: str, w: float, l: float | None = None, fingers: int = 1, *, contacts: str = "all",
-        li: str | None = None, clock: bool = False) -> Prim:
+        li: str | None = None, clock: bool = False, gate_to_contact: str = "licon.11",
+        trim: str = "") -> Prim:
     """A fingered FET: diffusion from x=0, y=0 to (length, w); gates vertical.
 
     Source/drain columns alternate S D S ...; each contacted column gets licons
@@ -71,6 +72,10 @@ def fet(kind: str, w: float, l: float | None = None, fingers: int = 1, *, contac
     li: per column, how li1 meets li.5 over the licons: 'y' (as wide as a licon,
     li.5 past the end licons), 'x' (li.5 on both sides, as high as the licons),
     '-' (no li1; the generator draws it). Default 'y' on every contacted column.
+    gate_to_contact: the rule that spaces licons from gates, "licon.11" or
+    "licon.11a" (0.05 um, gates under areaid.standardc).
+    trim: 'l' and/or 'r'; that end column has no licons and its diffusion stops
+    poly.7 past the gate, so that a neighbour of another width may start there.
     Points: 'sd_x' (column centres), 'gate_x' (gate centres), 'licon_y' (bottom
     edges of the licons), 'li_y' (li1 pad bottom and top), 'model', 'w', 'l'.
     """
@@ -86,14 +91,18 @@ def fet(kind: str, w: float, l: float | None = None, fingers: int = 1, *, contac
         contacts = "c" * cols
     if len(contacts) != cols:
         raise ValueError(f"contacts string {contacts!r} needs {cols} columns")
+    if set(trim) - set("lr") or ("l" in trim and contacts[0] == "c") or ("r" in trim and contacts[-1] == "c"):
+        raise ValueError(f"trim {trim!r} needs an uncontacted end column on each side it names")
     if li is None:
         li = "".join("y" if k == "c" else "-" for k in contacts)
     if len(li) != cols or set(li) - set("xy-"):
         raise ValueError(f"li string {li!r} needs one of x, y, - for each of {cols} columns")
+    if gate_to_contact not in ("licon.11", "licon.11a"):
+        raise ValueError(f"{gate_to_contact!r} is no licon-to-gate rule")
     c = rule("licon.1")
     e_x = rule("licon.5a")
     e_y = rule("licon.5c")
-    g2c = rule("licon.11")
+    g2c = rule(gate_to_contact)
     poly_end = rule("poly.8")
     cell = _cell("fet")
     sd_x, gate_x = [], []
@@ -106,6 +115,12 @@ def fet(kind: str, w: float, l: float | None = None, fingers: int = 1, *, contac
         if k < fingers:
             gate_x.append(snap(cx + c / 2 + g2c + l / 2))
     length = snap(sd_x[-1] + c / 2 + e_x)
+    if trim:
+        start = gate_x[0] - l / 2 - rule("poly.7") if "l" in trim else 0.0
+        end = gate_x[-1] + l / 2 + rule("poly.7") if "r" in trim else length
+        sd_x = [snap(x - start) for x in sd_x]
+        gate_x = [snap(x - start) for x in gate_x]
+        length = snap(end - start)
     if length - (gate_x[-1] + l / 2) < rule("poly.7") - 1e-9 or gate_x[0] - l / 2 < rule("poly.7") - 1e-9:
         raise ValueError("diffusion past the gate is under poly.7")
     rect(cell, "diff", 0, 0, length, w)
