@@ -53,6 +53,8 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     "poly.1a": ("poly.1a", "width", "l1", ("allpoly,polyfill",)),
     # allpoly,polyfill; not the precision-resistor spacing.
     "poly.2": ("poly.2", "spacing", "l1", ("allpoly,polyfill",)),
+    # poly that is no gate to any diffusion; corner_ok at a gate's own diffusion.
+    "poly.4": ("poly.4", "spacing", "l1", ("allpolynonfet,polyfill",)),
     # LV N and P: *ndiff,rndiff and *pdiff,rpdiff; not *mvndiff, *mvpdiff.
     "poly.7": ("poly.7", "overhang", "l1", ("*ndiff,rndiff", "*pdiff,rpdiff")),
     # allfetsstd,allfetsspecial 130; not allfetscore (SRAM core, 110).
