@@ -10,8 +10,8 @@ import numpy as np
 from ebrix.char.liberty import LibertyError, read_library
 
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-KIT_CELL = "sky130_fd_sc_hd__inv_1"
-OUR_CELL = "ebrix_sc7t__inv_1"
+OUR_PREFIX = "ebrix_sc7t__"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 # two table points of ours per corner: input slew (ns) and load (pF), by index
 POINTS = ((2, 2), (4, 4))
 FIGURES = (("delay, output rising (ps)", "cell_rise", 1e3), ("delay, output falling (ps)", "cell_fall", 1e3),
@@ -64,13 +64,16 @@ def lookup(table, slew: float, load: float) -> tuple[float, bool]:
     return float(value), on_grid
 
 
-def rows(ours_path: Path, kit_path: Path, corner: str) -> list[str]:
-    ours = the_cell(ours_path, OUR_CELL, cut=False)
-    kit = the_cell(kit_path, KIT_CELL, cut=True)
-    our_timing = pin(ours, "Y").get_groups("timing")[0]
-    kit_timing = pin(kit, "Y").get_groups("timing")[0]
-    our_power = pin(ours, "Y").get_groups("internal_power")[0]
-    kit_power = pin(kit, "Y").get_groups("internal_power")[0]
+def rows(ours_path: Path, kit_path: Path, corner: str, name: str = "inv_1") -> list[str]:
+    """Datasheet rows of ebrix_sc7t__NAME beside sky130_fd_sc_hd__NAME, a one-input cell."""
+    ours = the_cell(ours_path, OUR_PREFIX + name, cut=False)
+    kit = the_cell(kit_path, KIT_PREFIX + name, cut=True)
+    (output,) = [str(p.args[0]).strip("\"") for p in ours.get_groups("pin") if p.get_groups("timing")]
+    our_timing = pin(ours, output).get_groups("timing")[0]
+    source = str(our_timing["related_pin"]).strip('"')
+    kit_timing = pin(kit, output).get_groups("timing")[0]
+    our_power = pin(ours, output).get_groups("internal_power")[0]
+    kit_power = pin(kit, output).get_groups("internal_power")[0]
     slews = our_timing.get_group("cell_rise").get_array("index_1")[0]
     loads = our_timing.get_group("cell_rise").get_array("index_2")[0]
     out = []
@@ -90,8 +93,8 @@ def rows(ours_path: Path, kit_path: Path, corner: str) -> list[str]:
             on_grid = on_grid and grid_point
         out.append(line(corner, slew, load, "internal energy, rise plus fall (fJ)", value, kit_value, on_grid))
     for kind in ("rise_capacitance", "fall_capacitance"):
-        value = float(pin(ours, "A")[kind]) * 1e3
-        kit_value = float(pin(kit, "A")[kind]) * 1e3
+        value = float(pin(ours, source)[kind]) * 1e3
+        kit_value = float(pin(kit, source)[kind]) * 1e3
         label = "input capacitance, " + ("rising" if kind.startswith("rise") else "falling") + " (fF)"
         out.append(line(corner, None, None, label, value, kit_value, True))
     return out
@@ -105,21 +108,22 @@ def line(corner, slew, load, label, value, kit_value, on_grid) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ebrix.char.compare",
-                                     description="inv_1's Liberty beside sky130_fd_sc_hd__inv_1's, as datasheet rows")
+                                     description="a cell's Liberty beside sky130_fd_sc_hd's cell of its name, as datasheet rows")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--cell", default="inv_1", help="the name after the library prefix, e.g. buf_2")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     kit_root = os.environ.get("PDK_ROOT")
     if not kit_root:
         print("compare: PDK_ROOT is not set", file=sys.stderr)
         return 2
-    print("| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__inv_1 | sky130_fd_sc_hd__inv_1 | ours / kit |")
+    print(f"| corner | input slew (ns) | load (pF) | figure | {OUR_PREFIX}{args.cell} | {KIT_PREFIX}{args.cell} | ours / kit |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
     try:
         for corner in args.corners:
             ours = Path(args.root) / f"lib/lib/ebrix_sc7t__{corner}.lib"
             kit = Path(kit_root) / KIT_LIBERTY.format(corner=corner)
-            for text in rows(ours, kit, corner):
+            for text in rows(ours, kit, corner, args.cell):
                 print(text)
     except (LibertyError, OSError, StopIteration) as exc:
         print(f"compare: {exc!r}", file=sys.stderr)
