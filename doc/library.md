@@ -5,59 +5,94 @@ ebrix_sc7t_site 0.46 x 2.38 um, met1 rails 0.48 um wide centred on the top
 (VPWR) and bottom (VGND) edges, one nwell edge at y = 1.095 um, pfet_01v8_hvt
 pull-ups. Each table names the run that made its figures.
 
+## Cells
+
+| cell | function | sites | kit counterpart |
+| --- | --- | --- | --- |
+| ebrix_sc7t__inv_1 | Y = !A | 3 | sky130_fd_sc_hd__inv_1 |
+| ebrix_sc7t__buf_2 | X = A | 4 | sky130_fd_sc_hd__buf_2 |
+| ebrix_sc7t__tie_1 | HI = 1, LO = 0 | 3 | sky130_fd_sc_hd__conb_1 |
+| ebrix_sc7t__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
+| ebrix_sc7t__fill_1 | filler, LEF CLASS CORE SPACER | 1 | sky130_fd_sc_hd__fill_1 |
+| ebrix_sc7t__fill_2 | filler, LEF CLASS CORE SPACER | 2 | sky130_fd_sc_hd__fill_2 |
+
 ## Area
 
-Run: `signoff run signoff/ebrix_sc7t.toml` (the lvs figure CELL.area_um2, from the
-boundary), commit 64ac03b, in `bash .ci/run` on a clean clone. The kit's figures
-are SIZE in sky130_fd_sc_hd's LEF (libs.ref/sky130_fd_sc_hd/lef), height 2.72 um.
+Run: `make test` (signoff's lvs figure CELL.area_um2, from the boundary), commit
+7abed79. The kit's figures are SIZE in sky130_fd_sc_hd's LEF
+(libs.ref/sky130_fd_sc_hd/lef), height 2.72 um.
 
-| ebrix_sc7t cell | sites | width x height (um) | area (um2) | kit cell | width x height (um) | area (um2) | ours / kit |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| ebrix_sc7t__inv_1 | 3 | 1.38 x 2.38 | 3.2844 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.754 | 0.875 |
-| ebrix_sc7t__tap_1 | 1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
+| ebrix_sc7t cell | width x height (um) | area (um2) | kit cell | width x height (um) | area (um2) | ours / kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| ebrix_sc7t__inv_1 | 1.38 x 2.38 | 3.2844 | sky130_fd_sc_hd__inv_1 | 1.38 x 2.72 | 3.7536 | 0.875 |
+| ebrix_sc7t__buf_2 | 1.84 x 2.38 | 4.3792 | sky130_fd_sc_hd__buf_2 | 1.84 x 2.72 | 5.0048 | 0.875 |
+| ebrix_sc7t__tie_1 | 1.38 x 2.38 | 3.2844 | sky130_fd_sc_hd__conb_1 | 1.38 x 2.72 | 3.7536 | 0.875 |
+| ebrix_sc7t__tap_1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
+| ebrix_sc7t__fill_1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__fill_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
+| ebrix_sc7t__fill_2 | 0.92 x 2.38 | 2.1896 | sky130_fd_sc_hd__fill_2 | 0.92 x 2.72 | 2.5024 | 0.875 |
 
 inv_1 needs three sites. Its one finger with a contacted source and drain is
 0.680 um of diffusion in the drawn GDS (x 0.565 to 1.245 um): two licons of
 0.17 um, licon.11's 0.055 um twice, the 0.15 um gate and licon.5a's 0.04 um at
 each end. With diff/tap.3's half spacing of 0.135 um at each side that is
-0.950 um, over the 0.92 um of two sites.
+0.950 um, over the 0.92 um of two sites. tie_1 needs three sites for the same
+reason.
+
+buf_2 fills its four sites to 0.005 um. Its diffusion runs from 0.135 to
+1.705 um, with licon.11a's 0.05 um between every licon and gate, and its wider
+output diffusion starts poly.7's 0.25 um before the first output gate. The spare
+0.005 um lies between the A gate and the output diffusion, 0.080 um against
+poly.4's 0.075 um.
 
 ## Devices
 
-| cell | N device | P device | strip between the rows |
+| cell | N devices | P devices | strip between the rows |
 | --- | --- | --- | --- |
-| ebrix_sc7t__inv_1 | nfet_01v8 W 0.52 L 0.15 um | pfet_01v8_hvt W 0.79 L 0.15 um | 0.60 um (N diffusion top 0.755, P diffusion bottom 1.355) |
-| sky130_fd_sc_hd__inv_1 | nfet_01v8 W 0.65 L 0.15 um | pfet_01v8_hvt W 1.00 L 0.15 um | |
+| ebrix_sc7t__inv_1 | nfet_01v8 W 0.52 | pfet_01v8_hvt W 0.79 | 0.60 um (0.755 to 1.355) |
+| ebrix_sc7t__buf_2, input | nfet_01v8 W 0.42 | pfet_01v8_hvt W 0.62 | 0.87 um (0.655 to 1.525) |
+| ebrix_sc7t__buf_2, output | nfet_01v8 2 x W 0.52 | pfet_01v8_hvt 2 x W 0.79 | 0.60 um (0.755 to 1.355) |
+| ebrix_sc7t__tie_1 | nfet_01v8 W 0.42, gate HI, drain LO | pfet_01v8_hvt W 0.42, gate LO, drain HI | 1.07 um (0.655 to 1.725) |
+| sky130_fd_sc_hd__inv_1 | nfet_01v8 W 0.65 | pfet_01v8_hvt W 1.00 | |
+| sky130_fd_sc_hd__buf_2 | nfet_01v8 W 0.42, 2 x W 0.65 | pfet_01v8_hvt W 0.64, 2 x W 1.00 | |
 
-The N width is bound by diff/tap.9 (0.34 um to the nwell at 1.095) and by licon.14
-(0.19 um to the gate contact); the P width by the gate contact's 0.235 um to P
-diffusion and by poly.8 plus half of poly.2 at the VPWR edge.
+Every gate is 0.15 um long (poly.1a). The N width is bound by diff/tap.9 (0.34 um
+to the nwell at 1.095) and by licon.14 (0.19 um to a gate contact in the strip);
+the P width by a gate contact's 0.235 um to P diffusion and by poly.8 plus half of
+poly.2 at the VPWR edge.
+
+buf_2 carries its inner node on one met1 wire at y = 1.53 um, from x 0.215 to
+1.625 um, the only met1 inside any cell besides the rails. With li1 alone the
+output gates' contact would sit between the A gate and the X column, where it
+needs 0.76 um (poly.2 from the A gate, li.3 from X) and four sites leave 0.69 um;
+right of X, X's li1 closes the strip between the inner node and the contact. A
+reaches met1 tracks 0.85 and 1.19, X tracks 0.51, 0.85, 1.19 and 1.87.
 
 ## Drive
 
-Run: `make drive` (bench/inv_drive.sp: ngspice 45, tt, 25 C, 1.80 V, input at a
-rail, output held at 0.90 V), commit 64ac03b. Ours is the netlist that
-`signoff extract` writes; the kit's is its sky130_fd_sc_hd.spice.
+Run: `make drive` (bench/inv_drive.sp and bench/buf_drive.sp: ngspice 45, tt,
+25 C, 1.80 V, input at a rail, output held at 0.90 V), commit 61234ff. Ours is the
+netlist that `signoff extract` writes; the kit's is its sky130_fd_sc_hd.spice.
 
-| figure | ebrix_sc7t__inv_1 | sky130_fd_sc_hd__inv_1 | ours / kit | hand calculation (W ratio) |
-| --- | --- | --- | --- | --- |
-| pull-down current (uA) | 203.2 | 263.0 | 0.773 | 0.52 / 0.65 = 0.800 |
-| pull-up current (uA) | 87.0 | 109.2 | 0.797 | 0.79 / 1.00 = 0.790 |
+| cell | figure | ebrix_sc7t | sky130_fd_sc_hd | ours / kit | hand calculation (output W ratio) |
+| --- | --- | --- | --- | --- | --- |
+| inv_1 | pull-down current (uA) | 203.2 | 263.0 | 0.773 | 0.52 / 0.65 = 0.800 |
+| inv_1 | pull-up current (uA) | 87.0 | 109.2 | 0.797 | 0.79 / 1.00 = 0.790 |
+| buf_2 | pull-down current (uA) | 406.5 | 526.0 | 0.773 | 1.04 / 1.30 = 0.800 |
+| buf_2 | pull-up current (uA) | 174.0 | 218.5 | 0.797 | 1.58 / 2.00 = 0.790 |
 
-The simulated ratios lie within 3.5% of the width ratios, so neither figure is off
-by a factor or swapped between the pull-up and the pull-down. inv_1 drives about
-0.8 of the kit's inv_1: the 2.38 um height holds no 0.65 um N and 1.00 um P
-device in one finger. Delay, slew, capacitance and energy are in section Timing and
-power.
+The simulated ratios lie within 3.5% of the width ratios, so no figure is off by a
+factor or swapped between the pull-up and the pull-down. Both cells drive about
+0.8 of their kit counterparts: the 2.38 um height holds no 0.65 um N and 1.00 um P
+device in one finger.
 
 ## Timing and power
 
-Run: `make liberty JOBS=3` (ngspice 45: 16 transients and 6 operating points in 4
-ngspice sessions, 26 s on 3 workers), commit 0510844, corners tt_025C_1v80 and
-ss_100C_1v60. The comparison rows come from
-`python -m ebrix.char.compare tt_025C_1v80 ss_100C_1v60` at the same commit. The
-kit's figures are sky130_fd_sc_hd__inv_1's in sky130_fd_sc_hd's Liberty of the same
-corner (libs.ref/sky130_fd_sc_hd/lib).
+Run: `make liberty JOBS=4` (ngspice 45: 32 transients and 16 operating points in 12
+ngspice sessions, 84 s on 4 workers), commit 19ee2e6, corners tt_025C_1v80 and
+ss_100C_1v60; the Liberty it wrote is committed at 7abed79. The comparison rows come
+from `python -m ebrix.char.compare tt_025C_1v80 ss_100C_1v60 [--cell buf_2]` at
+commit 61234ff. The kit's figures are its cell's in sky130_fd_sc_hd's Liberty of
+the same corner (libs.ref/sky130_fd_sc_hd/lib).
 
 The characteriser simulates the netlist that `signoff extract` writes, with the
 kit's models (libs.tech/combined, section tt or ss). Each input is a straight ramp
@@ -73,22 +108,25 @@ source, supplies and inputs, at gmin 1e-15.
 
 ### Table index
 
-The input slews are sky130_fd_sc_hd__inv_1's tt index at both corners, 0.01 to
+The input slews are sky130_fd_sc_hd__inv_1's tt index for every cell at both corners, 0.01 to
 1.5 ns. The kit's largest load, 0.1813 pF, would take inv_1's rising output slew to
 2.41 ns at tt and 3.35 ns at ss, past the 1.5 ns max_transition of every pin. The
 largest load is therefore the load at which the slowest output slew, at the 10 ps
-input slew, reaches 1.5 ns. It is interpolated between the kit's loads in one probe
+input slew, reaches 1.5 ns. It is interpolated between the kit's loads (for buf_2 at tt, extrapolated past the last) in one probe
 transient and rounded down to three digits, and it is also the output's
-max_capacitance. The kit's loads that lie at least a factor of 1.2 below it fill the
-rest of the table when there are six of them, as at tt. At ss only five are, so the
-loads there are a geometric series from 0.0005 pF to the largest.
+max_capacitance. Where exactly six of the kit's loads lie at least a factor of 1.2
+below it, they fill the rest of the table. Otherwise the loads are a geometric
+series from 0.0005 pF to the largest: five fit for inv_1 at ss, and all seven for
+buf_2 at tt.
 
-| corner | loads (pF) | largest load (pF) |
+| cell | corner | loads (pF) |
 | --- | --- | --- |
-| tt_025C_1v80 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.112 | 0.112 |
-| ss_100C_1v60 | 0.0005, 0.001166, 0.00272, 0.006344, 0.0148, 0.03451, 0.0805 | 0.0805 |
+| inv_1 | tt_025C_1v80 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.112 |
+| inv_1 | ss_100C_1v60 | 0.0005, 0.001166, 0.00272, 0.006344, 0.0148, 0.03451, 0.0805 |
+| buf_2 | tt_025C_1v80 | 0.0005, 0.001384, 0.003832, 0.01061, 0.02936, 0.08128, 0.225 |
+| buf_2 | ss_100C_1v60 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.161 |
 
-### Beside sky130_fd_sc_hd__inv_1
+### inv_1 beside sky130_fd_sc_hd__inv_1
 
 The tt points lie on the kit's grid. The kit's ss index differs from ours, so its ss
 figures, marked (i), are interpolated bilinearly in its tables.
@@ -130,6 +168,44 @@ fall slew ratio is 1.82, while its pull-down to pull-up current ratio from
 gap may thus lie in how the kit's Liberty was made; the cause was not investigated.
 inv_1's internal energy is 0.81 to 1.01 of the kit's and its input capacitance 0.85
 to 0.92.
+
+### buf_2 beside sky130_fd_sc_hd__buf_2
+
+buf_2's load index differs from the kit's buf_2 at both corners, so every kit
+figure is interpolated.
+
+| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__buf_2 | sky130_fd_sc_hd__buf_2 | ours / kit |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output rising (ps) | 97.37 | 98.04 (i) | 0.993 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output falling (ps) | 130.9 | 120.8 (i) | 1.083 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, rising (ps) | 39.28 | 32.17 (i) | 1.221 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, falling (ps) | 30.63 | 26.72 (i) | 1.146 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | internal energy, rise plus fall (fJ) | 24.9 | 26.14 (i) | 0.952 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output rising (ps) | 279.9 | 254.1 (i) | 1.102 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output falling (ps) | 302 | 277.1 (i) | 1.090 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, rising (ps) | 206.6 | 151 (i) | 1.369 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, falling (ps) | 96.93 | 80.62 (i) | 1.202 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | internal energy, rise plus fall (fJ) | 25.32 | 26.85 (i) | 0.943 |
+| tt_025C_1v80 | | | input capacitance, rising (fF) | 1.822 | 1.807 | 1.008 |
+| tt_025C_1v80 | | | input capacitance, falling (fF) | 1.822 | 1.647 | 1.106 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output rising (ps) | 145.6 | 165.5 (i) | 0.880 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output falling (ps) | 190.6 | 220.4 (i) | 0.865 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, rising (ps) | 55.2 | 52.79 (i) | 1.046 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, falling (ps) | 44.51 | 48.18 (i) | 0.924 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 20.04 | 21.91 (i) | 0.915 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output rising (ps) | 386.5 | 391.7 (i) | 0.987 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output falling (ps) | 391 | 418.4 (i) | 0.935 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, rising (ps) | 252.6 | 211.1 (i) | 1.197 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, falling (ps) | 133 | 135.1 (i) | 0.985 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 20.31 | 22.77 (i) | 0.892 |
+| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.778 | 1.753 | 1.014 |
+| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.778 | 1.625 | 1.094 |
+
+buf_2's delays lie within 10% of the kit's at tt and are up to 13% quicker at ss,
+although its output devices are 0.8 of the kit's: its input stage is as wide as
+the kit's and its inner node carries less capacitance. Its output slews are up to
+37% slower, in line with the output widths, and its internal energy is 0.89 to
+0.95 of the kit's.
 
 ### Second method
 
