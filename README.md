@@ -9,10 +9,13 @@ doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
-    make          # sets up .venv (gdstk, klayout, pytest from PyPI) and draws ebrix_sc7t
+    make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
+                  # draws ebrix_sc7t and runs `ebrix grid lib/` on it
     make test     # the same build, then pytest, then signoff run signoff/ebrix_sc7t.toml
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
+`make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
+`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change.
 `make liberty` (not part of `make test`) extracts the cells, characterises them in
 ngspice at every corner and rewrites lib/lib/ebrix_sc7t__CORNER.lib; `JOBS=N` sets
@@ -35,14 +38,26 @@ longer matches the stamp in the Liberty header, so run it after a layout change.
 
 | cell | sites | devices | views |
 | --- | --- | --- | --- |
-| ebrix_sc7t__inv_1 | 3 | N 0.52/0.15 nfet_01v8, P 0.79/0.15 pfet_01v8_hvt | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__inv_1 | 3 | N 0.52 nfet_01v8, P 0.79 pfet_01v8_hvt | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__buf_2 | 4 | input N 0.42, P 0.62; output N 2 x 0.52, P 2 x 0.79 | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__tie_1 | 3 | N 0.42, P 0.42, no gate on a rail | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__fill_1 | 1 | none | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__fill_2 | 2 | none | GDS, LEF, SPICE, Verilog, Liberty |
+
+Widths are in um; every gate is 0.15 um long. doc/library.md sets each cell beside
+its sky130_fd_sc_hd counterpart.
 
 `ebrix draw OUT_DIR` writes OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef and
 OUT_DIR/techlef/ebrix_sc7t.tlef. lib/spice holds the schematics, written apart
 from the layout; lib/verilog the models; lib/lef the LEF that `ebrix draw`
 writes (committed; signoff's rebuilt check compares it with a fresh one).
 GDS is drawn into lib/gds by `make` and never committed.
+
+`ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
+whole sites and rows, and each li1 pin's vertical bar to an li1 track of
+tracks.toml. It prints one line per finding and exits 0 with none, 1 with any and
+2 on bad input. The other QA commands of the plan are not built yet.
 
 ## Layout
 
@@ -51,7 +66,10 @@ GDS is drawn into lib/gds by `make` and never committed.
     src/ebrix/cells/              one generator per cell
     src/ebrix/spice/              the ngspice session
     src/ebrix/char/               the characteriser and the Liberty writer
+    src/ebrix/library.py          the library reader; findings.py the finding line; checks/ the QA commands
     lib/                          spice/ verilog/ lef/ techlef/ lib/ (gds/ drawn)
     signoff/                      ebrix_sc7t.toml, ebrix_sc7t.limits.toml (locked copy), pending
-    tests/                        pytest
+    tests/                        pytest; cases/ scripts that damage a built file; fixtures/ cut from the kit
+    tracks.toml                   the routing grid of ebrix_sc7t
+    bench/                        drive benches
     doc/                          library.md (datasheet), design_review.rst (the review table)
