@@ -138,10 +138,14 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        smallest devices.
      - medium
      - The vertical stack is in the rule table with the rule that binds each
-       edge, and the generators place their rows from it. inv_1 keeps one gate
-       contact in a 0.60 um strip. The router and dff_ppc_1 are not built yet.
-     - tests/test_rules.py checks the stack against the kit's values.
-       signoff drc passes inv_1. Pending row ``brief:cell:dff_ppc_1``.
+       edge, and the generators place their rows from it. inv_1 and tie_1 keep
+       one gate contact in the strip. buf_2 keeps its two gate contacts in one
+       lane of its 0.60 um strip and carries its inner node on one met1 wire at
+       y = 1.53 um, since on li1 alone it needs five sites. The router and
+       dff_ppc_1 are not built yet.
+     - tests/test_rules.py checks the stack against the kit's values. signoff
+       drc and the abutment check pass all six cells. The goal on buf_2's area
+       (four sites) passes. Pending row ``brief:cell:dff_ppc_1``.
    * - DR12
      - A 1 ps sweep of D's arrival for the study takes about 53 min on two
        cores for three flip-flops.
