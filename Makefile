@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive
+.PHONY: all draw lef test pytest signoff clean drive block block-inputs
 
 all: draw
 
@@ -37,10 +37,39 @@ signoff: draw
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-test: pytest signoff
+# the routed block comes before signoff, whose routed check reads it
+test:
+	$(MAKE) block
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 clean:
 	rm -rf build lib/gds
+
+# the sampler through ORFS on our own platform, from a clean folder each time
+NUM_CORES ?= 2
+BLOCK_DESIGN := sampler
+BLOCK_WORK := $(CURDIR)/build/block/$(BLOCK_DESIGN)
+block-inputs:
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || \
+	  { echo "block: FLOW_HOME must name ORFS's flow folder, the one with its Makefile (it is '$(FLOW_HOME)')" >&2; exit 1; }
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
+	  { echo "block: PDK_ROOT must hold the kit's sky130A (it is '$(PDK_ROOT)')" >&2; exit 1; }
+
+# the platform's config.mk stops the flow when a cell's LEF, GDS or Liberty is missing
+block: block-inputs draw
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/$(BLOCK_DESIGN)/config.mk \
+	  PLATFORM_DIR=$(CURDIR)/block/platform/ebrix_sc7t \
+	  WORK_HOME=$(BLOCK_WORK) EBRIX_PYTHON=$(CURDIR)/$(BIN)/python NUM_CORES=$(NUM_CORES) \
+	  finish > $(BLOCK_WORK)/flow.txt 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.txt; echo "block: the flow failed; its output is $(BLOCK_WORK)/flow.txt" >&2; exit 1; }; \
+	echo "flow_wall_time_s = $$(( $$(date +%s) - start ))" | tee $(BLOCK_WORK)/figures.txt
+	$(BIN)/python block/result.py $(BLOCK_WORK) $(BLOCK_DESIGN) \
+	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --tap-lef lib/lef/ebrix_sc7t__tap_1.lef \
+	  | tee -a $(BLOCK_WORK)/figures.txt
 
 # inv_1 drive beside the kit's (doc/library.md); not part of make test
 drive: draw
