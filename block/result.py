@@ -1,0 +1,232 @@
+import argparse
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PLATFORM = "ebrix_sc7t"
+VARIANT = "base"
+TAP_MASTER = "ebrix_sc7t__tap_1"
+# step along a row for the tap reach: the kit's 0.005 um grid
+STEP_UM = 0.005
+
+
+class ResultError(Exception):
+    """A report of the flow is missing, unreadable or disagrees with another."""
+
+
+@dataclass(frozen=True)
+class Folders:
+    logs: Path
+    reports: Path
+    results: Path
+
+    @classmethod
+    def of(cls, work: Path, design: str) -> "Folders":
+        tail = Path(PLATFORM) / design / VARIANT
+        return cls(work / "logs" / tail, work / "reports" / tail, work / "results" / tail)
+
+
+def read_json(path: Path) -> dict:
+    try:
+        data = json.loads(path.read_text())
+    except OSError as exc:
+        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        raise ResultError(f"{path}: not JSON: {exc}") from None
+    if not isinstance(data, dict):
+        raise ResultError(f"{path}: not a JSON object")
+    return data
+
+
+def metric(data: dict, key: str, path: Path) -> float:
+    value = data.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ResultError(f"{path}: no number for {key}")
+    return value
+
+
+def route_violations(folders: Folders) -> int:
+    """The detailed router's violation count; its report and its metric must agree."""
+    report = folders.reports / "5_route_drc.rpt"
+    try:
+        text = report.read_text()
+    except OSError as exc:
+        raise ResultError(f"{report}: cannot read: {exc.strerror}") from None
+    except UnicodeDecodeError:
+        raise ResultError(f"{report}: not text") from None
+    listed = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("violation type:"):
+            listed += 1
+        elif line.strip() and not line.startswith((" ", "\t")):
+            raise ResultError(f"{report}: line {number} is no part of a violation: {line.strip()[:60]}")
+    metrics_path = folders.logs / "5_2_route.json"
+    counted = metric(read_json(metrics_path), "detailedroute__route__drc_errors", metrics_path)
+    if counted != listed:
+        raise ResultError(f"{report} lists {listed} violations, {metrics_path} counts {counted:g}")
+    return listed
+
+
+def figures(folders: Folders) -> dict[str, float]:
+    final_path = folders.logs / "6_report.json"
+    route_path = folders.logs / "5_2_route.json"
+    final = read_json(final_path)
+    route = read_json(route_path)
+    return {
+        "die_area_um2": metric(final, "finish__design__die__area", final_path),
+        "core_area_um2": metric(final, "finish__design__core__area", final_path),
+        "utilisation": metric(final, "finish__design__instance__utilization", final_path),
+        "instances": metric(final, "finish__design__instance__count", final_path),
+        "wire_length_um": metric(route, "detailedroute__route__wirelength", route_path),
+    }
+
+
+def latchup_limit(tech: Path) -> float:
+    """LU.2 and LU.3 from the kit's Magic tech file: the greatest diffusion to tap distance."""
+    try:
+        text = tech.read_text()
+    except OSError as exc:
+        raise ResultError(f"{tech}: cannot read: {exc.strerror}") from None
+    values = {}
+    for rule in ("LU.2", "LU.3"):
+        found = set(re.findall(rf"must be < ([0-9.]+)um \({re.escape(rule)}\)", text))
+        if len(found) != 1:
+            raise ResultError(f"{tech}: {len(found)} values for {rule}")
+        values[rule] = float(found.pop())
+    if values["LU.2"] != values["LU.3"]:
+        raise ResultError(f"{tech}: LU.2 is {values['LU.2']} um, LU.3 {values['LU.3']} um")
+    return values["LU.2"]
+
+
+@dataclass(frozen=True)
+class Row:
+    x0: float
+    x1: float
+    y: float
+    height: float
+    orient: str
+
+    def well_side(self, well: str) -> str:
+        """'top' or 'bottom': where this row's nwell or pwell lies (N has its nwell on top)."""
+        nwell_top = self.orient in ("N", "FN")
+        return "top" if (well == "nwell") == nwell_top else "bottom"
+
+
+def lef_size(path: Path) -> tuple[float, float]:
+    """SIZE of the one MACRO in a LEF file."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
+    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M)
+    if len(sizes) != 1:
+        raise ResultError(f"{path}: {len(sizes)} SIZE statements, not one")
+    return float(sizes[0][0]), float(sizes[0][1])
+
+
+def read_def(path: Path, site_height: float) -> tuple[list[Row], list[tuple[float, float]]]:
+    """Rows and the taps' lower left corners from a DEF of ebrix_sc7t rows."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
+    unit = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
+    if not unit:
+        raise ResultError(f"{path}: no UNITS DISTANCE MICRONS")
+    scale = float(unit.group(1))
+    rows = []
+    for m in re.finditer(r"^ROW \S+ (\S+) (-?\d+) (-?\d+) (\w+) DO (\d+) BY 1 STEP (\d+) 0 ;", text, re.M):
+        site, x, y, orient, count, step = m.groups()
+        x0 = int(x) / scale
+        rows.append(Row(x0, x0 + int(count) * int(step) / scale, int(y) / scale, site_height, orient))
+    if not rows:
+        raise ResultError(f"{path}: no ROW of one row of sites")
+    section = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    if not section:
+        raise ResultError(f"{path}: no COMPONENTS section")
+    taps = []
+    for statement in section.group(1).split(";"):
+        words = statement.split()
+        if len(words) < 3 or words[2] != TAP_MASTER:
+            continue
+        place = re.search(r"\+ (?:PLACED|FIXED) \( (-?\d+) (-?\d+) \)", statement)
+        if not place:
+            raise ResultError(f"{path}: tap {words[1]} is not placed")
+        taps.append((int(place.group(1)) / scale, int(place.group(2)) / scale))
+    if not taps:
+        raise ResultError(f"{path}: no {TAP_MASTER}")
+    return rows, taps
+
+
+def tap_reach(rows: list[Row], taps: list[tuple[float, float]], tap_width: float) -> float:
+    """The greatest distance from a point of a row to the nearest tap that ties the same well.
+
+    A well strip is shared by a row and the neighbour whose side of that well faces it, so a
+    tap in either ties it. A tap in the neighbour counts one row height away, the most that
+    the two diffusions can lie apart across the shared edge.
+    """
+    by_y = {round(r.y, 3): r for r in rows}
+    taps_by_y: dict[float, list[tuple[float, float]]] = {}
+    for x, y in taps:
+        key = round(y, 3)
+        if key not in by_y:
+            raise ResultError(f"tap at {x:.3f},{y:.3f} lies on no row")
+        taps_by_y.setdefault(key, []).append((x, x + tap_width))
+    worst = 0.0
+    for row in rows:
+        for well in ("nwell", "pwell"):
+            side = row.well_side(well)
+            near = [(span, 0.0) for span in taps_by_y.get(round(row.y, 3), [])]
+            other_y = round(row.y + row.height if side == "top" else row.y - row.height, 3)
+            other = by_y.get(other_y)
+            if other is not None and other.well_side(well) != side:
+                near += [(span, row.height) for span in taps_by_y.get(other_y, [])]
+            if not near:
+                return math.inf
+            steps = int(round((row.x1 - row.x0) / STEP_UM))
+            for i in range(steps + 1):
+                x = row.x0 + i * STEP_UM
+                best = min(math.hypot(max(0.0, a - x, x - b), dy) for (a, b), dy in near)
+                worst = max(worst, best)
+    return worst
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="block/result.py",
+                                     description="read a finished ORFS run of an ebrix_sc7t block")
+    parser.add_argument("work", type=Path, help="the run's WORK_HOME")
+    parser.add_argument("design", help="DESIGN_NAME")
+    parser.add_argument("--tap-lef", type=Path, required=True, help="the tap cell's LEF (width, row height)")
+    parser.add_argument("--tech", type=Path, required=True, help="the kit's Magic tech file (LU.2, LU.3)")
+    args = parser.parse_args(argv)
+    folders = Folders.of(args.work, args.design)
+    try:
+        violations = route_violations(folders)
+        values = figures(folders)
+        limit = latchup_limit(args.tech)
+        tap_width, row_height = lef_size(args.tap_lef)
+        rows, taps = read_def(folders.results / "6_final.def", row_height)
+        reach = tap_reach(rows, taps, tap_width)
+    except ResultError as exc:
+        print(f"block: {exc}", file=sys.stderr)
+        return 2
+    for key, value in values.items():
+        print(f"{key} = {value:g}")
+    print(f"router_violations = {violations}")
+    print(f"tap_reach_um = {reach:.3f}")
+    failed = False
+    if violations:
+        print(f"block: the detailed router left {violations} violations", file=sys.stderr)
+        failed = True
+    if reach > limit:
+        print(f"block: a point of a row lies {reach:.3f} um from a tap of its well, over {limit:g} um"
+              " (LU.2, LU.3)", file=sys.stderr)
+        failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

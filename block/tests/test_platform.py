@@ -1,0 +1,105 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+PLATFORM = ROOT / "block" / "platform" / "ebrix_sc7t"
+CELLS = ["inv_1", "buf_2", "tie_1", "tap_1", "fill_1", "fill_2"]
+LIBERTY = "ebrix_sc7t__tt_025C_1v80.lib"
+
+
+def library(tmp_path, cells=CELLS, liberty_cells=CELLS):
+    """A library folder that holds each view the platform names; the flow is not run on it."""
+    lib = tmp_path / "lib"
+    for folder in ("lef", "gds", "lib", "techlef"):
+        (lib / folder).mkdir(parents=True)
+    (lib / "techlef" / "ebrix_sc7t.tlef").write_text("SITE ebrix_sc7t_site\nEND ebrix_sc7t_site\n")
+    for cell in cells:
+        (lib / "lef" / f"ebrix_sc7t__{cell}.lef").write_text(f"MACRO ebrix_sc7t__{cell}\n")
+        (lib / "gds" / f"ebrix_sc7t__{cell}.gds").write_bytes(b"")
+    groups = "".join(f'  cell ("ebrix_sc7t__{cell}") {{ area : 1; }}\n' for cell in liberty_cells)
+    (lib / "lib" / LIBERTY).write_text(f"library (ebrix_sc7t__tt_025C_1v80) {{\n{groups}}}\n")
+    return lib
+
+
+def parse(lib, tmp_path, **env):
+    """ORFS reads the design and the platform and prints one variable, as every flow step does first."""
+    environment = dict(os.environ, **env)
+    return subprocess.run(
+        ["make", "--no-print-directory", "-f", f"{environment['FLOW_HOME']}/Makefile",
+         f"DESIGN_CONFIG={ROOT}/block/sampler/config.mk", f"PLATFORM_DIR={PLATFORM}",
+         f"WORK_HOME={tmp_path}/work", f"EBRIX_LIB={lib}", "print-TAP_CELL_NAME"],
+        capture_output=True, text=True, env=environment)
+
+
+def test_a_complete_library_is_read(tmp_path):
+    done = parse(library(tmp_path), tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "TAP_CELL_NAME: ebrix_sc7t__tap_1" in done.stdout
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_missing_lef_stops_the_flow(tmp_path, cell):
+    lib = library(tmp_path)
+    (lib / "lef" / f"ebrix_sc7t__{cell}.lef").unlink()
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0
+    assert f"ebrix_sc7t__{cell}.lef is missing" in done.stderr
+
+
+def test_a_missing_gds_stops_the_flow(tmp_path):
+    lib = library(tmp_path)
+    (lib / "gds" / "ebrix_sc7t__fill_2.gds").unlink()
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0 and "ebrix_sc7t__fill_2.gds is missing" in done.stderr
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_cell_missing_from_liberty_stops_the_flow(tmp_path, cell):
+    lib = library(tmp_path, liberty_cells=[c for c in CELLS if c != cell])
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0
+    assert f"has no cell ebrix_sc7t__{cell}" in done.stderr
+
+
+def test_a_cell_whose_name_only_begins_another_is_not_taken_for_it(tmp_path):
+    lib = library(tmp_path, liberty_cells=[c for c in CELLS if c != "fill_1"] + ["fill_12"])
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0 and "has no cell ebrix_sc7t__fill_1" in done.stderr
+
+
+def test_a_missing_liberty_file_stops_the_flow(tmp_path):
+    lib = library(tmp_path)
+    (lib / "lib" / LIBERTY).unlink()
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0 and f"{LIBERTY} is missing" in done.stderr
+
+
+def test_a_missing_kit_stops_the_flow(tmp_path):
+    done = parse(library(tmp_path), tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert done.returncode != 0 and "sky130_fd_sc_hd__nom.tlef is missing" in done.stderr
+
+
+def test_an_empty_pdk_root_stops_the_flow(tmp_path):
+    done = parse(library(tmp_path), tmp_path, PDK_ROOT="")
+    assert done.returncode != 0 and "PDK_ROOT is not set" in done.stderr
+
+
+@pytest.mark.parametrize("env,says", [
+    ({"FLOW_HOME": ""}, "FLOW_HOME must name"),
+    ({"FLOW_HOME": "/nonexistent/flow"}, "FLOW_HOME must name"),
+    ({"PDK_ROOT": ""}, "PDK_ROOT must hold"),
+    ({"PDK_ROOT": "/nonexistent/pdk"}, "PDK_ROOT must hold"),
+])
+def test_make_block_stops_without_the_flow_or_the_kit(env, says):
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "block-inputs"],
+                          capture_output=True, text=True, env=dict(os.environ, **env))
+    assert done.returncode != 0 and says in done.stderr
+
+
+def test_make_block_finds_the_flow_and_the_kit():
+    done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "block-inputs"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
