@@ -1,7 +1,7 @@
 * inv_drive: output drive of ebrix_sc7t__inv_1 (Magic-extracted, from `signoff extract`)
 * beside sky130_fd_sc_hd__inv_1 (the kit's netlist), tt, 25 C, 1.80 V.
 * Pull-down: A high, Y held at 0.90 V; pull-up: A low, Y held at 0.90 V.
-* Run: make drive (ngspice -b in build/drive with the kit's spinit as .spiceinit).
+* Run: make drive-inv (ngspice -b in build/drive-inv, the kit's spinit and one thread in .spiceinit).
 .lib "PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "ROOT/build/extracted/ebrix_sc7t__inv_1.spice"
 .include "PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -79,3 +79,50 @@ def test_fet_licons_keep_licon5c_in_the_device():
 def test_fet_refuses_a_width_under_the_standard_cell_minimum():
     with pytest.raises(ValueError, match="diff/tap.2"):
         fet("n", 0.355)
+
+
+def _gaps_licon_to_gate(f):
+    licons = _boxes(f.cell, "licon")
+    gates = _boxes(f.cell, "poly")
+    return min(min(abs(l[0][0] - g[1][0]), abs(g[0][0] - l[1][0])) for l in licons for g in gates)
+
+
+@pytest.mark.parametrize("rule_name,gap", [("licon.11", 0.055), ("licon.11a", 0.05)])
+def test_fet_spaces_licons_from_gates_by_the_rule_named(rule_name, gap):
+    assert _gaps_licon_to_gate(fet("n", 0.42, gate_to_contact=rule_name)) == pytest.approx(gap, abs=1e-9)
+
+
+def test_fet_refuses_an_unknown_licon_to_gate_rule():
+    with pytest.raises(ValueError, match="no licon-to-gate rule"):
+        fet("n", 0.42, gate_to_contact="licon.12")
+
+
+@pytest.mark.parametrize("trim", ["l", "r", "lr"])
+def test_trimmed_end_stops_poly7_past_its_gate(trim):
+    f = fet("n", 0.42, fingers=2, contacts="-c-", trim=trim)
+    (diff,) = _boxes(f.cell, "diff")
+    gates = sorted(_boxes(f.cell, "poly"))
+    left = gates[0][0][0] - diff[0][0]
+    right = diff[1][0] - gates[-1][1][0]
+    assert left == pytest.approx(0.25 if "l" in trim else 0.265, abs=1e-9)
+    assert right == pytest.approx(0.25 if "r" in trim else 0.265, abs=1e-9)
+    assert f.points["length"] == pytest.approx(diff[1][0] - diff[0][0], abs=1e-9)
+
+
+@pytest.mark.parametrize("contacts,trim", [("cc-", "l"), ("-cc", "r"), ("-c-", "x")])
+def test_trim_refuses_a_contacted_end_or_an_unknown_side(contacts, trim):
+    with pytest.raises(ValueError, match="trim"):
+        fet("n", 0.42, fingers=2, contacts=contacts, trim=trim)
+
+
+# buf_2 leaves 0.08 um between its A gate and the output diffusion
+@pytest.mark.parametrize("poly4,raises", [(0.08, False), (0.085, True)])
+def test_buf_2_guards_poly4(monkeypatch, poly4, raises):
+    from ebrix.cells import buf
+    real = buf.rule
+    monkeypatch.setattr(buf, "rule", lambda n: poly4 if n == "poly.4" else real(n))
+    if raises:
+        with pytest.raises(ValueError, match="poly.4"):
+            buf.draw()
+    else:
+        buf.draw()

@@ -93,7 +93,7 @@ def lef_offgrid(library: Library) -> list[Finding]:
                 continue
             points = _offgrid_points(db.Region(cell.lef.cell.begin_shapes_rec(layer)), grid)
             if points:
-                where = "SIZE" if name == LEF_OUTLINE else f"LEF {name}"
+                where = "LEF SIZE" if name == LEF_OUTLINE else f"LEF {name}"
                 out.append(_offgrid_finding(cell.name, where, points, LEF_DBU, grid_um, "lef-offgrid"))
     return out
 
@@ -159,20 +159,20 @@ def lef_sizes(library: Library) -> list[Finding]:
 def vertical_bars(region: db.Region) -> list[db.Box]:
     """The region's maximal vertical rectangles.
 
-    Each polygon is cut into vertical trapezoids, whose top and bottom lie on the
-    polygon's edges; the rectangle inside each is kept, and rectangles that share a
-    side and the same span in y are joined.
+    The region is cut at every vertex's x into slabs; in a slab each piece runs
+    from one edge of the region to the next in y, and the rectangle inside it is
+    kept. Rectangles that share a side and the same span in y are joined.
     """
     pieces: dict[tuple[int, int], list[tuple[int, int]]] = defaultdict(list)
-    for polygon in region.merged().each():
-        for part in polygon.decompose_trapezoids(db.Polygon.TD_vtrapezoids):
-            points = list(part.each_point())
-            left = min(p.x for p in points)
-            right = max(p.x for p in points)
-            if left == right:
+    merged = region.merged()
+    box = merged.bbox()
+    xs = sorted({point.x for polygon in merged.each() for point in polygon.each_point_hull()})
+    for left, right in zip(xs, xs[1:]):
+        for part in (merged & db.Region(db.Box(left, box.bottom, right, box.top))).each():
+            ys_left = [p.y for p in part.each_point_hull() if p.x == left]
+            ys_right = [p.y for p in part.each_point_hull() if p.x == right]
+            if not ys_left or not ys_right:
                 continue
-            ys_left = [p.y for p in points if p.x == left]
-            ys_right = [p.y for p in points if p.x == right]
             bottom = max(min(ys_left), min(ys_right))
             top = min(max(ys_left), max(ys_right))
             if top > bottom:
@@ -188,7 +188,7 @@ def vertical_bars(region: db.Region) -> list[db.Box]:
                 bars.append(db.Box(left, bottom, right, top))
                 left, right = a, b
         bars.append(db.Box(left, bottom, right, top))
-    return sorted(bars, key=lambda box: (box.left, box.bottom, box.right, box.top))
+    return sorted(bars, key=lambda bar: (bar.left, bar.bottom, bar.right, bar.top))
 
 
 def tallest_bars(bars: list[db.Box]) -> list[db.Box]:
@@ -214,7 +214,21 @@ def off_track(bar: db.Box, x0: int, pitch: int, offset: int) -> tuple[int, int]:
     return twice - 2 * pitch * k, x0 + offset + k * pitch
 
 
-# A pin's shapes are its label's shapes on li1's pin purpose (67/16): ebrix_sc7t
+def lef_li1_pins(cell: LibraryCell) -> set[str]:
+    if cell.lef is None:
+        return set()
+    layer = cell.lef.layout.find_layer(db.LayerInfo("li1.PIN"))
+    if layer is None:
+        return set()
+    names = set()
+    for shape in cell.lef.cell.shapes(layer).each():
+        name = shape.property(1)
+        if name is not None:
+            names.add(str(name))
+    return names
+
+
+# a pin's shapes are its label's shapes on li1's pin purpose (67/16): ebrix_sc7t
 # draws the whole bar there, sky130_fd_sc_hd a 0.17 um square at each access
 # point. The pin's vertical bar is the tallest of their maximal vertical
 # rectangles; where several are equally tall, each of them is held.
@@ -228,17 +242,21 @@ def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
         layout, gds_cell = cell.gds.layout, cell.gds.cell
         dbu = layout.dbu
         label_layer = layout.find_layer(*profile.li1_label)
-        if label_layer is None:
-            continue
         labels: dict[str, list[db.Text]] = defaultdict(list)
-        for shape in gds_cell.shapes(label_layer).each():
-            if shape.is_text():
-                labels[shape.text.string].append(shape.text)
+        if label_layer is not None:
+            for shape in gds_cell.shapes(label_layer).each():
+                if shape.is_text():
+                    labels[shape.text.string].append(shape.text)
+        for name in sorted(lef_li1_pins(cell) - set(labels)):
+            out.append(Finding(CHECK, cell.name, "no-pin-label",
+                               "LEF PIN on li1 has no li1 label in the GDS, so its bar is not held", pin=name))
         if not labels:
             continue
         pin_layer = layout.find_layer(*profile.li1_pin)
         shapes = db.Region(gds_cell.begin_shapes_rec(pin_layer)) if pin_layer is not None else db.Region()
         shapes.merge()
+        li1_layer = layout.find_layer(*profile.li1)
+        li1 = db.Region(gds_cell.begin_shapes_rec(li1_layer)) if li1_layer is not None else db.Region()
         pitch = steps(pitch_um, dbu, "the li1 x pitch")
         offset = steps(offset_um, dbu, "the li1 x offset")
         x0 = cell_x0(cell, dbu)
@@ -251,7 +269,18 @@ def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
                 out.append(Finding(CHECK, cell.name, "no-pin-shape", f"label on no li1 pin shape ({ln}/{dt})",
                                    pin=name, at=(first.x * dbu, first.y * dbu)))
                 continue
-            for bar in tallest_bars(vertical_bars(hit)):
+            bare = hit - li1
+            if not bare.is_empty():
+                box = bare.bbox()
+                out.append(Finding(CHECK, cell.name, "pin-off-li1",
+                                   f"pin shape reaches {um(min(box.width(), box.height()) * dbu)} um past its li1",
+                                   pin=name, at=(box.left * dbu, box.bottom * dbu)))
+            bars = tallest_bars(vertical_bars(hit))
+            if not bars:
+                box = hit.bbox()
+                out.append(Finding(CHECK, cell.name, "pin-off-track", "no vertical rectangle in its pin shapes",
+                                   pin=name, at=(box.center().x * dbu, box.center().y * dbu)))
+            for bar in bars:
                 twice, track = off_track(bar, x0, pitch, offset)
                 if twice:
                     out.append(Finding(CHECK, cell.name, "pin-off-track",

@@ -56,6 +56,7 @@ _RULES = [
     Rule("diff/tap.11", 0.13, "P tap spacing to nwell"),
     Rule("poly.1a", 0.15, "poly width"),
     Rule("poly.2", 0.21, "poly spacing"),
+    Rule("poly.4", 0.075, "poly spacing to diffusion, a gate's own diffusion aside"),
     Rule("poly.7", 0.25, "diffusion extension past a gate"),
     Rule("poly.8", 0.13, "poly extension past a gate (endcap)"),
     Rule("licon.1", 0.17, "licon width (square)"),
