@@ -81,6 +81,9 @@ def figures(folders: Folders) -> dict[str, float]:
         "utilisation": metric(final, "finish__design__instance__utilization", final_path),
         "instances": metric(final, "finish__design__instance__count", final_path),
         "wire_length_um": metric(route, "detailedroute__route__wirelength", route_path),
+        "antenna_nets": metric(route, "detailedroute__antenna__violating__nets", route_path),
+        "setup_slack_ns": metric(final, "finish__timing__setup__ws", final_path),
+        "hold_slack_ns": metric(final, "finish__timing__hold__ws", final_path),
     }
 
 

@@ -50,10 +50,12 @@ def make_run(tmp_path, violations_listed=0, violations_counted=0, rows=((0.0, "N
         folder.mkdir(parents=True)
     (folders.reports / "5_route_drc.rpt").write_text(VIOLATION * violations_listed)
     (folders.logs / "5_2_route.json").write_text(json.dumps({
-        "detailedroute__route__drc_errors": violations_counted, "detailedroute__route__wirelength": 479}))
+        "detailedroute__route__drc_errors": violations_counted, "detailedroute__route__wirelength": 479,
+        "detailedroute__antenna__violating__nets": 0}))
     (folders.logs / "6_report.json").write_text(json.dumps({
         "finish__design__die__area": 1401.34, "finish__design__core__area": 788.256,
-        "finish__design__instance__utilization": 0.293, "finish__design__instance__count": 75}))
+        "finish__design__instance__utilization": 0.293, "finish__design__instance__count": 75,
+        "finish__timing__setup__ws": 0.7, "finish__timing__hold__ws": 1.2}))
     (folders.results / "6_final.def").write_text(def_text(rows, taps))
     (tmp_path / "sky130A.tech").write_text(TECH)
     (tmp_path / "tap.lef").write_text(TAP_LEF)
