@@ -144,3 +144,62 @@ In `make test` at commit 3902d8c, signoff's arcs check reran ngspice at one grid
 point of each delay and slew table, for the energy at one point and for the input
 capacitance, at both corners. Every delay, slew and energy of inv_1 it compared lay
 within 0.5% of the tables, and the input capacitance within 0.1%.
+
+## Routed block
+
+block/platform/ebrix_sc7t is an OpenROAD-flow-scripts platform that holds only
+ebrix_sc7t's cells. It reads the kit's technology LEF
+(sky130_fd_sc_hd__nom.tlef) for the routing layers and vias, our own
+lib/techlef/ebrix_sc7t.tlef for the site, and lib/lef, lib/gds and the
+tt_025C_1v80 Liberty for the cells. Its routing grid comes from tracks.toml
+through ebrix's own reader. The power grid puts met1 followpins of 0.48 um on the
+cells' rails, under met4 and met5 straps of 1.6 um. The flow places tap_1 by
+tapcell's checkerboard at 13.8 um (30 sites), fills with fill_1 and fill_2,
+buffers and builds clock trees with buf_2 and ties constants to tie_1. It takes
+its layer and via RC figures from ORFS's sky130hd platform by path, as the metal
+stack is the same.
+
+block/sampler holds every row cell. It is combinational until the library has a
+flip-flop: q is d inverted in reversed bit order, e echoes d, and id is the
+constant 1010. Its SDC times the ports against a virtual clock of 2.0 ns with
+0.5 ns of input and of output delay. Synthesis maps it to ebrix_sc7t's cells
+only; the resizer then replaces synthesis's 20 buffers by 48 buf_2 at the ports.
+repair_design and CTS run, but repair_design finds nothing to mend and CTS finds
+no clock net.
+
+`make block` runs the flow from a clean build/block/sampler and then
+block/result.py. It stops with a message when FLOW_HOME or PDK_ROOT is missing or
+when a cell's LEF, GDS or Liberty is absent. It fails when the detailed router
+leaves a violation, when the router's report and its metric disagree or cannot be
+read, and when a point of a row lies farther from a tap that ties its well than
+LU.2 and LU.3 allow (15 um, read from the kit's Magic tech file). A well strip is
+shared by two rows, so a tap in the neighbouring row counts, one row height away.
+signoff's routed check is the block's LVS: ORFS's own `make lvs` fails as
+installed.
+
+Run: `taskset -c 0,1 make test` (`make block` with NUM_CORES=2, then pytest and
+signoff), commit 2b91e2f. Tools: OpenROAD 26Q2, Yosys 0.69, KLayout 0.30.8.
+Timing figures are OpenSTA's at tt_025C_1v80 with OpenRCX parasitics.
+
+| figure | value |
+| --- | --- |
+| flow wall time, 2 cores (s) | 34 |
+| die area (um2) | 853.9 (27.60 x 30.94 um) |
+| core area (um2) | 394.1 (18.40 x 21.42 um, 40 sites by 9 rows) |
+| utilisation of the core | 71.4% |
+| cells | 48 buf_2, 16 inv_1, 4 tie_1, 5 tap_1, 19 fill_1, 42 fill_2 |
+| wire length after detailed routing (um) | 575 |
+| detailed router violations | 0 |
+| nets with an antenna violation | 0 |
+| worst setup slack, worst hold slack (ns) | 0.694, 1.209 |
+| farthest point of a row from a tap of its well (um) | 14.004 |
+
+In the same run signoff's routed check found every row cell as now drawn, no
+violation in Magic's or KLayout's DRC deck and 328 devices matching in LVS, and
+signoff's last line was SIGNOFF PASS. The whole `make test` took 65 s.
+
+The farthest point from a tap is a row end, one tap distance along from a tap in
+the neighbouring row and one row height across. Between the first and the last
+row tapcell puts a tap every two tap distances, so in this 18.4 um core the odd
+rows hold no tap of their own. The library has no antenna diode, so the flow
+cannot repair an antenna violation and only reports the count.
