@@ -103,3 +103,30 @@ def test_make_block_finds_the_flow_and_the_kit():
     done = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "block-inputs"],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def floorplan(tmp_path, tracks):
+    """ORFS from synthesis to the floorplan, where make_tracks.tcl runs, on the real library."""
+    return subprocess.run(
+        ["make", "--no-print-directory", "-f", f"{os.environ['FLOW_HOME']}/Makefile",
+         f"DESIGN_CONFIG={ROOT}/block/sampler/config.mk", f"PLATFORM_DIR={PLATFORM}",
+         f"WORK_HOME={tmp_path}/work", f"EBRIX_TRACKS={tracks}", "NUM_CORES=1", "2_1_floorplan"],
+        capture_output=True, text=True)
+
+
+def test_a_grid_without_a_routing_layer_stops_the_floorplan(tmp_path):
+    text = (ROOT / "tracks.toml").read_text()
+    head, tail = text.split("[layer.met5]")
+    tracks = tmp_path / "tracks.toml"
+    tracks.write_text(head)
+    done = floorplan(tmp_path, tracks)
+    assert done.returncode != 0
+    assert "gives no tracks for routing layer met5" in done.stdout + done.stderr
+
+
+def test_a_garbled_grid_stops_the_floorplan(tmp_path):
+    tracks = tmp_path / "tracks.toml"
+    tracks.write_text((ROOT / "tracks.toml").read_text().replace("[layer.li1]", "[layer.li1"))
+    done = floorplan(tmp_path, tracks)
+    assert done.returncode != 0
+    assert "not TOML" in done.stdout + done.stderr
