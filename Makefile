@@ -38,11 +38,9 @@ signoff: draw
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
-# the routed block comes before signoff, whose routed check reads it
-test:
-	$(MAKE) block
-	$(MAKE) pytest
-	$(MAKE) signoff
+# the routed block comes before signoff, whose routed check reads it; one draw serves all three
+.NOTPARALLEL: test
+test: block pytest signoff
 
 clean:
 	rm -rf build lib/gds

@@ -32,20 +32,23 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - Without a buffer, filler and tie cell the flow stops in repair_design and
        CTS, and unfilled gaps of one or two sites break nwell.2a.
      - medium
-     - Not built yet. buf_2, fill_1, fill_2 and tie_1 come before the routed
-       block.
-     - None yet. Pending rows ``brief:cell:buf_2``, ``brief:cell:fill_1``,
-       ``brief:cell:fill_2``, ``brief:cell:tie_1``, ``brief:block:sampler`` and
-       the signoff row ``ebrix_sc7t:routed:run``.
+     - buf_2, fill_1, fill_2 and tie_1 are drawn and characterised. The ORFS
+       platform block/platform/ebrix_sc7t names buf_2 for CTS_BUF_LIST and
+       MIN_BUF_CELL_AND_PORTS, tie_1 for both ties, and fill_1 and fill_2 as
+       FILL_CELLS.
+     - ``make block`` routes the sampler with repair_design and CTS on, with no
+       router violation, and signoff's routed check passes it (DRC in Magic and
+       KLayout, LVS of every device). The sampler has no clock net yet, so CTS
+       inserts no buffer.
    * - DR3
      - On a fresh clone nothing is built, and a wildcard pending row turns the
        verdict to OPEN over checks that judged nothing.
      - high
-     - ``make test`` draws every cell into lib/gds and build/lef, runs pytest,
-       then ``signoff run``, and fails on FAIL or ERROR. A pending row names
-       one check and one item, and a ``*`` stands only in a check whose items
-       are cell names, after the library's cell prefix, and over no built
-       cell. The block flow is not built yet.
+     - ``make test`` draws every cell into lib/gds and build/lef, routes the
+       sampler block, runs pytest, then ``signoff run``, and fails on FAIL or
+       ERROR. A pending row names one check and one item, and a ``*`` stands
+       only in a check whose items are cell names, after the library's cell
+       prefix, and over no built cell.
      - tests/test_pending.py, with rows over spec, abutment, rebuilt and logic
        items that must be refused and one over an unbuilt cell that must
        stand. ``.ci/run`` on a clean clone with an empty HOME.

@@ -11,7 +11,8 @@ doc/design_review.rst.
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
                   # draws ebrix_sc7t and runs `ebrix grid lib/` on it
-    make test     # the same build, then pytest, then signoff run signoff/ebrix_sc7t.toml
+    make test     # the same build, the routed sampler block through ORFS (make block),
+                  # pytest, then signoff run signoff/ebrix_sc7t.toml
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
@@ -32,7 +33,9 @@ longer matches the stamp in the Liberty header, so run it after a layout change.
   holds a row.
 - Magic, netgen, KLayout and ngspice (signoff calls them), and the SKY130 kit
   under `$PDK_ROOT` (sky130A).
-- Python 3.11 with venv; make.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout, for
+  `make block`; block/platform/ebrix_sc7t is our own platform for it.
+- Python 3.11 with venv; make; for ORFS, /usr/bin/python3 with PyYAML and /usr/bin/time.
 
 ## What is built
 
@@ -70,6 +73,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     lib/                          spice/ verilog/ lef/ techlef/ lib/ (gds/ drawn)
     signoff/                      ebrix_sc7t.toml, ebrix_sc7t.limits.toml (locked copy), pending
     tests/                        pytest; cases/ scripts that damage a built file; fixtures/ cut from the kit
-    tracks.toml                   the routing grid of ebrix_sc7t
+    tracks.toml                   the routing grid of ebrix_sc7t, read by ebrix and by the platform
+    block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), result.py
     bench/                        drive benches
     doc/                          library.md (datasheet), design_review.rst (the review table)
