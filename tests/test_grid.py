@@ -42,20 +42,6 @@ def case(script: str, *args) -> None:
     subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory) -> Path:
-    folder = tmp_path_factory.mktemp("drawn")
-    assert main(["draw", str(folder / "lib")]) == 0
-    shutil.copy(ROOT / "tracks.toml", folder / "tracks.toml")
-    return folder
-
-
-@pytest.fixture
-def ours(drawn, tmp_path) -> Path:
-    shutil.copytree(drawn, tmp_path / "project")
-    return tmp_path / "project" / "lib"
-
-
 def edit_gds(path: Path, change) -> None:
     layout = db.Layout()
     layout.read(str(path))
@@ -300,8 +286,8 @@ def test_json_lines(ours, capsys):
     assert (records[1]["x_um"], records[1]["y_um"]) == (1.385, 0.0)
 
 
-def test_module_entry_runs_the_tree_it_is_pointed_at(drawn):
-    result = subprocess.run([sys.executable, "-m", "ebrix", "grid", str(drawn / "lib")], capture_output=True,
+def test_module_entry_runs_the_tree_it_is_pointed_at(drawn_project):
+    result = subprocess.run([sys.executable, "-m", "ebrix", "grid", str(drawn_project / "lib")], capture_output=True,
                             text=True, env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
     assert (result.returncode, result.stdout) == (0, "")
 

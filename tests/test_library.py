@@ -29,20 +29,6 @@ def error_line(capsys, *args) -> str:
     return err[0]
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory) -> Path:
-    folder = tmp_path_factory.mktemp("drawn")
-    assert main(["draw", str(folder / "lib")]) == 0
-    shutil.copy(ROOT / "tracks.toml", folder / "tracks.toml")
-    return folder
-
-
-@pytest.fixture
-def ours(drawn, tmp_path) -> Path:
-    shutil.copytree(drawn, tmp_path / "project")
-    return tmp_path / "project" / "lib"
-
-
 @pytest.fixture
 def kit(tmp_path) -> Path:
     return write_library(tmp_path / "kit")
@@ -258,8 +244,8 @@ def test_garbled_or_wrong_tracks_exit_2(ours, capsys, text, says):
     assert says in error_line(capsys, ours)
 
 
-def test_no_tracks_file_for_our_profile_exits_2(tmp_path, drawn, capsys):
-    shutil.copytree(drawn / "lib", tmp_path / "lib")
+def test_no_tracks_file_for_our_profile_exits_2(tmp_path, drawn_project, capsys):
+    shutil.copytree(drawn_project / "lib", tmp_path / "lib")
     assert not any((folder / "tracks.toml").is_file() for folder in tmp_path.parents)
     assert "no tracks.toml" in error_line(capsys, tmp_path / "lib")
     code, out, _ = grid(capsys, tmp_path / "lib", "--tracks", ROOT / "tracks.toml")
