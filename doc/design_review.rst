@@ -123,8 +123,9 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        process pool and is not part of ``make test``. Each Liberty header
        stamps the sha256 of every cell's GDS and schematic. Staggered copies
        for setup and hold come with dff_ppc_1.
-     - ``make liberty JOBS=4`` on all six cells at two corners: 32 transients
-       and 16 operating points in 12 ngspice sessions, 88 s. The stamp tests in
+     - ``taskset -c 0,1 make liberty JOBS=2`` at commit e78b1f5 on all six cells
+       at two corners: 32 transients and 16 operating points in 12 ngspice
+       sessions, 113 s, and 116 s for the whole target. The stamp tests in
        tests/test_liberty.py, with one byte changed in a copy of a GDS and of a
        schematic. signoff's arcs check re-simulates the tables.
    * - DR10
