@@ -102,27 +102,31 @@ def _fits(length: int, unit: int) -> bool:
     return length > 0 and length % unit == 0
 
 
+def _whole_sites(name: str, box: db.Box, dbu: float, site, what: str, prefix: str, of: str) -> list[Finding]:
+    """A box a whole number of the site wide and high; `what` names the figure, `prefix` the rules."""
+    width = steps(site.width, dbu, f"site {site.name}: the width")
+    height = steps(site.height, dbu, f"site {site.name}: the height")
+    out = []
+    if not _fits(box.width(), width):
+        out.append(Finding(CHECK, name, f"{prefix}width-not-sites",
+                           f"{what} width {um(box.width() * dbu)} um is not a whole number of"
+                           f" {um(site.width)} um sites{of} ({box.width() / width:.3f})",
+                           at=(box.right * dbu, box.bottom * dbu)))
+    if not _fits(box.height(), height):
+        out.append(Finding(CHECK, name, f"{prefix}height-not-rows",
+                           f"{what} height {um(box.height() * dbu)} um is not a whole number of"
+                           f" {um(site.height)} um rows{of} ({box.height() / height:.3f})",
+                           at=(box.left * dbu, box.top * dbu)))
+    return out
+
+
 def boundary_sizes(library: Library) -> list[Finding]:
     """The GDS outline: a whole number of sites wide and of rows high."""
-    row = library.profile.row
     out = []
     for cell in library.cells.values():
         if cell.gds is None or cell.boundary is None:
             continue
-        dbu = cell.gds.layout.dbu
-        box = cell.boundary
-        width = steps(row.width, dbu, f"site {row.name}: the width")
-        height = steps(row.height, dbu, f"site {row.name}: the height")
-        if not _fits(box.width(), width):
-            out.append(Finding(CHECK, cell.name, "width-not-sites",
-                               f"boundary width {um(box.width() * dbu)} um is not a whole number of"
-                               f" {um(row.width)} um sites ({box.width() / width:.3f})",
-                               at=(box.right * dbu, box.bottom * dbu)))
-        if not _fits(box.height(), height):
-            out.append(Finding(CHECK, cell.name, "height-not-rows",
-                               f"boundary height {um(box.height() * dbu)} um is not a whole number of"
-                               f" {um(row.height)} um rows ({box.height() / height:.3f})",
-                               at=(box.left * dbu, box.top * dbu)))
+        out += _whole_sites(cell.name, cell.boundary, cell.gds.layout.dbu, library.profile.row, "boundary", "", "")
     return out
 
 
@@ -140,19 +144,7 @@ def lef_sizes(library: Library) -> list[Finding]:
                                f"MACRO has {said}; profile {profile.name} has"
                                f" {' '.join(s.name for s in profile.sites)}; the row site {profile.row.name} stands in"))
             site = profile.row
-        box = cell.lef.outline
-        width = steps(site.width, LEF_DBU, f"site {site.name}: the width")
-        height = steps(site.height, LEF_DBU, f"site {site.name}: the height")
-        if not _fits(box.width(), width):
-            out.append(Finding(CHECK, cell.name, "lef-width-not-sites",
-                               f"SIZE width {um(box.width() * LEF_DBU)} um is not a whole number of"
-                               f" {um(site.width)} um sites of {site.name} ({box.width() / width:.3f})",
-                               at=(box.right * LEF_DBU, box.bottom * LEF_DBU)))
-        if not _fits(box.height(), height):
-            out.append(Finding(CHECK, cell.name, "lef-height-not-rows",
-                               f"SIZE height {um(box.height() * LEF_DBU)} um is not a whole number of"
-                               f" {um(site.height)} um rows of {site.name} ({box.height() / height:.3f})",
-                               at=(box.left * LEF_DBU, box.top * LEF_DBU)))
+        out += _whole_sites(cell.name, cell.lef.outline, LEF_DBU, site, "SIZE", "lef-", f" of {site.name}")
     return out
 
 
