@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import os
 import random
 import re
 from pathlib import Path
@@ -10,21 +11,29 @@ import pytest
 
 from ebrix.cli import main
 from ebrix.cells import GENERATORS, inv, tap
+from ebrix.draw.antenna import areas
 from ebrix.draw.lef import LefError, lef_text, site_lef
 from ebrix.tech.sky130 import LAYERS, METALS, SC7T
 
 CELL = "X"
 PORTS = [("A", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
          ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND")]
-# two sites: li1 bars for A and Y, met1 rails, one li1 and one met1 shape with no label
+# two sites: li1 bars for A and Y, met1 rails, one li1 and one met1 shape with no label,
+# and one device at the top: A's licon reaches its gate, Y's licon its drain
 A_BAR = (0.145, 0.50, 0.315, 1.80)
-Y_BAR = (0.605, 0.50, 0.775, 1.80)
+Y_BAR = (0.605, 0.50, 0.775, 2.08)
 VGND_RAIL = (0.0, -0.24, 0.92, 0.24)
 VPWR_RAIL = (0.0, 2.14, 0.92, 2.62)
 LI1_FREE = (0.375, 0.50, 0.545, 0.90)
 MET1_FREE = (0.10, 1.12, 0.80, 1.26)
+DIFF = ("diff", (0.30, 1.90, 0.90, 2.10))
+GATE = ("poly", (0.45, 1.55, 0.60, 2.15))
+A_PAD = ("poly", (0.15, 1.55, 0.60, 1.73))
+A_LICON = ("licon", (0.19, 1.60, 0.27, 1.68))
+Y_LICON = ("licon", (0.65, 1.95, 0.73, 2.05))
+DEVICE = [DIFF, GATE, A_PAD, A_LICON, Y_LICON]
 SHAPES = [("li1", A_BAR), ("li1", Y_BAR), ("li1", LI1_FREE),
-          ("met1", VGND_RAIL), ("met1", VPWR_RAIL), ("met1", MET1_FREE)]
+          ("met1", VGND_RAIL), ("met1", VPWR_RAIL), ("met1", MET1_FREE)] + DEVICE
 LABELS = [("li1", "A", 0.23, 1.15), ("li1", "Y", 0.69, 1.15),
           ("met1", "VGND", 0.46, 0.0), ("met1", "VPWR", 0.46, 2.38)]
 
@@ -229,7 +238,9 @@ def _macro_line(lef: str, word: str) -> str:
 @pytest.mark.parametrize("direction", ["INPUT", "OUTPUT", "INOUT"])
 def test_direction_and_use_follow_the_port_list(tmp_path, direction):
     ports = [("A", direction, "SIGNAL")] + PORTS[1:]
-    block = _pin_block(lef_text(_gds(tmp_path / "x.gds"), CELL, ports), "A")
+    # a diffusion under the A bar, so that A holds a gate and a diffusion in every direction
+    shapes = SHAPES + [("diff", (0.15, 0.95, 0.31, 1.10)), ("licon", (0.19, 0.98, 0.27, 1.06))]
+    block = _pin_block(lef_text(_gds(tmp_path / "x.gds", shapes=shapes), CELL, ports), "A")
     assert f"DIRECTION {direction} ;" in block.split("\n")[0]
     assert "USE SIGNAL ;" in block
 
@@ -256,3 +267,106 @@ def test_site_is_the_specifications():
     assert "SITE ebrix_sc7t_site" in lines
     assert "SIZE 0.460 BY 2.380 ;" in lines
     assert "CLASS CORE ;" in lines and "SYMMETRY Y ;" in lines
+
+
+def _antenna(lef: str, pin: str) -> dict[str, str]:
+    return dict(re.findall(r"^    (ANTENNA\w+) (\S+) ;$", _pin_block(lef, pin), re.M))
+
+
+def test_antenna_of_the_fixture(tmp_path):
+    # gate 0.15 x 0.20 (poly column over the diffusion); drain 0.60..0.90 x 0.20
+    lef = lef_text(_gds(tmp_path / "x.gds"), CELL, PORTS)
+    assert _antenna(lef, "A") == {"ANTENNAGATEAREA": "0.030000"}
+    assert _antenna(lef, "Y") == {"ANTENNADIFFAREA": "0.060000"}
+    assert _antenna(lef, "VPWR") == {} and _antenna(lef, "VGND") == {}
+    # the kit's form: after USE, before PORT, with no LAYER
+    assert _pin_block(lef, "A").split("\n")[:4] == [
+        "    DIRECTION INPUT ;", "    USE SIGNAL ;", "    ANTENNAGATEAREA 0.030000 ;", "    PORT"]
+
+
+# Y's drain contact taken away; Y reaches the source instead, 0.30..0.45 x 0.20, through met1
+THROUGH_MET1 = [s for s in SHAPES if s != Y_LICON] + [
+    ("li1", (0.32, 1.92, 0.43, 2.08)), ("licon", (0.34, 1.95, 0.42, 2.05)),
+    ("mcon", (0.34, 1.95, 0.42, 2.05)), ("met1", (0.32, 1.92, 0.76, 2.08)),
+    ("mcon", (0.65, 1.95, 0.73, 2.05))]
+
+
+@pytest.mark.parametrize("shapes, labels, pin, figures", [
+    (THROUGH_MET1, LABELS, "Y", {"ANTENNADIFFAREA": "0.030000"}),
+    # a second Y label on the same net counts its diffusion once
+    (THROUGH_MET1, LABELS + [("li1", "Y", 0.375, 2.0)], "Y", {"ANTENNADIFFAREA": "0.030000"}),
+    # one grid step of poly over the diffusion is a gate: 0.15 x 0.005
+    ([s for s in SHAPES if s != GATE] + [("poly", (0.45, 1.55, 0.60, 1.905))], LABELS, "A",
+     {"ANTENNAGATEAREA": "0.000750"}),
+])
+def test_antenna_follows_the_nets(tmp_path, shapes, labels, pin, figures):
+    lef = lef_text(_gds(tmp_path / "x.gds", shapes=shapes, labels=labels), CELL, PORTS)
+    assert _antenna(lef, pin) == figures
+
+
+@pytest.mark.parametrize("drop, add, ports, msg", [
+    (A_LICON, [], PORTS, "X/A: no gate area"),
+    # the gate column stops on the diffusion's edge: no channel
+    (GATE, [("poly", (0.45, 1.55, 0.60, 1.90))], PORTS, "X/A: no gate area"),
+    (DIFF, [], PORTS, "X/A: no gate area"),
+    (Y_LICON, [], PORTS, "X/Y: no source or drain diffusion"),
+    (A_LICON, [], [("A", "INOUT", "SIGNAL")] + PORTS[1:], "X/A: no gate area and no diffusion"),
+])
+def test_signal_pin_with_no_antenna_area(tmp_path, drop, add, ports, msg):
+    shapes = [s for s in SHAPES if s != drop] + add
+    with pytest.raises(LefError, match=msg):
+        lef_text(_gds(tmp_path / "x.gds", shapes=shapes), CELL, ports)
+
+
+def test_met1_path_with_a_missing_mcon(tmp_path):
+    shapes = [s for s in THROUGH_MET1 if s != ("mcon", (0.65, 1.95, 0.73, 2.05))]
+    with pytest.raises(LefError, match="X/Y: no source or drain diffusion"):
+        lef_text(_gds(tmp_path / "x.gds", shapes=shapes), CELL, PORTS)
+
+
+# Hand figures from the generators' device sizes, with licon.1 0.17, licon.5a 0.04,
+# licon.11 0.055 and licon.11a 0.05 um from the kit's rule table:
+# inv_1   A: N 0.52 and P 0.79 gates of 0.15: (0.52 + 0.79) x 0.15 = 0.1965
+#         Y: drain from the gate to the diffusion end, licon.11 + licon.1 + licon.5a
+#            = 0.265 wide: 0.265 x (0.52 + 0.79) = 0.34715
+# buf_2   A: input N 0.42 and P 0.62 gates: (0.42 + 0.62) x 0.15 = 0.156
+#         X: the drain shared by the two output fingers, licon.11a + licon.1 + licon.11a
+#            = 0.27 wide: 0.27 x (0.52 + 0.79) = 0.3537
+# tie_1   HI: P drain 0.265 x 0.42 = 0.1113 and the N gate 0.42 x 0.15 = 0.063 it drives
+#         LO: N drain 0.265 x 0.42 = 0.1113 and the P gate 0.42 x 0.15 = 0.063
+@pytest.mark.parametrize("cell, pin, figures", [
+    ("inv_1", "A", {"ANTENNAGATEAREA": 0.1965}),
+    ("inv_1", "Y", {"ANTENNADIFFAREA": 0.34715}),
+    ("buf_2", "A", {"ANTENNAGATEAREA": 0.156}),
+    ("buf_2", "X", {"ANTENNADIFFAREA": 0.3537}),
+    ("tie_1", "HI", {"ANTENNAGATEAREA": 0.063, "ANTENNADIFFAREA": 0.1113}),
+    ("tie_1", "LO", {"ANTENNAGATEAREA": 0.063, "ANTENNADIFFAREA": 0.1113}),
+])
+def test_drawn_antenna_by_hand(drawn, cell, pin, figures):
+    lef = (drawn / "lef" / f"{SC7T.library}__{cell}.lef").read_text()
+    assert _antenna(lef, pin) == {k: f"{v:.6f}" for k, v in figures.items()}
+
+
+@pytest.mark.parametrize("name", [g.NAME for g in GENERATORS])
+def test_rails_carry_no_antenna(drawn, name):
+    lef = (drawn / "lef" / f"{name}.lef").read_text()
+    assert _antenna(lef, "VPWR") == {} and _antenna(lef, "VGND") == {}
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
+
+
+@pytest.mark.parametrize("cell, pin", [("inv_1", "A"), ("inv_1", "Y"), ("buf_2", "A"), ("buf_2", "X")])
+def test_counts_as_the_kit_does(cell, pin):
+    # the kit's own drawing, measured here, against the figure in the kit's LEF
+    name = f"sky130_fd_sc_hd__{cell}"
+    macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", (KIT / "lef" / "sky130_fd_sc_hd.lef").read_text(),
+                      re.M | re.S).group(1)
+    word, value = re.search(r"(ANTENNA\w+) (\S+) ;", _pin_block(macro, pin)).groups()
+    ly = db.Layout()
+    ly.read(str(KIT / "gds" / "sky130_fd_sc_hd.gds"))
+    top = ly.cell(name)
+    li1 = db.Region(top.begin_shapes_rec(ly.find_layer(*LAYERS["li1"])))
+    texts = db.Texts(top.begin_shapes_rec(ly.find_layer(*LAYERS["li1.label"]))).with_text(pin, False)
+    gate, diff = areas(ly, top, {pin: ("li1", li1.merged().interacting(texts))})[pin]
+    assert f"{gate if word == 'ANTENNAGATEAREA' else diff:.6f}" == value
