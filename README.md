@@ -54,7 +54,9 @@ its sky130_fd_sc_hd counterpart.
 `ebrix draw OUT_DIR` writes OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef and
 OUT_DIR/techlef/ebrix_sc7t.tlef. lib/spice holds the schematics, written apart
 from the layout; lib/verilog the models; lib/lef the LEF that `ebrix draw`
-writes (committed; signoff's rebuilt check compares it with a fresh one).
+writes (committed; signoff's rebuilt check compares it with a fresh one), with
+the gate and diffusion areas that each signal pin's net holds in the drawing as
+ANTENNAGATEAREA and ANTENNADIFFAREA.
 GDS is drawn into lib/gds by `make` and never committed.
 
 `ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
