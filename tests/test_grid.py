@@ -119,12 +119,13 @@ def test_gds_vertex_on_the_grid(ours, capsys, x, finding):
         assert out == []
 
 
-@pytest.mark.parametrize("x, angle, finding", [(0.002, 0, True), (0.005, 0, False), (0.005, 45, True)])
-def test_placement_on_the_grid(ours, capsys, x, angle, finding):
+@pytest.mark.parametrize("x, y, angle, finding", [(0.002, 0.5, 0, True), (0.005, 0.502, 0, True),
+                                                   (0.005, 0.5, 0, False), (0.005, 0.5, 45, True)])
+def test_placement_on_the_grid(ours, capsys, x, y, angle, finding):
     def change(layout, top):
         part = layout.create_cell("part")
         part.shapes(layout.layer(67, 20)).insert(db.Box(0, 0, 100, 100))
-        top.insert(db.DCellInstArray(part.cell_index(), db.DCplxTrans(1, angle, False, x, 0.5)))
+        top.insert(db.DCellInstArray(part.cell_index(), db.DCplxTrans(1, angle, False, x, y)))
     edit_gds(ours / "gds" / f"{INV}.gds", change)
     code, out = grid(capsys, ours)
     offgrid = [line for line in out if f"{INV} offgrid: instance of part" in line]
@@ -155,6 +156,24 @@ def test_pin_off_track_case(ours, capsys, pin, dx, grow, off):
     else:
         assert code == 1 and len(out) == 1
         assert out[0].startswith(f"grid {INV}/{pin} pin-off-track: vertical bar x {off} um is 0.005 um off")
+
+
+# a bar widened by one grid step on one side has its centre half a step off its track
+@pytest.mark.parametrize("left, right, finding", [(0.005, 0.0, True), (0.0, 0.005, True), (0.005, 0.005, False)])
+def test_pin_widened_on_one_side(ours, capsys, left, right, finding):
+    bar = db.Box(605, 750, 775, 1325)
+
+    def change(layout, top):
+        for layer in ((67, 20), (67, 16)):
+            shapes = top.shapes(layout.find_layer(*layer))
+            (shape,) = [s for s in shapes.each() if s.is_box() and s.box == bar]
+            shapes.replace(shape, db.Box(bar.left - round(left * 1000), bar.bottom,
+                                         bar.right + round(right * 1000), bar.top))
+    edit_gds(ours / "gds" / f"{INV}.gds", change)
+    code, out = grid(capsys, ours)
+    assert rules(out) == (["pin-off-track"] if finding else [])
+    if finding:
+        assert " um is 0.0025 um off the nearest li1 x-track, x 0.690 um" in out[0]
 
 
 def pin_library(tmp_path: Path, pins: list[tuple[str, list[tuple[float, float]]]],
@@ -251,6 +270,20 @@ def test_kit_cut_two_row_cell_passes_and_no_outline_cell_is_found(tmp_path, caps
     assert [(line.split()[1], rules([line])[0]) for line in out] == [
         (f"{TWO_ROWS}/A", "pin-off-track"), (f"{TWO_ROWS}/X", "pin-off-track"),
         (NO_OUTLINE, "no-boundary"), (f"{NO_OUTLINE}/VPB", "pin-off-track")]
+
+
+# the kit's GDS-only fill_2 sorts before its other cells; a cell with no LEF must not end the LEF scan
+@pytest.mark.parametrize("gds_only", ["a_gds_only_1", "z_gds_only_1"])
+def test_lef_offgrid_scan_passes_a_cell_with_no_lef(tmp_path, capsys, gds_only):
+    lib = write_library(tmp_path / "kit")
+    extra = gdstk.Library(unit=1e-6, precision=1e-9)
+    extra.new_cell(gds_only).add(gdstk.rectangle((0, 0), (0.46, 2.72), layer=235, datatype=4))
+    extra.write_gds(str(lib / "gds" / "extra.gds"))
+    lef = next((lib / "lef").glob("*.lef"))
+    lef.write_text(lef.read_text().replace("RECT 0.085 0.265 0.375 0.810", "RECT 0.085 0.265 0.377 0.810"))
+    code, out = grid(capsys, lib)
+    assert [line for line in out if "lef-offgrid" in line] == [
+        f"grid {NO_OUTLINE} lef-offgrid: 2 vertices on LEF li1.PIN off the 0.005 um grid, the first at 0.377,0.265 um"]
 
 
 @pytest.mark.parametrize("cell, finding", [(TWO_ROWS, False), (NO_OUTLINE, True)])
