@@ -66,6 +66,7 @@ def test_round_trip_through_liberty_parser(tmp_path):
     leakage = {group["when"]: group["value"] for group in inverter.get_groups("leakage_power")}
     assert leakage == {"!A": pytest.approx(1e-4), "A": pytest.approx(3e-3)}
     pins = {label(p): p for p in inverter.get_groups("pin")}
+    assert pins["A"]["capacitance"] == pytest.approx(0.00205)
     assert pins["A"]["rise_capacitance"] == pytest.approx(0.002)
     assert pins["A"]["fall_capacitance"] == pytest.approx(0.0021)
     assert pins["Y"]["function"] == "!A"
