@@ -121,6 +121,16 @@ def test_table_loads_at_their_limits():
         grid.table_loads(k[0])
 
 
+# where the kit's loads do not fit, every step of the series, the last one too, is one ratio (to 4 digits)
+@pytest.mark.parametrize("largest", [grid.KIT_LOADS[0] * grid.GAP * 1.5, grid.KIT_LOADS[5] * grid.GAP * 0.999,
+                                     grid.KIT_LOADS[6] * grid.GAP])
+def test_table_loads_keep_one_ratio_to_the_largest(largest):
+    loads = grid.table_loads(largest)
+    ratios = [b / a for a, b in zip(loads, loads[1:])]
+    assert len(loads) == grid.POINTS and loads[-1] == largest
+    assert ratios == pytest.approx([(largest / loads[0]) ** (1 / (grid.POINTS - 1))] * 6, rel=1e-3)
+
+
 @pytest.mark.parametrize("text,state,value", [
     ("!A", {"A": True}, False),
     ("(!A)", {"A": False}, True),
