@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -22,6 +23,33 @@ def test_transient_gives_the_rc_crossing(tmp_path):
     half = crossing(data[:, 0], data[:, 1], 0.5, True, 0, 5e-9)
     assert half == pytest.approx(R * C * math.log(2), rel=0.01)
     assert measures["half"] == pytest.approx(half, rel=0.01)
+
+
+# without wr_singlescale wrdata writes a time column before each vector
+def test_each_vector_has_its_own_column(tmp_path):
+    with Session(tmp_path, RC_DECK, name="rc") as session:
+        data, _ = session.transient([], 1e-12, 5e-9, 1e-12, ["v(in)", "v(out)"], "rc")
+    assert data.shape[1] == 3
+    assert data[-1, 1] == pytest.approx(1.0)
+    assert crossing(data[:, 0], data[:, 2], 0.5, True, 0, 5e-9) == pytest.approx(R * C * math.log(2), rel=0.01)
+
+
+class Canned(Session):
+    """Answers every command with the same lines, as ngspice would print them."""
+
+    def __init__(self, answer: list[str]):
+        super().__init__(Path("."), [])
+        self.answer = answer
+
+    def command(self, lines, what="a command"):
+        return self.answer
+
+
+@pytest.mark.parametrize("text", ["1.5e-12x", "-", "nan", "inf"])
+def test_a_value_that_is_no_number_raises(text):
+    assert Canned(["delay = 1.5e-12"]).values([], ["delay"]) == {"delay": 1.5e-12}
+    with pytest.raises(NgspiceError, match="where a"):
+        Canned([f"delay = {text}"]).values([], ["delay"])
 
 
 def test_a_failed_measure_raises(tmp_path):
@@ -79,6 +107,9 @@ def test_garbled_waveform_file_raises(tmp_path):
     with pytest.raises(NgspiceError, match="finite"):
         read_waveforms(path, 2)
     path.write_text("0 1\n1e-9 1\n")
+    with pytest.raises(NgspiceError, match="columns"):
+        read_waveforms(path, 2)
+    path.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(NgspiceError, match="columns"):
         read_waveforms(path, 2)
     path.write_text("0 1 x\n")
