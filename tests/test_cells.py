@@ -117,6 +117,52 @@ def test_drawn_devices_match_the_schematic(gen, tmp_path):
     assert drawn_devices(gds, gen.NAME) == _sizes(schematic_devices(SPICE / f"{gen.NAME}.spice"))
 
 
+def pin_contacts(gds: Path, name: str) -> dict[str, set[str]]:
+    """For each labelled pin, the licons its li1 and met1 reach: 'n' or 'p' on diffusion, 'gate' on poly."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    li1, mcon, met1, licon, poly, diff, nwell = (_region(ly, cell, x) for x in
+                                                 ("li1", "mcon", "met1", "licon", "poly", "diff", "nwell"))
+    kinds = {"n": (licon & diff) - nwell, "p": licon & diff & nwell, "gate": licon & poly}
+    out: dict[str, set[str]] = {}
+    for metal in ("li1", "met1"):
+        for shape in cell.shapes(ly.layer(*LAYERS[f"{metal}.label"])).each():
+            text = db.Texts(shape.text)
+            net = {"li1": db.Region(), "met1": db.Region()}
+            net[metal] = (li1 if metal == "li1" else met1).interacting(text)
+            # the net grows through mcon until no li1 or met1 shape joins it
+            while True:
+                vias = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
+                grown = {"li1": (net["li1"] + li1.interacting(vias)).merged(),
+                         "met1": (net["met1"] + met1.interacting(vias)).merged()}
+                if all(grown[m].count() == net[m].count() for m in net):
+                    break
+                net = grown
+            found = {kind for kind, region in kinds.items() if not (region & net["li1"]).is_empty()}
+            out[shape.text.string] = out.get(shape.text.string, set()) | found
+    return out
+
+
+def net_contacts(devices: list[dict]) -> dict[str, set[str]]:
+    """For each net of the schematic, what it meets: 'n' or 'p' as source or drain, 'gate'."""
+    out: dict[str, set[str]] = {}
+    for d in devices:
+        drain, gate, source, _ = d["nets"]
+        for net, kind in ((drain, d["kind"]), (source, d["kind"]), (gate, "gate")):
+            out.setdefault(net, set()).add(kind)
+    return out
+
+
+# each pin reaches the contacts its schematic net needs and no other: a pin bar on
+# another node's track, or on a track that meets no licon, is caught here before lvs
+@pytest.mark.parametrize("gen", GENERATORS, ids=lambda g: g.NAME)
+def test_each_pin_reaches_the_contacts_of_its_net(gen, tmp_path):
+    found = pin_contacts(_write(gen.draw(), tmp_path / f"{gen.NAME}.gds"), gen.NAME)
+    wanted = net_contacts(schematic_devices(SPICE / f"{gen.NAME}.spice"))
+    assert {pin: found.get(pin) for pin, _, _ in gen.PORTS} == {pin: wanted.get(pin, set()) for pin, _, _ in gen.PORTS}
+
+
 # a gate 0.42 um wide and 0.15 um long, with the current across x and across y
 @pytest.mark.parametrize("poly,diff", [
     ((0.30, -0.13, 0.45, 0.55), (0.0, 0.0, 0.75, 0.42)),
