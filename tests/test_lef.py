@@ -256,3 +256,11 @@ def test_site_is_the_specifications():
     assert "SITE ebrix_sc7t_site" in lines
     assert "SIZE 0.460 BY 2.380 ;" in lines
     assert "CLASS CORE ;" in lines and "SYMMETRY Y ;" in lines
+
+
+# the LEF's ORIGIN is 0 0: a boundary off the origin in either axis would offset the macro from its GDS
+@pytest.mark.parametrize("boundary", [(0.0, 0.005, 0.92, 2.385), (0.0, -0.005, 0.92, 2.375),
+                                      (0.005, 0.0, 0.925, 2.38)])
+def test_boundary_off_the_origin_in_either_axis(tmp_path, boundary):
+    with pytest.raises(LefError, match="X: the boundary does not start at the origin"):
+        lef_text(_gds(tmp_path / "x.gds", boundary=boundary), CELL, PORTS)
