@@ -370,3 +370,11 @@ def test_counts_as_the_kit_does(cell, pin):
     texts = db.Texts(top.begin_shapes_rec(ly.find_layer(*LAYERS["li1.label"]))).with_text(pin, False)
     gate, diff = areas(ly, top, {pin: ("li1", li1.merged().interacting(texts))})[pin]
     assert f"{gate if word == 'ANTENNAGATEAREA' else diff:.6f}" == value
+
+
+# the LEF's ORIGIN is 0 0: a boundary off the origin in either axis would offset the macro from its GDS
+@pytest.mark.parametrize("boundary", [(0.0, 0.005, 0.92, 2.385), (0.0, -0.005, 0.92, 2.375),
+                                      (0.005, 0.0, 0.925, 2.38)])
+def test_boundary_off_the_origin_in_either_axis(tmp_path, boundary):
+    with pytest.raises(LefError, match="X: the boundary does not start at the origin"):
+        lef_text(_gds(tmp_path / "x.gds", boundary=boundary), CELL, PORTS)
