@@ -49,13 +49,18 @@ clean:
 NUM_CORES ?= 2
 BLOCK_DESIGN := sampler
 BLOCK_WORK := $(CURDIR)/build/block/$(BLOCK_DESIGN)
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ebrix_sc7t/$(BLOCK_DESIGN)/base
+BLOCK_LIMITS := signoff/ebrix_sc7t.limits.toml
+BLOCK_CORNERS := import sys, tomllib; print(*(c["name"] for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]))
 block-inputs:
 	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || \
 	  { echo "block: FLOW_HOME must name ORFS's flow folder, the one with its Makefile (it is '$(FLOW_HOME)')" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
 	  { echo "block: PDK_ROOT must hold the kit's sky130A (it is '$(PDK_ROOT)')" >&2; exit 1; }
 
-# the platform's config.mk stops the flow when a cell's LEF, GDS or Liberty is missing
+# the platform's config.mk stops the flow when a cell's LEF, GDS or Liberty is missing; the
+# final design is then timed at each locked corner and checked for antennas, and a step that
+# fails leaves no report, which result.py fails on
 block: block-inputs draw
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
@@ -66,7 +71,16 @@ block: block-inputs draw
 	  WORK_HOME=$(BLOCK_WORK) EBRIX_PYTHON=$(CURDIR)/$(BIN)/python NUM_CORES=$(NUM_CORES) \
 	  finish > $(BLOCK_WORK)/flow.txt 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.txt; echo "block: the flow failed; its output is $(BLOCK_WORK)/flow.txt" >&2; exit 1; }; \
 	echo "flow_wall_time_s = $$(( $$(date +%s) - start ))" | tee $(BLOCK_WORK)/figures.txt
-	$(BIN)/python block/result.py $(BLOCK_WORK) $(BLOCK_DESIGN) \
+	for corner in $$($(BIN)/python -c '$(BLOCK_CORNERS)' $(BLOCK_LIMITS)); do \
+	  EBRIX_CORNER=$$corner EBRIX_LIBERTY=$(CURDIR)/lib/lib/ebrix_sc7t__$$corner.lib \
+	  EBRIX_RESULTS=$(BLOCK_RESULTS) EBRIX_DESIGN=$(BLOCK_DESIGN) EBRIX_REPORT=$(BLOCK_WORK)/timing_$$corner.txt \
+	  sta -no_init -no_splash -threads $(NUM_CORES) -exit block/timing.tcl > $(BLOCK_WORK)/timing_$$corner.log 2>&1 || \
+	  { tail -n 5 $(BLOCK_WORK)/timing_$$corner.log; echo "block: timing at $$corner failed; see $(BLOCK_WORK)/timing_$$corner.log" >&2; }; \
+	done
+	EBRIX_ODB=$(BLOCK_RESULTS)/6_final.odb EBRIX_REPORT=$(BLOCK_WORK)/antennas.txt \
+	  openroad -no_init -no_splash -threads $(NUM_CORES) -exit block/antennas.tcl > $(BLOCK_WORK)/antennas.log 2>&1 || \
+	  { tail -n 5 $(BLOCK_WORK)/antennas.log; echo "block: check_antennas failed; see $(BLOCK_WORK)/antennas.log" >&2; }
+	$(BIN)/python block/result.py $(BLOCK_WORK) $(BLOCK_DESIGN) --limits $(BLOCK_LIMITS) \
 	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --tap-lef lib/lef/ebrix_sc7t__tap_1.lef \
 	  | tee -a $(BLOCK_WORK)/figures.txt
 

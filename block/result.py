@@ -3,6 +3,7 @@ import json
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,10 @@ VARIANT = "base"
 TAP_MASTER = "ebrix_sc7t__tap_1"
 # step along a row for the tap reach: the kit's 0.005 um grid
 STEP_UM = 0.005
+TIMING_FIGURES = ("corner", "library", "unannotated_drivers", "unconstrained_endpoints",
+                  "setup_slack_ns", "hold_slack_ns")
+ANTENNA_FIGURES = ("antenna_violations", "antenna_gate_pins")
+NUMBER = re.compile(r"-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?")
 
 
 class ResultError(Exception):
@@ -19,6 +24,7 @@ class ResultError(Exception):
 
 @dataclass(frozen=True)
 class Folders:
+    work: Path
     logs: Path
     reports: Path
     results: Path
@@ -26,15 +32,30 @@ class Folders:
     @classmethod
     def of(cls, work: Path, design: str) -> "Folders":
         tail = Path(PLATFORM) / design / VARIANT
-        return cls(work / "logs" / tail, work / "reports" / tail, work / "results" / tail)
+        return cls(work, work / "logs" / tail, work / "reports" / tail, work / "results" / tail)
+
+    def timing(self, corner: str) -> Path:
+        return self.work / f"timing_{corner}.txt"
+
+    @property
+    def antennas(self) -> Path:
+        return self.work / "antennas.txt"
+
+
+def read_text(path: Path) -> str:
+    """The text of a report, or a ResultError that names it."""
+    try:
+        return path.read_text()
+    except OSError as exc:
+        raise ResultError(f"{path}: cannot read: {exc.strerror or exc}") from None
+    except UnicodeDecodeError:
+        raise ResultError(f"{path}: not text") from None
 
 
 def read_json(path: Path) -> dict:
     try:
-        data = json.loads(path.read_text())
-    except OSError as exc:
-        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as exc:
+        data = json.loads(read_text(path))
+    except json.JSONDecodeError as exc:
         raise ResultError(f"{path}: not JSON: {exc}") from None
     if not isinstance(data, dict):
         raise ResultError(f"{path}: not a JSON object")
@@ -51,14 +72,8 @@ def metric(data: dict, key: str, path: Path) -> float:
 def route_violations(folders: Folders) -> int:
     """The detailed router's violation count; its report and its metric must agree."""
     report = folders.reports / "5_route_drc.rpt"
-    try:
-        text = report.read_text()
-    except OSError as exc:
-        raise ResultError(f"{report}: cannot read: {exc.strerror}") from None
-    except UnicodeDecodeError:
-        raise ResultError(f"{report}: not text") from None
     listed = 0
-    for number, line in enumerate(text.splitlines(), 1):
+    for number, line in enumerate(read_text(report).splitlines(), 1):
         if line.startswith("violation type:"):
             listed += 1
         elif line.strip() and not line.startswith((" ", "\t")):
@@ -81,18 +96,92 @@ def figures(folders: Folders) -> dict[str, float]:
         "utilisation": metric(final, "finish__design__instance__utilization", final_path),
         "instances": metric(final, "finish__design__instance__count", final_path),
         "wire_length_um": metric(route, "detailedroute__route__wirelength", route_path),
-        "antenna_nets": metric(route, "detailedroute__antenna__violating__nets", route_path),
-        "setup_slack_ns": metric(final, "finish__timing__setup__ws", final_path),
-        "hold_slack_ns": metric(final, "finish__timing__hold__ws", final_path),
+        "router_antenna_nets": metric(route, "detailedroute__antenna__violating__nets", route_path),
     }
+
+
+def read_figures(path: Path, names: tuple[str, ...]) -> dict[str, str]:
+    """Lines of `name = value` from one of our Tcl scripts: each name once, no other line."""
+    found: dict[str, str] = {}
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        m = re.fullmatch(r"(\w+) = (\S+)", line)
+        if not m or m.group(1) not in names:
+            raise ResultError(f"{path}: line {number} is no figure: {line.strip()[:60]}")
+        if m.group(1) in found:
+            raise ResultError(f"{path}: {m.group(1)} twice")
+        found[m.group(1)] = m.group(2)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ResultError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def number(found: dict[str, str], name: str, path: Path) -> float:
+    if not NUMBER.fullmatch(found[name]):
+        raise ResultError(f"{path}: {name} is no number: {found[name][:30]}")
+    return float(found[name])
+
+
+def count(found: dict[str, str], name: str, path: Path) -> int:
+    if not re.fullmatch(r"[0-9]+", found[name]):
+        raise ResultError(f"{path}: {name} is no count: {found[name][:30]}")
+    return int(found[name])
+
+
+def locked_corners(limits: Path) -> list[str]:
+    """The corners of the project's locked limits, in their order."""
+    try:
+        data = tomllib.loads(read_text(limits))
+    except tomllib.TOMLDecodeError as exc:
+        raise ResultError(f"{limits}: not TOML: {exc}") from None
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise ResultError(f"{limits}: no [[corner]]")
+    names = []
+    for corner in corners:
+        name = corner.get("name") if isinstance(corner, dict) else None
+        if not isinstance(name, str) or not re.fullmatch(r"\w+", name):
+            raise ResultError(f"{limits}: a [[corner]] without a name")
+        if name in names:
+            raise ResultError(f"{limits}: corner {name} twice")
+        names.append(name)
+    return names
+
+
+@dataclass(frozen=True)
+class Timing:
+    setup_slack_ns: float
+    hold_slack_ns: float
+
+
+def corner_timing(folders: Folders, corner: str) -> Timing:
+    """Worst slack at one corner from block/timing.tcl, timed with that corner's Liberty and the SPEF."""
+    path = folders.timing(corner)
+    found = read_figures(path, TIMING_FIGURES)
+    if found["corner"] != corner:
+        raise ResultError(f"{path}: timed at {found['corner']}, not {corner}")
+    library = f"{PLATFORM}__{corner}"
+    if found["library"] != library:
+        raise ResultError(f"{path}: timed with the Liberty of {found['library']}, not {library}")
+    unannotated = count(found, "unannotated_drivers", path)
+    if unannotated:
+        raise ResultError(f"{path}: {unannotated} drivers have no extracted parasitics")
+    unconstrained = count(found, "unconstrained_endpoints", path)
+    if unconstrained:
+        raise ResultError(f"{path}: {unconstrained} endpoints have no required time")
+    return Timing(number(found, "setup_slack_ns", path), number(found, "hold_slack_ns", path))
+
+
+def antennas(folders: Folders) -> tuple[int, int]:
+    """check_antennas' violating nets on the final design, and the input pins that carry a gate area."""
+    found = read_figures(folders.antennas, ANTENNA_FIGURES)
+    return (count(found, "antenna_violations", folders.antennas),
+            count(found, "antenna_gate_pins", folders.antennas))
 
 
 def latchup_limit(tech: Path) -> float:
     """LU.2 and LU.3 from the kit's Magic tech file: the greatest diffusion to tap distance."""
-    try:
-        text = tech.read_text()
-    except OSError as exc:
-        raise ResultError(f"{tech}: cannot read: {exc.strerror}") from None
+    text = read_text(tech)
     values = {}
     for rule in ("LU.2", "LU.3"):
         found = set(re.findall(rf"must be < ([0-9.]+)um \({re.escape(rule)}\)", text))
@@ -120,11 +209,7 @@ class Row:
 
 def lef_size(path: Path) -> tuple[float, float]:
     """SIZE of the one MACRO in a LEF file."""
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
-    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.M)
+    sizes = re.findall(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", read_text(path), re.M)
     if len(sizes) != 1:
         raise ResultError(f"{path}: {len(sizes)} SIZE statements, not one")
     return float(sizes[0][0]), float(sizes[0][1])
@@ -132,10 +217,7 @@ def lef_size(path: Path) -> tuple[float, float]:
 
 def read_def(path: Path, site_height: float) -> tuple[list[Row], list[tuple[float, float]]]:
     """Rows and the taps' lower left corners from a DEF of ebrix_sc7t rows."""
-    try:
-        text = path.read_text()
-    except OSError as exc:
-        raise ResultError(f"{path}: cannot read: {exc.strerror}") from None
+    text = read_text(path)
     unit = re.search(r"UNITS DISTANCE MICRONS (\d+) ;", text)
     if not unit:
         raise ResultError(f"{path}: no UNITS DISTANCE MICRONS")
@@ -204,11 +286,14 @@ def main(argv: list[str]) -> int:
     parser.add_argument("design", help="DESIGN_NAME")
     parser.add_argument("--tap-lef", type=Path, required=True, help="the tap cell's LEF (width, row height)")
     parser.add_argument("--tech", type=Path, required=True, help="the kit's Magic tech file (LU.2, LU.3)")
+    parser.add_argument("--limits", type=Path, required=True, help="the project's locked limits (corners)")
     args = parser.parse_args(argv)
     folders = Folders.of(args.work, args.design)
     try:
         violations = route_violations(folders)
         values = figures(folders)
+        antenna_violations, gate_pins = antennas(folders)
+        timing = {corner: corner_timing(folders, corner) for corner in locked_corners(args.limits)}
         limit = latchup_limit(args.tech)
         tap_width, row_height = lef_size(args.tap_lef)
         rows, taps = read_def(folders.results / "6_final.def", row_height)
@@ -219,15 +304,29 @@ def main(argv: list[str]) -> int:
     for key, value in values.items():
         print(f"{key} = {value:g}")
     print(f"router_violations = {violations}")
+    print(f"antenna_violations = {antenna_violations}")
+    print(f"antenna_gate_pins = {gate_pins}")
+    for corner, slack in timing.items():
+        print(f"setup_slack_ns_{corner} = {slack.setup_slack_ns:g}")
+        print(f"hold_slack_ns_{corner} = {slack.hold_slack_ns:g}")
     print(f"tap_reach_um = {reach:.3f}")
-    failed = False
+    failed = []
     if violations:
-        print(f"block: the detailed router left {violations} violations", file=sys.stderr)
-        failed = True
+        failed.append(f"the detailed router left {violations} violations")
+    if values["router_antenna_nets"]:
+        failed.append(f"the detailed router left {values['router_antenna_nets']:g} nets"
+                      " with an antenna violation")
+    if antenna_violations:
+        failed.append(f"check_antennas finds {antenna_violations} nets with an antenna violation")
+    for corner, slack in timing.items():
+        for kind, value in (("setup", slack.setup_slack_ns), ("hold", slack.hold_slack_ns)):
+            if value < 0:
+                failed.append(f"{kind} slack at {corner} is {value:g} ns")
     if reach > limit:
-        print(f"block: a point of a row lies {reach:.3f} um from a tap of its well, over {limit:g} um"
-              " (LU.2, LU.3)", file=sys.stderr)
-        failed = True
+        failed.append(f"a point of a row lies {reach:.3f} um from a tap of its well, over {limit:g} um"
+                      " (LU.2, LU.3)")
+    for line in failed:
+        print(f"block: {line}", file=sys.stderr)
     return 1 if failed else 0
 
 

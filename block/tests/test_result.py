@@ -1,14 +1,22 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-spec = importlib.util.spec_from_file_location("block_result", ROOT / "block" / "result.py")
-result = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(result)
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+result = load("block_result", ROOT / "block" / "result.py")
 
 VIOLATION = """violation type: Short
 	srcs: net_a net_b
@@ -44,27 +52,43 @@ def def_text(rows, taps):
     return "\n".join(lines) + "\n"
 
 
-def make_run(tmp_path, violations_listed=0, violations_counted=0, rows=((0.0, "N", 40),), taps=((9.2, 0.0),)):
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
+
+
+def limits_text(corners):
+    return "".join(f'[[corner]]\nname = "{name}"\n' for name in corners)
+
+
+def timing_text(corner, setup="0.69422658", hold="1.2092943", unannotated=0, unconstrained=0):
+    return (f"corner = {corner}\nlibrary = ebrix_sc7t__{corner}\nunannotated_drivers = {unannotated}\n"
+            f"unconstrained_endpoints = {unconstrained}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n")
+
+
+def make_run(tmp_path, violations_listed=0, violations_counted=0, rows=((0.0, "N", 40),), taps=((9.2, 0.0),),
+             corners=CORNERS, antenna_violations=0, router_antenna_nets=0):
     folders = result.Folders.of(tmp_path / "work", "sampler")
     for folder in (folders.logs, folders.reports, folders.results):
         folder.mkdir(parents=True)
     (folders.reports / "5_route_drc.rpt").write_text(VIOLATION * violations_listed)
     (folders.logs / "5_2_route.json").write_text(json.dumps({
         "detailedroute__route__drc_errors": violations_counted, "detailedroute__route__wirelength": 479,
-        "detailedroute__antenna__violating__nets": 0}))
+        "detailedroute__antenna__violating__nets": router_antenna_nets}))
     (folders.logs / "6_report.json").write_text(json.dumps({
         "finish__design__die__area": 1401.34, "finish__design__core__area": 788.256,
-        "finish__design__instance__utilization": 0.293, "finish__design__instance__count": 75,
-        "finish__timing__setup__ws": 0.7, "finish__timing__hold__ws": 1.2}))
+        "finish__design__instance__utilization": 0.293, "finish__design__instance__count": 75}))
     (folders.results / "6_final.def").write_text(def_text(rows, taps))
+    for corner in corners:
+        folders.timing(corner).write_text(timing_text(corner))
+    folders.antennas.write_text(f"antenna_violations = {antenna_violations}\nantenna_gate_pins = 2\n")
     (tmp_path / "sky130A.tech").write_text(TECH)
     (tmp_path / "tap.lef").write_text(TAP_LEF)
+    (tmp_path / "limits.toml").write_text(limits_text(corners))
     return folders
 
 
 def main(tmp_path):
     return result.main([str(tmp_path / "work"), "sampler", "--tech", str(tmp_path / "sky130A.tech"),
-                        "--tap-lef", str(tmp_path / "tap.lef")])
+                        "--tap-lef", str(tmp_path / "tap.lef"), "--limits", str(tmp_path / "limits.toml")])
 
 
 def test_a_clean_run_passes_and_prints_its_figures(tmp_path, capsys):
@@ -72,6 +96,135 @@ def test_a_clean_run_passes_and_prints_its_figures(tmp_path, capsys):
     assert main(tmp_path) == 0
     out = capsys.readouterr().out
     assert "router_violations = 0" in out and "wire_length_um = 479" in out and "die_area_um2 = 1401.34" in out
+    assert "antenna_violations = 0" in out and "antenna_gate_pins = 2" in out
+    for corner in CORNERS:
+        assert f"setup_slack_ns_{corner} = 0.694227" in out and f"hold_slack_ns_{corner} = 1.20929" in out
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corners", [CORNERS, CORNERS[::-1]])
+def test_slack_just_below_zero_at_ss_only_fails_and_zero_passes(tmp_path, capsys, corners, kind):
+    folders = make_run(tmp_path, corners=corners)
+    folders.timing("ss_100C_1v60").write_text(timing_text("ss_100C_1v60", **{kind: "0.000"}))
+    assert main(tmp_path) == 0
+    assert f"{kind}_slack_ns_ss_100C_1v60 = 0" in capsys.readouterr().out
+    folders.timing("ss_100C_1v60").write_text(timing_text("ss_100C_1v60", **{kind: "-0.001"}))
+    assert main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert f"{kind}_slack_ns_ss_100C_1v60 = -0.001" in captured.out
+    assert f"{kind}_slack_ns_tt_025C_1v80 = " in captured.out
+    assert captured.err == f"block: {kind} slack at ss_100C_1v60 is -0.001 ns\n"
+
+
+def test_one_antenna_violation_fails(tmp_path, capsys):
+    make_run(tmp_path, antenna_violations=1)
+    assert main(tmp_path) == 1
+    assert "check_antennas finds 1 nets" in capsys.readouterr().err
+
+
+def test_one_antenna_violation_of_the_router_fails(tmp_path, capsys):
+    make_run(tmp_path, router_antenna_nets=1)
+    assert main(tmp_path) == 1
+    assert "router left 1 nets with an antenna violation" in capsys.readouterr().err
+
+
+def test_a_missing_antenna_report_fails(tmp_path, capsys):
+    folders = make_run(tmp_path)
+    folders.antennas.unlink()
+    assert main(tmp_path) == 2
+    assert "antennas.txt: cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("corners", [CORNERS, CORNERS[::-1]])
+def test_a_missing_corner_report_fails(tmp_path, capsys, corners):
+    folders = make_run(tmp_path, corners=corners)
+    folders.timing("ss_100C_1v60").unlink()
+    assert main(tmp_path) == 2
+    assert "timing_ss_100C_1v60.txt: cannot read" in capsys.readouterr().err
+
+
+def test_a_corner_of_the_limits_that_was_never_timed_fails(tmp_path, capsys):
+    make_run(tmp_path)
+    (tmp_path / "limits.toml").write_text(limits_text(CORNERS + ("ff_n40C_1v95",)))
+    assert main(tmp_path) == 2
+    assert "timing_ff_n40C_1v95.txt: cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, says", [
+    ("", "no [[corner]]"),
+    ("[[corner]]\nprocess = \"tt\"\n", "without a name"),
+    (limits_text(CORNERS[:1] * 2), "twice"),
+    ("[[corner]\nname = tt\n", "not TOML"),
+])
+def test_limits_without_corners_fail(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(result.ResultError, match=re.escape(says)):
+        result.locked_corners(path)
+
+
+def test_the_locked_corners_are_read_in_their_order():
+    assert result.locked_corners(ROOT / "signoff" / "ebrix_sc7t.limits.toml") == list(CORNERS)
+
+
+@pytest.mark.parametrize("line, says", [
+    ("setup_slack_ns = 0.5 ns", "line 5 is no figure"),
+    ("setup slack: 0.5", "line 5 is no figure"),
+    ("setup_slack_ns = ", "line 5 is no figure"),
+    ("setup_slack_ns = nan", "setup_slack_ns is no number"),
+    ("setup_slack_ns = inf", "setup_slack_ns is no number"),
+    ("setup_slack_ns = 1_0", "setup_slack_ns is no number"),
+    ("setup_slack_ns = 0x10", "setup_slack_ns is no number"),
+])
+def test_a_garbled_timing_line_fails(tmp_path, capsys, line, says):
+    folders = make_run(tmp_path)
+    text = timing_text("tt_025C_1v80").replace("setup_slack_ns = 0.69422658", line)
+    folders.timing("tt_025C_1v80").write_text(text)
+    with pytest.raises(result.ResultError, match=re.escape(says)):
+        result.corner_timing(folders, "tt_025C_1v80")
+    assert main(tmp_path) == 2
+
+
+@pytest.mark.parametrize("text, says", [
+    (timing_text("tt_025C_1v80").replace("hold_slack_ns = 1.2092943\n", ""), "no hold_slack_ns"),
+    (timing_text("tt_025C_1v80") + "hold_slack_ns = -1\n", "hold_slack_ns twice"),
+    (timing_text("tt_025C_1v80") + "worst_slack_ns = -1\n", "line 7 is no figure"),
+    (timing_text("ss_100C_1v60"), "timed at ss_100C_1v60"),
+    (timing_text("tt_025C_1v80").replace("library = ebrix_sc7t__tt", "library = ebrix_sc7t__ss"),
+     "with the Liberty of ebrix_sc7t__ss_025C_1v80"),
+    (timing_text("tt_025C_1v80", unannotated=1), "1 drivers have no extracted parasitics"),
+    (timing_text("tt_025C_1v80", unconstrained=2), "2 endpoints have no required time"),
+    (timing_text("tt_025C_1v80", unconstrained=-2), "unconstrained_endpoints is no count"),
+    (b"\xff\xfe", "not text"),
+])
+def test_a_timing_report_that_cannot_be_trusted_fails(tmp_path, text, says):
+    folders = make_run(tmp_path)
+    path = folders.timing("tt_025C_1v80")
+    path.write_bytes(text) if isinstance(text, bytes) else path.write_text(text)
+    with pytest.raises(result.ResultError, match=re.escape(says)):
+        result.corner_timing(folders, "tt_025C_1v80")
+    assert main(tmp_path) == 2
+
+
+@pytest.mark.parametrize("text, says", [
+    ("antenna_violations = 0\n", "no antenna_gate_pins"),
+    ("antenna_violations = none\nantenna_gate_pins = 0\n", "antenna_violations is no count"),
+    ("Found 0 net violations.\n", "line 1 is no figure"),
+])
+def test_a_garbled_antenna_report_fails(tmp_path, text, says):
+    folders = make_run(tmp_path)
+    folders.antennas.write_text(text)
+    with pytest.raises(result.ResultError, match=re.escape(says)):
+        result.antennas(folders)
+    assert main(tmp_path) == 2
+
+
+def test_a_folder_in_place_of_a_report_fails(tmp_path):
+    folders = make_run(tmp_path)
+    folders.antennas.unlink()
+    folders.antennas.mkdir()
+    with pytest.raises(result.ResultError, match="cannot read"):
+        result.antennas(folders)
 
 
 def test_one_violation_fails(tmp_path, capsys):
