@@ -314,6 +314,28 @@ def test_a_tap_in_the_row_that_shares_the_well_counts_one_row_away():
     assert result.tap_reach(rows, taps, 0.46) == pytest.approx(13.8)
 
 
+def test_a_row_without_taps_is_tied_from_its_neighbours_one_row_height_away():
+    # row 1 (FS) shares its nwell with row 0 and its pwell with row 2 and has no tap of its own;
+    # rows 0 and 2 have one tap each at x 0. Row 1's far end lies 9.2 - 0.46 = 8.74 um along
+    # and one row height, 2.38 um, across from either: sqrt(8.74^2 + 2.38^2) = sqrt(82.052)
+    rows = [result.Row(0.0, 9.2, 0.0, 2.38, "N"), result.Row(0.0, 9.2, 2.38, 2.38, "FS"),
+            result.Row(0.0, 9.2, 4.76, 2.38, "N")]
+    taps = [(0.0, 0.0), (0.0, 4.76)]
+    assert result.tap_reach(rows, taps, 0.46) == pytest.approx(9.0583, abs=1e-4)
+    assert result.tap_reach(rows[::-1], taps[::-1], 0.46) == pytest.approx(9.0583, abs=1e-4)
+
+
+def test_the_neighbour_row_case_rejects_a_tap_reach_that_counts_the_neighbour_at_no_distance(tmp_path):
+    bug = load("tap_reach_dy0", ROOT / "block" / "tests" / "cases" / "tap_reach_dy0.py")
+    bug.write(ROOT / "block" / "result.py", tmp_path / "result_dy0.py")
+    wrong = load("block_result_dy0", tmp_path / "result_dy0.py")
+    rows = [wrong.Row(0.0, 9.2, 0.0, 2.38, "N"), wrong.Row(0.0, 9.2, 2.38, 2.38, "FS"),
+            wrong.Row(0.0, 9.2, 4.76, 2.38, "N")]
+    reach = wrong.tap_reach(rows, [(0.0, 0.0), (0.0, 4.76)], 0.46)
+    assert reach == pytest.approx(8.74)
+    assert reach != pytest.approx(9.0583, abs=1e-4)
+
+
 def test_the_worst_row_is_found_in_both_orders():
     near = result.Row(0.0, 9.2, 0.0, 2.38, "N")
     far = result.Row(0.0, 18.4, 4.76, 2.38, "N")
