@@ -5,8 +5,8 @@ import pytest
 
 from ebrix.cells import by_name
 from ebrix.char import grid
-from ebrix.char.characterise import (RETRIES, Bench, CharacterisationError, Sweep, combine, edge_pair, max_step,
-                                     slowest_slews)
+from ebrix.char.characterise import (LEAKAGE_ABSTOL, RETRIES, Bench, CharacterisationError, Sweep, combine, edge_pair,
+                                     resolved, slowest_slews)
 from ebrix.char.liberty import read_library
 from ebrix.char.logic import FunctionError, arcs, evaluate, parse
 from ebrix.char.reduce import Edge, NotSettled, ReductionError, crossing, edge, integral
@@ -289,10 +289,15 @@ def test_slowest_slews_take_either_edge():
     assert slowest_slews([2.5, 0.0], edges) == pytest.approx([2.5, 3.0])
 
 
-def test_max_step_limits():
-    assert max_step(1e-12) == 0.25e-12
-    assert max_step(50e-12) == pytest.approx(1e-12)
-    assert max_step(1e-9) == 5e-12
+@pytest.mark.parametrize("share,written", [(0.999, 0.0), (-0.999, 0.0), (1.001, 1.001), (0.0, 0.0)])
+def test_leakage_under_the_floor_is_zero(share, written):
+    floor = LEAKAGE_ABSTOL * VDD
+    assert resolved(share * floor, VDD) == pytest.approx(written * floor, rel=1e-12)
+
+
+def test_negative_leakage_past_the_floor_raises():
+    with pytest.raises(CharacterisationError, match="negative"):
+        resolved(-1.001 * LEAKAGE_ABSTOL * VDD, VDD)
 
 
 def test_views_need_their_files(tmp_path):

@@ -23,16 +23,17 @@ PROBE_HOLD = 20e-9
 RETRIES = 3
 LEAKAGE_GMIN = 1e-15
 DEFAULT_GMIN = 1e-12
-SIMULATOR_OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17 trtol=1 klu"
+ABSTOL = 1e-13
+LEAKAGE_ABSTOL = 1e-15
+SIMULATOR_OPTIONS = f".option method=gear reltol=1e-4 abstol={ABSTOL:g} chgtol=1e-17 trtol=1 klu"
+# tmax bounds only the flat stretches between edges: each ramp's corners are breakpoints, where
+# ngspice restarts at a tenth of the ramp, and trtol=1 keeps the step fine through the output edge.
+# A fiftieth of the ramp over the whole window cost 4.5 to 12 times as much for the same figures.
+MAX_STEP = 20e-12
 
 
 class CharacterisationError(RuntimeError):
     pass
-
-
-def max_step(ramp: float) -> float:
-    """Largest time step of a transient: a fiftieth of the input ramp, between 0.25 and 5 ps."""
-    return min(5e-12, max(0.25e-12, ramp / 50))
 
 
 @dataclass
@@ -166,7 +167,7 @@ class PairResult:
 
 
 def edge_pair(session: Session, bench: Bench, arc: Arc, side: dict[str, bool], positive: bool,
-              slew: float, loads: list[float], hold: float, label: str) -> PairResult:
+              slew: float, loads: list[float], hold: float, label: str, max_step: float = MAX_STEP) -> PairResult:
     """One transient with a rising then a falling ramp on the arc's pin, every copy loaded by its own load."""
     vdd = bench.corner.vdd
     ramp = slew / RAMP_SHARE
@@ -180,8 +181,7 @@ def edge_pair(session: Session, bench: Bench, arc: Arc, side: dict[str, bool], p
         alters = bench.hold_inputs(side)
         alters.append(bench.pwl(arc.pin, [(0, 0.0), (t0, 0.0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0.0)]))
         alters += bench.loads(arc.output, loads)
-        step = max_step(ramp)
-        data, _ = session.transient(alters, step, stop + LEAD, step, vectors, label)
+        data, _ = session.transient(alters, max_step, stop + LEAD, max_step, vectors, label)
         time = data[:, 0]
         source = data[:, column[f"v(in_{arc.pin.lower()})"]]
         windows = {"in_rise": (t0, t1), "in_fall": (t1, stop)}
@@ -256,8 +256,8 @@ def sweep(session: Session, bench: Bench, arc: Arc, a: int, slews: list[float], 
 
 
 def leakage(session: Session, bench: Bench) -> list[tuple[dict[str, bool], float]]:
-    """Power from every source, supplies and inputs, in each input state at a gmin of 1e-15."""
-    session.command([f"option gmin={LEAKAGE_GMIN:g}"], what="setting gmin for leakage")
+    """Power from every source, supplies and inputs, in each input state."""
+    session.command([f"option gmin={LEAKAGE_GMIN:g} abstol={LEAKAGE_ABSTOL:g}"], what="setting up for leakage")
     found = []
     cell = bench.cell
     for n, state in enumerate(states(cell.inputs)):
@@ -269,10 +269,19 @@ def leakage(session: Session, bench: Bench) -> list[tuple[dict[str, bool], float
             level = bench.corner.vdd if state[pin] else 0.0
             expressions[f"p_in_{pin.lower()}"] = f"{-level:g} * i({bench.source(pin)})"
         values = session.operating_point(bench.hold_inputs(state), expressions, what=f"leakage state {n}")
-        power = sum(values.values()) / bench.copies
-        found.append((state, power))
-    session.command([f"option gmin={DEFAULT_GMIN:g}"], what="restoring gmin")
+        found.append((state, resolved(sum(values.values()) / bench.copies, bench.corner.vdd)))
+    session.command([f"option gmin={DEFAULT_GMIN:g} abstol={ABSTOL:g}"], what="restoring the options")
     return found
+
+
+def resolved(power: float, vdd: float) -> float:
+    """A leakage under abstol times the supply is rounding residue, which differs from solver to solver: 0."""
+    floor = LEAKAGE_ABSTOL * vdd
+    if abs(power) < floor:
+        return 0.0
+    if power < 0:
+        raise CharacterisationError(f"a leakage of {power:.4g} W is negative beyond the solver's floor of {floor:.3g} W")
+    return power
 
 
 def combine(arc: Arc, sweeps: list[Sweep], loads: list[float], vdd: float,

@@ -161,7 +161,9 @@ class Session:
         result = self.values(lines, [m.split()[0] for m in measures], what=f"transient {label}")
         self.command(["destroy all"], what=f"clearing transient {label}")
         self.transients += 1
-        return read_waveforms(path, len(vectors)), result
+        data = read_waveforms(path, len(vectors))
+        path.unlink()
+        return data, result
 
 
 def read_waveforms(path: Path, count: int) -> np.ndarray:

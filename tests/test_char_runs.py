@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ebrix.cells import by_name
+from ebrix.char import characterise as char
+from ebrix.char import grid
+from ebrix.char.liberty import read_library
+from ebrix.char.logic import arcs
+from ebrix.char.views import cell_view, corners
+from ebrix.spice.ngspice import Session
+
+# these run ngspice on the netlists that `signoff extract` wrote into build/extracted (make characterise)
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = corners(ROOT / "signoff/ebrix_sc7t.limits.toml")
+DELAY_ABS, RELATIVE = 0.5e-12, 0.01
+
+
+def near(a: float, b: float, absolute: float = 0.0) -> bool:
+    return abs(a - b) <= max(absolute, RELATIVE * abs(b))
+
+
+def committed_loads(cell: str, corner: str) -> list[float]:
+    library = read_library(ROOT / f"lib/lib/ebrix_sc7t__{corner}.lib")
+    group = next(c for c in library.get_groups("cell") if c.args[0] == cell)
+    pin = next(p for p in group.get_groups("pin") if p.get_groups("timing"))
+    return [c * 1e-12 for c in pin.get_groups("timing")[0].get_group("cell_rise").get_array("index_2")[0]]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", ["ebrix_sc7t__inv_1", "ebrix_sc7t__buf_2"])
+def test_coarse_step_keeps_the_fine_step_figures(tmp_path, cell, corner):
+    """At the smallest input slew, every delay and slew of a table row with tmax 20 ps is within
+    0.5 ps or 1% of the same row with a fiftieth of the ramp over the whole window."""
+    view = cell_view(by_name()[cell], ROOT)
+    bench = char.Bench(view, CORNERS[corner], grid.POINTS)
+    (arc,) = arcs(view.inputs, dict(view.functions))
+    side, positive = arc.sides[0]
+    slew = grid.KIT_SLEWS[0] * char.NS
+    loads = committed_loads(cell, corner)
+    fine_step = slew / char.RAMP_SHARE / 50
+    assert char.MAX_STEP > 50 * fine_step
+    with Session(tmp_path, bench.deck()) as session:
+        coarse = char.edge_pair(session, bench, arc, dict(side), positive, slew, loads, char.HOLD, "coarse")
+        fine = char.edge_pair(session, bench, arc, dict(side), positive, slew, loads, char.HOLD, "fine",
+                              max_step=fine_step)
+    for k, (ours, reference) in enumerate(zip(coarse.edges, fine.edges)):
+        for key in ("rise", "fall"):
+            assert near(ours[key].delay, reference[key].delay, DELAY_ABS), (k, key, "delay")
+            assert near(ours[key].slew, reference[key].slew, DELAY_ABS), (k, key, "slew")
+
+
+def figures(model: char.CellModel) -> dict[str, float]:
+    found = {f"leakage {n}": power for n, (_, power) in enumerate(model.leakage)}
+    for pin, (rise, fall) in model.capacitance.items():
+        found[f"{pin} capacitance rise"], found[f"{pin} capacitance fall"] = rise, fall
+    for tables in model.tables:
+        for kind in ("delay", "slew", "energy"):
+            for key, values in getattr(tables, kind).items():
+                for (i, j), value in np.ndenumerate(values):
+                    found[f"{tables.pin} {tables.sense} {kind} {key} {i} {j}"] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("cell", ["ebrix_sc7t__inv_1", "ebrix_sc7t__tie_1"])
+def test_a_second_solver_gives_the_same_figures(tmp_path, monkeypatch, cell):
+    """KLU and ngspice's own sparse solver, every figure within 1% or 0.5 ps, the leakage floor included."""
+    view = cell_view(by_name()[cell], ROOT)
+    corner = CORNERS["tt_025C_1v80"]
+    klu = char.characterise(view, corner, tmp_path / "klu")
+    assert " klu" in char.SIMULATOR_OPTIONS
+    monkeypatch.setattr(char, "SIMULATOR_OPTIONS", char.SIMULATOR_OPTIONS.replace(" klu", " sparse"))
+    sparse = char.characterise(view, corner, tmp_path / "sparse")
+    for solver, other in (("klu", "SPARSE"), ("sparse", "KLU")):
+        log = (tmp_path / solver / f"{view.name}.{corner.name}.log").read_text()
+        assert f"USING {solver.upper()}" in log.upper() and f"Using {other}" not in log
+    assert klu.largest_load == sparse.largest_load and klu.loads == sparse.loads
+    ours, second = figures(klu), figures(sparse)
+    assert ours.keys() == second.keys() and len(ours) > 0
+    for name, value in ours.items():
+        absolute = DELAY_ABS if (" delay " in name or " slew " in name) else 0.0
+        assert near(second[name], value, absolute), (name, value, second[name])
