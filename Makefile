@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive hd-report liberty block block-inputs
+.PHONY: all draw lef test pytest signoff clean drive hd-report characterise liberty block block-inputs
 
 all: draw
 
@@ -32,8 +32,9 @@ lef: draw
 pytest: draw
 	$(BIN)/python -m pytest -q
 
-# SIGNOFF OPEN, with all that fails on signoff/pending, lets ci go on
-signoff: draw
+# SIGNOFF OPEN, with all that fails on signoff/pending, lets ci go on; its rebuilt check
+# compares the committed liberty with the one characterised afresh in build/lib
+signoff: draw characterise
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.txt
 	tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) '
@@ -106,9 +107,14 @@ hd-report: $(BIN)/ebrix
 	mkdir -p doc
 	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md
 
-# every cell at every corner into lib/lib; not part of make test. JOBS sets the workers
-# (default: the core count), each running one ngspice at a time.
+# every cell at every locked corner, on the netlists that signoff extract writes, into build/lib.
+# JOBS sets the workers (default: the core count), each running one ngspice at a time.
 CELLS = $(shell $(BIN)/python -c "from ebrix.cells import GENERATORS; print(' '.join(g.NAME for g in GENERATORS))")
-liberty: draw
+characterise: draw
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)
-	$(BIN)/python -m ebrix.char $(if $(JOBS),--jobs $(JOBS)) --out lib/lib
+	rm -rf build/char build/lib
+	$(BIN)/python -m ebrix.char $(if $(JOBS),--jobs $(JOBS)) --out build/lib
+
+# after a layout or schematic change: the committed liberty
+liberty: characterise
+	cp build/lib/ebrix_sc7t__*.lib lib/lib/

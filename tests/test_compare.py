@@ -27,7 +27,7 @@ def inverter_liberty(root: Path, name: str, scale: float) -> Path:
                       {"A": (2.0e-15 * scale, 2.1e-15 * scale)}, [({"A": False}, 1e-13), ({"A": True}, 1e-13)],
                       largest_load=0.064e-12)
     path = root / f"{name}.lib"
-    path.write_text(liberty_text(name, TT, [model], root))
+    path.write_text(liberty_text(name, TT, [model]))
     return path
 
 

@@ -197,7 +197,6 @@ def test_draw_inv_1_lef(drawn):
 
 
 def test_draw_twice_gives_the_same_gds(drawn, tmp_path):
-    # the Liberty stamp hashes these files: a second run must write the same bytes
     again = tmp_path / "again"
     assert main(["draw", str(again)]) == 0
     for g in GENERATORS:

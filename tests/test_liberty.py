@@ -1,4 +1,3 @@
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -6,8 +5,7 @@ import pytest
 
 from ebrix.cells import GENERATORS
 from ebrix.char.characterise import ArcTables, CellModel
-from ebrix.char.liberty import (FIRST_LINE, LibertyError, liberty_text, read_library, specify_findings, stale,
-                                 stamps)
+from ebrix.char.liberty import FIRST_LINE, LibertyError, liberty_text, read_library, specify_findings
 from ebrix.char.views import Cell, Corner, lef_area
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,13 +16,6 @@ TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
 
 def label(group) -> str:
     return getattr(group.args[0], "value", group.args[0])
-
-
-def views(root: Path, name: str) -> None:
-    (root / "lib/gds").mkdir(parents=True, exist_ok=True)
-    (root / "lib/spice").mkdir(parents=True, exist_ok=True)
-    (root / f"lib/gds/{name}.gds").write_bytes(b"drawn " + name.encode())
-    (root / f"lib/spice/{name}.spice").write_text(f".subckt {name}\n.ends\n")
 
 
 def demo_models(root: Path) -> list[CellModel]:
@@ -43,15 +34,13 @@ def demo_models(root: Path) -> list[CellModel]:
                   [({"A": False}, 1e-13), ({"A": True}, 3e-12)], largest_load=0.064e-12),
         CellModel(tap, TT, leakage=[({}, 0.0)]),
     ]
-    for model in models:
-        views(root, model.cell.name)
     return models
 
 
 def test_round_trip_through_liberty_parser(tmp_path):
     models = demo_models(tmp_path)
     path = tmp_path / "demo.lib"
-    path.write_text(liberty_text("demo", TT, models, tmp_path))
+    path.write_text(liberty_text("demo", TT, models))
     assert path.read_text().splitlines()[0] == FIRST_LINE
     assert "make liberty" in FIRST_LINE
     library = read_library(path)
@@ -92,7 +81,7 @@ def test_round_trip_through_liberty_parser(tmp_path):
 @pytest.mark.parametrize("damage", ["truncate", "brace", "garbage"])
 def test_garbled_or_truncated_liberty_fails_to_read(tmp_path, damage):
     path = tmp_path / "demo.lib"
-    text = liberty_text("demo", TT, demo_models(tmp_path), tmp_path)
+    text = liberty_text("demo", TT, demo_models(tmp_path))
     if damage == "truncate":
         text = text[: len(text) // 2]
     elif damage == "brace":
@@ -121,42 +110,6 @@ def test_committed_liberty_reads_back(corner):
     pin = next(p for p in cells["ebrix_sc7t__inv_1"].get_groups("pin") if p.args[0] == "Y")
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert pin.get_groups("timing")[0].get_group(kind).get_array("values").shape == (7, 7)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_committed_liberty_matches_the_drawn_cells(corner):
-    """Fails when a cell is drawn anew or its schematic changes without `make liberty` (DR9)."""
-    assert stale(ROOT / f"lib/lib/ebrix_sc7t__{corner}.lib", ROOT, CELLS) == []
-
-
-@pytest.mark.parametrize("view,relative", [("gds", "lib/gds/{cell}.gds"), ("schematic", "lib/spice/{cell}.spice")])
-def test_one_changed_byte_breaks_the_stamp(tmp_path, view, relative):
-    library = ROOT / "lib/lib/ebrix_sc7t__tt_025C_1v80.lib"
-    for name in CELLS:
-        for pattern in ("lib/gds/{cell}.gds", "lib/spice/{cell}.spice"):
-            target = tmp_path / pattern.format(cell=name)
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(ROOT / pattern.format(cell=name), target)
-    assert stale(library, tmp_path, CELLS) == []
-    target = tmp_path / relative.format(cell="ebrix_sc7t__inv_1")
-    data = bytearray(target.read_bytes())
-    data[len(data) // 2] ^= 0x01
-    target.write_bytes(bytes(data))
-    (message,) = stale(library, tmp_path, CELLS)
-    assert f"ebrix_sc7t__inv_1's {view}" in message
-
-
-def test_a_missing_stamp_is_reported(tmp_path):
-    path = tmp_path / "demo.lib"
-    models = demo_models(tmp_path)
-    path.write_text(liberty_text("demo", TT, models, tmp_path))
-    assert stale(path, tmp_path, ["demo_inv", "demo_tap"]) == []
-    assert stale(path, tmp_path, ["demo_inv", "nokit_cell"]) == [f"{path}: no gds stamp for nokit_cell",
-                                                                 f"{path}: no schematic stamp for nokit_cell"]
-    bare = tmp_path / "bare.lib"
-    bare.write_text("library (x) { }\n")
-    with pytest.raises(LibertyError, match="no stamp"):
-        stamps(bare)
 
 
 def specify_text(rise: str, fall: str, arc: str = "(A => Y)") -> str:

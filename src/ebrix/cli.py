@@ -21,7 +21,7 @@ def cmd_draw(args: argparse.Namespace) -> int:
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         lib.add(cell)
         gds = out / "gds" / f"{g.NAME}.gds"
-        # a fixed timestamp keeps the GDS the same from run to run (the Liberty stamp reads it)
+        # a fixed timestamp keeps the GDS the same from run to run
         lib.write_gds(str(gds), timestamp=_EPOCH)
         try:
             text = lef_text(gds, g.NAME, g.PORTS, cls=getattr(g, "CLASS", "CORE"))

@@ -51,8 +51,8 @@ def main(argv: list[str] | None = None) -> int:
         for corner in chosen:
             ordered = [models[(g.NAME, corner)] for g in GENERATORS]
             path = out / f"{library_name(LIBRARY, known[corner])}.lib"
-            path.write_text(liberty_text(LIBRARY, known[corner], ordered, root))
-            print(f"wrote {path.relative_to(root)}")
+            path.write_text(liberty_text(LIBRARY, known[corner], ordered))
+            print(f"wrote {path}")
     except FAILURES as exc:
         print(f"liberty: {exc}", file=sys.stderr)
         return 2

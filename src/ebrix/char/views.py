@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import hashlib
 import re
 import tomllib
 from dataclasses import dataclass
@@ -109,9 +108,3 @@ def cell_view(generator, root: Path) -> Cell:
         order=tuple(order),
     )
 
-
-def sha256(path: Path) -> str:
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError as exc:
-        raise ViewError(f"cannot read {path} for its stamp: {exc}") from None
