@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef test pytest signoff clean drive hd-report liberty block block-inputs
+.PHONY: all draw lef lyt test pytest signoff clean drive hd-report liberty block block-inputs
 
 all: draw
 
@@ -54,6 +54,10 @@ block-inputs:
 	  { echo "block: FLOW_HOME must name ORFS's flow folder, the one with its Makefile (it is '$(FLOW_HOME)')" >&2; exit 1; }
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || \
 	  { echo "block: PDK_ROOT must hold the kit's sky130A (it is '$(PDK_ROOT)')" >&2; exit 1; }
+
+# after a change to the layer table; tests/test_lyt.py compares the committed file
+lyt: $(BIN)/ebrix
+	$(BIN)/python -m ebrix.tech.lyt block/platform/ebrix_sc7t/ebrix_sc7t.lyt
 
 # the platform's config.mk stops the flow when a cell's LEF, GDS or Liberty is missing
 block: block-inputs draw

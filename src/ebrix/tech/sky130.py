@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-# layers by gds number and datatype
+# layers by gds number and datatype, each read back from the kit's KLayout layer table by tests/test_lyt.py
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20),
     "diff": (65, 20),
@@ -16,6 +16,22 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met1": (68, 20),
     "met1.label": (68, 5),
     "met1.pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "met2.pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
+    "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "via4": (71, 44),
+    "met5": (72, 20),
+    "met5.label": (72, 5),
+    "met5.pin": (72, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvtp": (78, 44),
