@@ -5,6 +5,7 @@ import json
 import random
 import subprocess
 import sys
+import tomllib
 from collections import Counter, defaultdict
 from pathlib import Path
 
@@ -15,117 +16,39 @@ SEED = 10
 PER_RULE = 10
 EXAMPLES = 10
 
-# Each sampled record, read against the kit's GDS and LEF at its place while this
-# report was written: "real" is a fault of the kit's views, "profile" comes from
-# what our profile asks of a library and the kit never promised.
-READINGS: dict[str, tuple[str, str]] = {
-    'grid sky130_ef_sc_hd__fill_2 no-boundary: no outline on 236/0; its GDS origin stands in for '
-    'the outline':
-        ('real',
-         "No shape on 236/0 or 235/4, and neither LEF has its MACRO, so no view gives the cell's "
-         'size.'),
-    'grid sky130_ef_sc_hd__fill_4 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 1.840 x 2.720 um.'),
-    'grid sky130_ef_sc_hd__fill_8 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 3.680 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__fill_1 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 0.460 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__fill_8 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 3.680 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__probec_p_8 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 5.520 x 2.720 um. Its '
-         'shapes reach from -1.260 to 6.675 um in x.'),
-    'grid sky130_fd_sc_hd__tap_2 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 0.920 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__tapvgnd2_1 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 0.460 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__tapvgnd_1 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 0.460 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__tapvpwrvgnd_1 no-boundary: no outline on 236/0; its LEF SIZE stands in':
-        ('real',
-         'The GDS cell has no shape on 236/0 or on 235/4; the LEF SIZE is 0.460 x 2.720 um.'),
-    'grid sky130_fd_sc_hd__dfbbp_1/RESET_B no-pin-shape: label on no li1 pin shape (67/16) at '
-    '9.430,1.190 um':
-        ('real',
-         'The label sits 0.040 um left of its 67/16 square (9.470 to 9.640 um) on the li1 shape '
-         '9.315 to 9.690 um that the LEF PIN also gives, so the LEF is right and only the GDS '
-         'label is off its pin shape.'),
-    'grid sky130_fd_sc_hd__a2111oi_1 offgrid: 4 vertices on 122/16 off the 0.005 um grid, the '
-    'first at 1.975,-0.067 um':
-        ('real',
-         "A 0.17 um square at 1.975,-0.067 to 2.145,0.103 um on 122/16, which the kit's layer "
-         'table names pwell.pin; a pin layer that makes no mask, so the fault is in the view '
-         'only.'),
-    'grid sky130_fd_sc_hd__a221oi_4/Y pin-off-track: vertical bar x 1.530 to 1.700 um is 0.005 um'
-    ' off the nearest li1 x-track, x 1.610 um at 1.615,1.190 um':
-        ('profile',
-         "The 67/16 square is a port mark; the drawn li1 pin's tallest vertical part runs 1.505 "
-         'to 1.665 um, centre 1.585, also off the track. The track at 1.610 um crosses the pin, '
-         'which is not drawn centred on it; centring is our profile\'s rule.'),
-    'grid sky130_fd_sc_hd__a2bb2oi_4/B2 pin-off-track: vertical bar x 1.990 to 2.160 um is 0.005 '
-    'um off the nearest li1 x-track, x 2.070 um at 2.075,1.190 um':
-        ('profile',
-         'The pin is a horizontal li1 bar, 1.725 to 3.075 um by 1.075 to 1.275 um, in the GDS and'
-         ' the LEF; it is not drawn as a vertical bar, and three x-tracks cross it.'),
-    'grid sky130_fd_sc_hd__and3b_2/B pin-off-track: vertical bar x 2.010 to 2.180 um is 0.025 um '
-    'off the nearest li1 x-track, x 2.070 um at 2.095,2.210 um':
-        ('profile',
-         'The pin is an li1 pad 1.815 to 2.290 um by 2.125 to 2.465 um that is crossed by the track at '
-         '2.070 um with room on both sides.'),
-    'grid sky130_fd_sc_hd__einvn_8/TE_B pin-off-track: vertical bar x 0.150 to 0.320 um is 0.005 '
-    'um off the nearest li1 x-track, x 0.230 um at 0.235,1.190 um':
-        ('profile',
-         'The pin is an li1 pad 0.090 to 0.345 um by 0.995 to 1.325 um that is crossed by the track at '
-         '0.230 um.'),
-    'grid sky130_fd_sc_hd__nand3_1/Y pin-off-track: vertical bar x 0.610 to 0.780 um is 0.005 um '
-    'off the nearest li1 x-track, x 0.690 um at 0.695,0.510 um':
-        ('profile',
-         'The pin is a ring of li1 (LEF: six rectangles from 0.515 to 1.745 um); its vertical '
-         'parts are 0.180 to 0.330 um wide and none is drawn to a track.'),
-    'grid sky130_fd_sc_hd__nor2_2/Y pin-off-track: vertical bar x 1.530 to 1.700 um is 0.005 um '
-    'off the nearest li1 x-track, x 1.610 um at 1.615,1.870 um':
-        ('profile',
-         'The pin is a bent li1 shape (LEF: six rectangles); the square marks a port on its upper'
-         ' arm, 1.375 to 1.705 um, which is crossed by the track at 1.610 um.'),
-    'grid sky130_fd_sc_hd__nor3_1/Y pin-off-track: vertical bar x 0.150 to 0.320 um is 0.005 um '
-    'off the nearest li1 x-track, x 0.230 um at 0.235,2.210 um':
-        ('profile',
-         "The square marks a port on the pin's left arm, 0.090 to 0.425 um, which is crossed by the track"
-         ' at 0.230 um; the pin is drawn as a frame, not as a bar.'),
-    'grid sky130_fd_sc_hd__o2111a_2/A2 pin-off-track: vertical bar x 3.390 to 3.560 um is 0.025 '
-    'um off the nearest li1 x-track, x 3.450 um at 3.475,1.190 um':
-        ('profile',
-         'The pin is an li1 shape 3.370 to 3.660 um wide from 1.325 to 2.370 um, which is crossed by the '
-         'track at 3.450 um; its two squares both sit at 3.475 um.'),
-    'grid sky130_fd_sc_hd__o22ai_2/B1 pin-off-track: vertical bar x 0.610 to 0.780 um is 0.005 um'
-    ' off the nearest li1 x-track, x 0.690 um at 0.695,1.190 um':
-        ('profile',
-         'The pin is a horizontal li1 bar, 0.200 to 0.985 um by 1.075 to 1.285 um, crossed by two '
-         'tracks.'),
-    'grid sky130_fd_sc_hd__o22ai_2/Y pin-off-track: vertical bar x 1.990 to 2.160 um is 0.005 um '
-    'off the nearest li1 x-track, x 2.070 um at 2.075,1.530 um':
-        ('profile',
-         'The pin is a bent li1 shape (LEF: six rectangles); the square marks a port on its '
-         'horizontal arm at 1.445 to 1.625 um, which crosses the tracks from 1.610 to 2.990 um.'),
-    'grid sky130_ef_sc_hd__fill_2 unpaired: GDS top cell in '
-    '/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds has no LEF MACRO':
-        ('real',
-         'The cell is in the GDS, mag/ and spice/, but neither sky130_fd_sc_hd.lef nor '
-         'sky130_ef_sc_hd.lef has its MACRO (the latter has fill_4, fill_8 and fill_12), so no '
-         'flow can place it.'),
-}
+READINGS = "hd-readings.toml"
+LABELS = ("real", "profile")
 
 
 class ReportError(Exception):
-    """A command that could not run: the report stops."""
+    """A command that could not run, or readings that could not be read: the report stops."""
+
+
+def read_readings(path: Path) -> dict[str, tuple[str, str]]:
+    """Label and note of each sampled record by its finding line; a missing or garbled file stops the report."""
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as exc:
+        raise ReportError(f"cannot read the readings {path}: {exc.strerror}") from exc
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as exc:
+        raise ReportError(f"{path}: {exc}") from exc
+    if set(data) != {"reading"} or not isinstance(data["reading"], list) or not data["reading"]:
+        raise ReportError(f"{path}: expected [[reading]] tables and nothing else")
+    readings: dict[str, tuple[str, str]] = {}
+    for number, entry in enumerate(data["reading"], 1):
+        where = f"{path}: reading {number}"
+        if not isinstance(entry, dict):
+            raise ReportError(f"{where} is no table")
+        if set(entry) != {"finding", "label", "note"}:
+            raise ReportError(f"{where} has keys {', '.join(sorted(entry))}, not finding, label and note")
+        if not all(isinstance(value, str) and value.strip() for value in entry.values()):
+            raise ReportError(f"{where}: finding, label and note must be text")
+        if entry["label"] not in LABELS:
+            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(LABELS)}")
+        if entry["finding"] in readings:
+            raise ReportError(f"{where} repeats the finding {entry['finding']!r}")
+        readings[entry["finding"]] = (entry["label"], entry["note"])
+    return readings
 
 
 def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int]:
@@ -178,14 +101,15 @@ def commit() -> str:
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def write(library: Path, out: Path) -> int:
+def write(library: Path, out: Path, readings_path: Path) -> int:
+    readings = read_readings(readings_path)
     runs = [run_command(command, library) for command in COMMANDS]
     findings = [f for _, found, _ in runs for f in found]
     counts = Counter((f.check, f.rule) for f in findings)
     picked = sample(findings)
     text = [
         "Generated by `make hd-report` (src/ebrix/hd_report.py); the readings of the sample are"
-        " READINGS in that file. Rerun it rather than edit this file.",
+        f" in {readings_path}. Rerun it rather than edit this file.",
         "",
         f"# ebrix on {library.name}",
         "",
@@ -210,16 +134,26 @@ def write(library: Path, out: Path) -> int:
              "", "| finding | label | reading |", "| --- | --- | --- |"]
     labels: Counter = Counter()
     for finding in picked:
-        label, note = READINGS.get(finding.line(), ("not read", ""))
+        label, note = readings.get(finding.line(), ("not read", ""))
         labels[(finding.check, finding.rule, label)] += 1
         text.append(f"| `{finding.line()}` | {label} | {note} |")
     text += ["", "## Labels by rule", "", "| command | rule | label | records of the sample |",
              "| --- | --- | --- | --- |"]
     text += [f"| {check} | {rule} | {label} | {count} |" for (check, rule, label), count in sorted(labels.items())]
+    # a reading whose record left the sample is listed, never dropped
+    sampled = {finding.line() for finding in picked}
+    stale = [line for line in readings if line not in sampled]
+    if stale:
+        text += ["", "## Readings with no record in the sample", "",
+                 f"These readings in {readings_path} match no record of the sample above.", "",
+                 "| finding | label | reading |", "| --- | --- | --- |"]
+        text += [f"| `{line}` | {readings[line][0]} | {readings[line][1]} |" for line in stale]
     out.write_text("\n".join(text) + "\n")
     unread = sum(count for (_, _, label), count in labels.items() if label == "not read")
-    print(f"hd-report: {len(findings)} findings, {len(picked)} sampled, {unread} not read; wrote {out}",
-          file=sys.stderr)
+    print(f"hd-report: {len(findings)} findings, {len(picked)} sampled, {unread} not read,"
+          f" {len(stale)} readings with no record; wrote {out}", file=sys.stderr)
+    for line in stale:
+        print(f"hd-report: no record of the sample for the reading {line!r}", file=sys.stderr)
     return 0
 
 
@@ -228,9 +162,11 @@ def main(argv: list[str] | None = None) -> int:
                                      description="every ebrix command on a library, counted and sampled")
     parser.add_argument("library")
     parser.add_argument("out")
+    parser.add_argument("--readings", help=f"the readings of the sample (default: {READINGS} beside OUT)")
     args = parser.parse_args(argv)
+    out = Path(args.out)
     try:
-        return write(Path(args.library), Path(args.out))
+        return write(Path(args.library), out, Path(args.readings) if args.readings else out.parent / READINGS)
     except ReportError as exc:
         print(f"hd-report: {exc}", file=sys.stderr)
         return 2
