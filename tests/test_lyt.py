@@ -89,7 +89,6 @@ def test_klayout_reads_every_option(tmp_path):
         "pins": (config.produce_pins, config.pins_suffix, config.pins_datatype),
         "labels": (config.produce_labels, config.labels_suffix, config.labels_datatype),
         "outline": (config.produce_cell_outlines, config.cell_outline_layer),
-        "names": (config.net_property_name, config.instance_property_name, config.pin_property_name),
         "off": (config.produce_lef_pins, config.produce_lef_labels, config.produce_obstructions,
                 config.produce_blockages, config.produce_placement_blockages, config.produce_regions,
                 config.produce_fills, config.read_lef_with_def),
@@ -99,7 +98,7 @@ def test_klayout_reads_every_option(tmp_path):
         "dbu": 0.001, "create_other_layers": True,
         "routing": (True, "", 0), "special_routing": (True, "", 0), "via_geometry": (True, "", 0),
         "pins": (True, ".pin", 0), "labels": (True, ".label", 0), "outline": (True, "prBoundary"),
-        "names": (1, 1, None), "off": (False,) * 8, "via_prefix": "VIA_",
+        "off": (False,) * 8, "via_prefix": "VIA_",
     }
     mapped = config.layer_map
     for name, (number, datatype) in lyt.layer_map():

@@ -44,12 +44,6 @@ def reader_options() -> list[tuple[str, str]]:
         ("read-all-layers", "true"),
         ("layer-map", f"layer_map({entries})"),
         ("dbu", f"{DBU:g}"),
-        # names of nets and instances ride on the shapes as GDS property 1
-        ("produce-net-names", "true"),
-        ("net-property-name", "#1"),
-        ("produce-inst-names", "true"),
-        ("inst-property-name", "#1"),
-        ("produce-pin-names", "false"),
         # the die area on the cell outline layer
         ("produce-cell-outlines", "true"),
         ("cell-outline-layer", OUTLINE),
