@@ -29,7 +29,8 @@ lef: draw
 	cp build/lef/*.lef lib/lef/
 	cp build/techlef/*.tlef lib/techlef/
 
-pytest: draw
+# the characteriser's own tests run ngspice on the netlists that characterise extracts
+pytest: draw characterise
 	$(BIN)/python -m pytest -q
 
 # SIGNOFF OPEN, with all that fails on signoff/pending, lets ci go on; its rebuilt check
