@@ -113,7 +113,7 @@ hd-report: $(BIN)/ebrix
 	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md
 
 # every cell at every locked corner, on the netlists that signoff extract writes, into build/lib.
-# JOBS sets the workers (default: the core count), each running one ngspice at a time.
+# JOBS sets the workers (default: the cores make may use), each running one ngspice at a time.
 CELLS = $(shell $(BIN)/python -c "from ebrix.cells import GENERATORS; print(' '.join(g.NAME for g in GENERATORS))")
 characterise: draw
 	$(SIGNOFF) extract $(CONFIG) $(CELLS)

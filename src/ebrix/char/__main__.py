@@ -30,11 +30,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--limits", default="signoff/ebrix_sc7t.limits.toml", help="the locked file with the corners")
     parser.add_argument("--out", default="lib/lib", help="folder for LIBRARY__CORNER.lib")
-    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: JOBS, else the core count)")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: JOBS, else the cores it may use)")
     parser.add_argument("--corner", action="append", help="a corner by full name (default: every corner)")
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
-    jobs = args.jobs or int(os.environ.get("JOBS") or 0) or os.cpu_count() or 1
+    # the cores this process may run on, which taskset narrows and os.cpu_count() does not
+    jobs = args.jobs or int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0))
     started = time.monotonic()
     try:
         known = corners(root / args.limits)
