@@ -157,6 +157,17 @@ def test_pin_off_track_case(ours, capsys, pin, dx, grow, off):
         assert out[0].startswith(f"grid {INV}/{pin} pin-off-track: vertical bar x {off} um is 0.005 um off")
 
 
+# third review, TR3: tie_1's outputs shifted by one grid step either way
+@pytest.mark.parametrize("pin", ["HI", "LO"])
+@pytest.mark.parametrize("dx", [0.005, -0.005])
+def test_tie_output_off_track(ours, capsys, pin, dx):
+    tie = "ebrix_sc7t__tie_1"
+    case("pin_off_track.py", ours / "gds" / f"{tie}.gds", "--pin", pin, "--dx", dx)
+    code, out = grid(capsys, ours)
+    assert code == 1 and len(out) == 1
+    assert out[0].startswith(f"grid {tie}/{pin} pin-off-track: vertical bar x ") and " is 0.005 um off" in out[0]
+
+
 # a bar widened by one grid step on one side has its centre half a step off its track
 @pytest.mark.parametrize("left, right, finding", [(0.005, 0.0, True), (0.0, 0.005, True), (0.005, 0.005, False)])
 def test_pin_widened_on_one_side(ours, capsys, left, right, finding):
