@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-This table answers the findings of the plan's design review (DR1 to DR12) and
-the cases of its second review (SR1 to SR3). Each row gives the failing case in
+This table answers the findings of the plan's design review (DR1 to DR12), the
+cases of its second review (SR1 to SR3) and the findings of its third review, of
+the changes after the six-cell release (TR1 to TR3). Each row gives the failing case in
 short, its severity, the fix in this project or the reason there is none yet,
 and the test or run that covers it. A part that is not built yet says so, and
 its case stands as a ``brief:`` row in signoff/pending.
@@ -119,15 +120,17 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - The characteriser keeps one ngspice session per cell, corner and
        worker, loads the kit's models once and sets each point by ``alter``.
        One transient per input slew holds seven copies of the cell, one per
-       load, each with its own supplies. ``make liberty`` runs it over a
-       process pool and is not part of ``make test``. Each Liberty header
-       stamps the sha256 of every cell's GDS and schematic. Staggered copies
-       for setup and hold come with dff_ppc_1.
-     - ``taskset -c 0,1 make liberty JOBS=2`` at commit e78b1f5 on all six cells
-       at two corners: 32 transients and 16 operating points in 12 ngspice
-       sessions, 113 s, and 116 s for the whole target. The stamp tests in
-       tests/test_liberty.py, with one byte changed in a copy of a GDS and of a
-       schematic. signoff's arcs check re-simulates the tables.
+       load, each with its own supplies. ``make test`` characterises every cell
+       at both corners into build/lib, and signoff's rebuilt check holds the
+       committed Liberty to it within 1% or 0.5 ps, so a table can no longer
+       stand for a layout that changed. This replaces the sha256 stamps of each
+       cell's GDS and schematic that the Liberty headers carried, and with them
+       the reason to pin gdstk. Staggered copies for setup and hold come with
+       dff_ppc_1.
+     - ``make characterise`` in ``taskset -c 0,1 make test`` on all six cells at
+       two corners: 32 transients and 16 operating points in 12 ngspice
+       sessions. signoff's rebuilt items for both Liberty files, and its arcs
+       check, which re-simulates the tables.
    * - DR10
      - ``ebrix abut`` on the kit cannot meet its budget by grouping edge
        profiles, and skipping offsets misses two P diffusions 0.20 um apart at
@@ -189,3 +192,41 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        summing.
      - None yet. Pending row ``brief:case:abut_diagonal``, a pair just under
        li.3 and one just over.
+   * - TR1
+     - The characteriser forced a time step of a fiftieth of the input ramp
+       over the whole window, so a seven-copy transient of a dfxtp_1-size
+       netlist cost 75 s on one core and the first release's 2,300 transients
+       would overrun CI's hour.
+     - medium
+     - The time-step limit is 20 ps. Each ramp's corners are breakpoints, where
+       ngspice restarts at a tenth of the ramp, and its truncation-error
+       control (trtol 1) keeps the step fine through every output edge.
+       Waveform files are deleted once reduced.
+     - tests/test_char_runs.py holds every delay and slew of one table row of
+       inv_1 and buf_2 at both corners, at the smallest input slew, to 0.5 ps
+       or 1% of the same row at a fiftieth of the ramp. bench/flop_transient.py
+       times the kit's dfxtp_1 in seven copies: 6.0 s for a table transient
+       against 94 s at the fine step. The 30 min budget is not shown yet, and
+       stands as the pending row ``brief:budget:characterisation``.
+   * - TR2
+     - tie_1's leakage is rounding residue under the solver's tolerance, 3.7e-8
+       nW with KLU and -1.2e-8 nW with the sparse solver, so signoff's rebuilt
+       check would fail a clean landing on a machine that rounds differently.
+     - medium
+     - Leakage is solved at abstol 1e-15 A, and a state that draws less than
+       abstol times the supply is written as exactly 0, as each Liberty header
+       says. A negative leakage past that floor stops the characteriser.
+     - tests/test_char_runs.py characterises inv_1 and tie_1 at tt through KLU
+       and through ngspice's sparse solver and holds every figure to 1% or 0.5
+       ps. tests/test_char.py holds the floor just under and just over.
+   * - TR3
+     - With pins judged by hit points, inv_1/Y and tie_1's HI and LO keep hit
+       points after a whole-pin shift of 0.005 um, so an output pin off its
+       track would pass.
+     - medium
+     - Not built yet. ``ebrix pins`` and ``ebrix grid`` are to share one
+       hit-point engine, and grid keeps ebrix_sc7t's own convention of a pin
+       bar one mcon wide centred on its track.
+     - tests/test_grid.py shifts inv_1/Y and tie_1's HI and LO by 0.005 um each
+       way, and today's bar rule finds all six. Pending row
+       ``brief:case:tr3_hit_points`` until the hit-point rule lands.

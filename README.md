@@ -4,24 +4,31 @@ ebrix is a QA kit for standard-cell libraries, written in Python on gdstk and th
 klayout module. It is proved on ebrix_sc7t, a dense 7-track SKY130 library that
 ebrix draws itself (cell height 2.38 um, site `ebrix_sc7t_site` 0.46 x 2.38 um),
 and on a study of transparent-mode flip-flops. The plan is the architecture
-document; the design review's findings DR1 to DR12 and SR1 to SR3 are answered in
-doc/design_review.rst.
+document; the design review's findings DR1 to DR12, SR1 to SR3 and TR1 to TR3 are
+answered in doc/design_review.rst.
 
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
                   # draws ebrix_sc7t and runs `ebrix grid lib/` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
+                  # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
 
 `make test` fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR.
+`make characterise` extracts the cells with `signoff extract`, characterises them
+in ngspice at every locked corner and writes build/lib/ebrix_sc7t__CORNER.lib;
+`JOBS=N` sets its worker processes. signoff's rebuilt check compares the committed
+lib/lib/ebrix_sc7t__CORNER.lib with it (figures within 1% or 0.5 ps), so after a
+layout or schematic change `make liberty` copies the fresh files into lib/lib.
+`make block` fails on a router or antenna violation, on negative setup or hold
+slack at either corner with the final design's parasitics, on a row point too far
+from a tap, and on a missing report.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
-`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md.
-`make lef` rewrites the committed LEF in lib/lef/ after a layout change.
-`make liberty` (not part of `make test`) extracts the cells, characterises them in
-ngspice at every corner and rewrites lib/lib/ebrix_sc7t__CORNER.lib; `JOBS=N` sets
-its worker processes. A pytest case fails when a drawn cell or its schematic no
-longer matches the stamp in the Liberty header, so run it after a layout change.
+`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
+from its findings and the readings in doc/hd-readings.toml.
+`make lef` rewrites the committed LEF in lib/lef/ after a layout change, and
+`make lyt` rewrites the platform's KLayout technology file from the layer table.
 
 ## Tools the project needs
 
@@ -67,6 +74,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
 ## Layout
 
     src/ebrix/tech/sky130.py      rule table (kit rule values with their names), template, vertical stack
+    src/ebrix/tech/lyt.py         writes the platform's KLayout technology file from the layer table
     src/ebrix/draw/               primitives, template, LEF writer, size and edge checks
     src/ebrix/cells/              one generator per cell
     src/ebrix/spice/              the ngspice session
@@ -76,6 +84,8 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     signoff/                      ebrix_sc7t.toml, ebrix_sc7t.limits.toml (locked copy), pending
     tests/                        pytest; cases/ scripts that damage a built file; fixtures/ cut from the kit
     tracks.toml                   the routing grid of ebrix_sc7t, read by ebrix and by the platform
-    block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), result.py
-    bench/                        drive benches
-    doc/                          library.md (datasheet), design_review.rst (the review table)
+    block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), timing.tcl and
+                                  antennas.tcl (run on the final design), result.py
+    bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist
+    doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
+                                  and hd-readings.toml
