@@ -18,12 +18,13 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--root", type=Path, default=Path("."))
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--run", type=Path, default=Path("build/flop_transient"))
+    parser.add_argument("--copies", type=int, default=grid.POINTS, help="copies of the flop, one per load")
     args = parser.parse_args(argv)
     netlist = (args.root / "build/extracted" / f"{CELL}.spice").resolve()
     cell = Cell(CELL, PORTS, (), 0.0, netlist, tuple(subckt_ports(netlist, CELL)))
     corner = corners(args.root / "signoff/ebrix_sc7t.limits.toml")[args.corner]
-    bench = char.Bench(cell, corner, grid.POINTS)
-    loads = [load * char.PF for load in grid.KIT_LOADS]
+    bench = char.Bench(cell, corner, args.copies)
+    loads = [load * char.PF for load in grid.KIT_LOADS[-args.copies:]]
     vdd = corner.vdd
     with Session(args.run, bench.deck(), name=f"{CELL}.{corner.name}") as session:
         for slew in (grid.KIT_SLEWS[0], grid.KIT_SLEWS[-1]):
@@ -39,7 +40,7 @@ def main(argv: list[str]) -> int:
             alters += bench.loads("Q", loads)
             started = time.monotonic()
             session.transient(alters, char.MAX_STEP, stop + char.LEAD, char.MAX_STEP, bench.vectors(), f"slew-{slew:g}")
-            print(f"table: dfxtp_1 x {grid.POINTS} at {corner.name}, input slew {slew:g} ns, window {stop * 1e9:.2f} ns: "
+            print(f"table: dfxtp_1 x {args.copies} at {corner.name}, input slew {slew:g} ns, window {stop * 1e9:.2f} ns: "
                   f"{time.monotonic() - started:.2f} s", flush=True)
     constraint(bench, args.run, corner)
     return 0
