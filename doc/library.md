@@ -67,6 +67,27 @@ needs 0.76 um (poly.2 from the A gate, li.3 from X) and four sites leave 0.69 um
 right of X, X's li1 closes the strip between the inner node and the contact. A
 reaches met1 tracks 0.85 and 1.19, X tracks 0.51, 0.85, 1.19 and 1.87.
 
+## Antenna areas
+
+The LEF writer follows each signal pin's net through li1, mcon and met1 to its
+licons in the drawn GDS and writes the gate area (poly over diffusion) and the
+diffusion area (diffusion outside poly) on that net, as the kit's LEF does, with
+no LAYER. Power pins carry neither. Each figure below equals the hand value from
+the device sizes and licon.1, licon.5a, licon.11 and licon.11a. Run: `make lef`,
+commit 89de712.
+
+| pin | ANTENNAGATEAREA (um2) | ANTENNADIFFAREA (um2) | hand calculation |
+| --- | --- | --- | --- |
+| inv_1/A | 0.1965 | | (0.52 + 0.79) x 0.15 |
+| inv_1/Y | | 0.34715 | drain 0.055 + 0.17 + 0.04 = 0.265 wide, x (0.52 + 0.79) |
+| buf_2/A | 0.156 | | (0.42 + 0.62) x 0.15 |
+| buf_2/X | | 0.3537 | shared drain 0.05 + 0.17 + 0.05 = 0.27 wide, x (0.52 + 0.79) |
+| tie_1/HI | 0.063 | 0.1113 | N gate 0.42 x 0.15; P drain 0.265 x 0.42 |
+| tie_1/LO | 0.063 | 0.1113 | P gate 0.42 x 0.15; N drain 0.265 x 0.42 |
+
+The same code on the kit's own GDS gives exactly the figures of the kit's LEF for
+sky130_fd_sc_hd__inv_1 (A 0.2475, Y 0.429) and buf_2 (A 0.159, X 0.4455).
+
 ## Drive
 
 Run: `make drive` (bench/inv_drive.sp and bench/buf_drive.sp: ngspice 45, tt,
@@ -243,39 +264,50 @@ only; the resizer then replaces synthesis's 20 buffers by 48 buf_2 at the ports.
 repair_design and CTS run, but repair_design finds nothing to mend and CTS finds
 no clock net.
 
-`make block` runs the flow from a clean build/block/sampler and then
-block/result.py. It stops with a message when FLOW_HOME or PDK_ROOT is missing or
-when a cell's LEF, GDS or Liberty is absent. It fails when the detailed router
-leaves a violation, when the router's report and its metric disagree or cannot be
-read, and when a point of a row lies farther from a tap that ties its well than
-LU.2 and LU.3 allow (15 um, read from the kit's Magic tech file). A well strip is
-shared by two rows, so a tap in the neighbouring row counts, one row height away.
-signoff's routed check is the block's LVS: ORFS's own `make lvs` fails as
-installed.
+`make block` runs the flow from a clean build/block/sampler, then times the final
+design at each locked corner in OpenSTA (block/timing.tcl: the final netlist and
+SDC, that corner's Liberty from lib/lib and the final design's OpenRCX SPEF), runs
+OpenROAD's check_antennas on the final database (block/antennas.tcl), and reads
+every report in block/result.py. It stops with a message when FLOW_HOME or
+PDK_ROOT is missing or when a cell's LEF, GDS or Liberty is absent. It fails when
+the detailed router leaves a violation, when check_antennas finds one, when setup
+or hold slack is negative at either corner, and when a point of a row lies
+farther from a tap that ties its well than LU.2 and LU.3 allow (15 um, read from
+the kit's Magic tech file). A well strip is shared by two rows, so a tap in the
+neighbouring row counts, one row height away. A report that is missing, garbled
+or lacks a corner fails the block too. signoff's routed check is the block's LVS:
+ORFS's own `make lvs` fails as installed.
 
-Run: `taskset -c 0,1 make test` (`make block` with NUM_CORES=2, then pytest and
-signoff), commit 2b91e2f. Tools: OpenROAD 26Q2, Yosys 0.69, KLayout 0.30.8.
-Timing figures are OpenSTA's at tt_025C_1v80 with OpenRCX parasitics.
+Run: `taskset -c 0,1 make test` (`make block` with NUM_CORES=2, then `make
+characterise`, pytest and signoff), commit 91bdd72. Tools: OpenROAD 26Q2, OpenSTA
+3.1.0, Yosys 0.69, KLayout 0.30.8.
 
 | figure | value |
 | --- | --- |
-| flow wall time, 2 cores (s) | 34 |
+| flow wall time, 2 cores (s) | 59 |
 | die area (um2) | 853.9 (27.60 x 30.94 um) |
 | core area (um2) | 394.1 (18.40 x 21.42 um, 40 sites by 9 rows) |
 | utilisation of the core | 71.4% |
-| cells | 48 buf_2, 16 inv_1, 4 tie_1, 5 tap_1, 19 fill_1, 42 fill_2 |
-| wire length after detailed routing (um) | 575 |
+| cells | 48 buf_2, 16 inv_1, 4 tie_1, 5 tap_1, 23 fill_1, 40 fill_2 |
+| wire length after detailed routing (um) | 581 |
 | detailed router violations | 0 |
-| nets with an antenna violation | 0 |
-| worst setup slack, worst hold slack (ns) | 0.694, 1.209 |
+| check_antennas violations | 0 |
+| worst setup slack at tt_025C_1v80, ss_100C_1v60 (ns) | 0.691, 0.524 |
+| worst hold slack at tt_025C_1v80, ss_100C_1v60 (ns) | 1.208, 1.331 |
 | farthest point of a row from a tap of its well (um) | 14.004 |
 
 In the same run signoff's routed check found every row cell as now drawn, no
 violation in Magic's or KLayout's DRC deck and 328 devices matching in LVS, and
-signoff's last line was SIGNOFF PASS. The whole `make test` took 65 s.
+signoff's last line was SIGNOFF PASS. The whole `make test` took 355 s.
 
 The farthest point from a tap is a row end, one tap distance along from a tap in
 the neighbouring row and one row height across. Between the first and the last
 row tapcell puts a tap every two tap distances, so in this 18.4 um core the odd
-rows hold no tap of their own. The library has no antenna diode, so the flow
-cannot repair an antenna violation and only reports the count.
+rows hold no tap of their own.
+
+The LEF of inv_1 and buf_2 gives the gate area on A and every output's diffusion
+area (section Antenna areas), so check_antennas judges each net's wire against them. The
+library has no antenna diode, so the flow cannot repair an antenna violation, and
+a violation stops the block. There is one extraction, with the RC figures of
+ORFS's sky130hd platform, so the ss corner is timed with the slow Liberty over
+nominal wire parasitics.
