@@ -314,16 +314,33 @@ def combine(arc: Arc, sweeps: list[Sweep], loads: list[float], vdd: float,
     return groups
 
 
-def characterise(cell: Cell, corner: Corner, run_dir: Path) -> CellModel:
+def given_loads(cell: Cell, loads: list[float]) -> list[float]:
+    """Loads (F) passed in for the table: grid.POINTS of them, rising from above zero."""
+    loads = [float(load) for load in loads]
+    if len(loads) != grid.POINTS:
+        raise CharacterisationError(f"{cell.name}: {len(loads)} loads given, the table takes {grid.POINTS}")
+    if loads[0] <= 0 or any(b <= a for a, b in zip(loads, loads[1:])):
+        raise CharacterisationError(f"{cell.name}: the loads given must rise from above zero, not {loads}")
+    return loads
+
+
+def characterise(cell: Cell, corner: Corner, run_dir: Path, loads: list[float] | None = None) -> CellModel:
+    """The cell's tables at the corner. Loads (F), when given, replace the probe: the table takes them
+    as they are and the largest stands as the output's max_capacitance."""
     model = CellModel(cell, corner)
     cell_arcs = arcs(cell.inputs, dict(cell.functions))
+    if loads is not None:
+        loads = given_loads(cell, loads)
     copies = grid.POINTS if cell_arcs else 1
     bench = Bench(cell, corner, copies)
     with Session(run_dir, bench.deck(), name=f"{cell.name}.{corner.name}") as session:
         sweeps = {}
         if cell_arcs:
-            model.largest_load = probe(session, bench, cell_arcs, model) * PF
-            model.loads = [load * PF for load in grid.table_loads(model.largest_load / PF)]
+            if loads is None:
+                model.largest_load = probe(session, bench, cell_arcs, model) * PF
+                model.loads = [load * PF for load in grid.table_loads(model.largest_load / PF)]
+            else:
+                model.largest_load, model.loads = loads[-1], loads
             model.slews = [slew * NS for slew in grid.KIT_SLEWS]
             for a, arc in enumerate(cell_arcs):
                 sweeps[a] = sweep(session, bench, arc, a, model.slews, model.loads)
