@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty block block-inputs
+.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty kit-compare block block-inputs
 
 all: draw
 
@@ -123,3 +123,16 @@ characterise: draw
 # after a layout or schematic change: the committed liberty
 liberty: characterise
 	cp build/lib/ebrix_sc7t__*.lib lib/lib/
+
+# the kit's counterparts of inv_1, buf_2 and tie_1 through our characteriser, on our cells' table
+# index from lib/lib, beside ours and the kit's Liberty (doc/library.md); not part of make test
+KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
+KIT_COMPARED := inv_1 buf_2 tie_1
+kit-compare: $(BIN)/ebrix
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
+	rm -rf build/kit
+	$(BIN)/python -m ebrix.char.kit $(if $(JOBS),--jobs $(JOBS)) --out build/kit $(KIT_CELLS)
+	for cell in $(KIT_COMPARED); do \
+	  $(BIN)/python -m ebrix.char.compare --characterised build/kit --cell $$cell \
+	    $$($(BIN)/python -c '$(BLOCK_CORNERS)' $(BLOCK_LIMITS)) || exit 1; echo; \
+	done | tee build/kit/compare.md
