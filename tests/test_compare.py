@@ -81,6 +81,9 @@ def test_like_rows_of_a_tie_give_leakage_only(tmp_path):
     kit = tie_liberty(tmp_path / "kit", "sky130_fd_sc_hd__conb_1", 2e-12)
     assert like_rows(ours, characterised, kit, "tt_025C_1v80", "tie_1") == \
         ["| tt_025C_1v80 | | | leakage (pW) | 0 | 0 | no ratio | 2 | 0.000 |"]
+    small = tie_liberty(tmp_path / "small", "ebrix_sc7t__tie_1", 1.7e-15)
+    assert like_rows(small, kit, kit, "tt_025C_1v80", "tie_1") == \
+        ["| tt_025C_1v80 | | | leakage (pW) | 0.0017 | 2 | 0.00085 | 2 | 0.00085 |"]
     inverter = inverter_liberty(tmp_path / "inverter", "sky130_fd_sc_hd__conb_1", 1.0)
     with pytest.raises(LibertyError, match="differ in their timed outputs"):
         like_rows(ours, inverter, kit, "tt_025C_1v80", "tie_1")

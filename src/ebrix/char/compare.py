@@ -181,7 +181,11 @@ def like_rows(ours_path: Path, characterised_path: Path, kit_path: Path, corner:
 
 
 def ratio(value: float, other: float) -> str:
-    return "no ratio" if other == 0 else f"{value / other:.3f}"
+    """Three decimals; three digits under 0.1, where three decimals would lose the figure."""
+    if other == 0:
+        return "no ratio"
+    quotient = value / other
+    return f"{quotient:.3g}" if 0 < abs(quotient) < 0.1 else f"{quotient:.3f}"
 
 
 def line(corner, slew, load, label, value, kit_value, on_grid) -> str:
