@@ -87,12 +87,14 @@ device in one finger.
 
 ## Timing and power
 
-Run: `make liberty JOBS=4` (ngspice 45: 32 transients and 16 operating points in 12
-ngspice sessions, 84 s on 4 workers), commit 19ee2e6, corners tt_025C_1v80 and
-ss_100C_1v60; the Liberty it wrote is committed at 7abed79. The comparison rows come
-from `python -m ebrix.char.compare tt_025C_1v80 ss_100C_1v60 [--cell buf_2]` at
-commit 61234ff. The kit's figures are its cell's in sky130_fd_sc_hd's Liberty of
-the same corner (libs.ref/sky130_fd_sc_hd/lib).
+Ours is the committed Liberty, lib/lib at commit 91bdd72, which `make liberty` wrote
+and commit fc3f979 committed. `make characterise JOBS=2` at commit f7d6d69 wrote the
+same two files byte for byte (ngspice 45: 32 transients and 16 operating points in
+12 ngspice sessions, 62 s on 2 workers). The kit's cells characterised here, and
+the comparison rows, come from `make kit-compare JOBS=2` at commit bc05dc0 (28
+transients and 10 operating points in 6 ngspice sessions, 39 s on 2 workers). The
+kit's Liberty is its cell's entry in sky130_fd_sc_hd's Liberty of the same corner
+(libs.ref/sky130_fd_sc_hd/lib).
 
 The characteriser simulates the netlist that `signoff extract` writes, with the
 kit's models (libs.tech/combined, section tt or ss). Each input is a straight ramp
@@ -102,9 +104,19 @@ input slew holds seven copies of the cell, one per load, each with its own suppl
 sources, and carries a rising and then a falling input edge. Internal energy is
 the supplies' energy over an edge's window less leakage and, where the output
 rises, less the load's C V^2. The kit splits the load's C V^2 between its rise and
-fall tables, so the table below compares the sum of rise and fall. Input
+fall tables, so the tables below compare the sum of rise and fall. Input
 capacitance is the input's charge over the swing. Leakage is the power of every
-source, supplies and inputs, at gmin 1e-15.
+source, supplies and inputs, at gmin 1e-15. The tables give each Liberty's
+cell_leakage_power, which in ours is the mean over the input states.
+
+The kit's cells go through the same characteriser, on the netlists that
+`signoff extract` writes for them. Their ports and area come from the kit's LEF and
+their functions from the kit's Liberty. Their body pins VPB and VNB are held at the
+supply and at ground, and their currents count in the energy and the leakage. The
+first comparison, ours against the kit's cell characterised here, is like for like:
+one simulator, one set of models, one bench and one table index. The second, ours
+against the kit's Liberty, also carries whatever separates the kit's tables from
+the kit's cells under the models installed here.
 
 ### Table index
 
@@ -117,7 +129,8 @@ transient and rounded down to three digits, and it is also the output's
 max_capacitance. Where exactly six of the kit's loads lie at least a factor of 1.2
 below it, they fill the rest of the table. Otherwise the loads are a geometric
 series from 0.0005 pF to the largest: five fit for inv_1 at ss, and all seven for
-buf_2 at tt.
+buf_2 at tt. The kit's cells characterised here take the loads of our cell beside
+them at the same corner, without a probe of their own.
 
 | cell | corner | loads (pF) |
 | --- | --- | --- |
@@ -128,84 +141,138 @@ buf_2 at tt.
 
 ### inv_1 beside sky130_fd_sc_hd__inv_1
 
-The tt points lie on the kit's grid. The kit's ss index differs from ours, so its ss
-figures, marked (i), are interpolated bilinearly in its tables.
+Run: `make kit-compare JOBS=2`, commit bc05dc0, corners tt_025C_1v80 and
+ss_100C_1v60. The kit's Liberty has our tt index, so its tt figures lie on its grid.
+Its ss index differs from ours, so its ss figures, marked (i), are interpolated
+bilinearly in its tables.
 
-| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__inv_1 | sky130_fd_sc_hd__inv_1 | ours / kit |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output rising (ps) | 74.31 | 56.63 | 1.312 |
-| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output falling (ps) | 43.69 | 41.05 | 1.064 |
-| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, rising (ps) | 61.85 | 40.42 | 1.530 |
-| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, falling (ps) | 28.92 | 25.35 | 1.141 |
-| tt_025C_1v80 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 4.785 | 5.419 | 0.883 |
-| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output rising (ps) | 384.2 | 279.9 | 1.372 |
-| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output falling (ps) | 222.5 | 202.4 | 1.099 |
-| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, rising (ps) | 350.6 | 225.9 | 1.552 |
-| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, falling (ps) | 168 | 147.7 | 1.137 |
-| tt_025C_1v80 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 4.913 | 4.871 | 1.009 |
-| tt_025C_1v80 | | | input capacitance, rising (fF) | 2.025 | 2.39 | 0.847 |
-| tt_025C_1v80 | | | input capacitance, falling (fF) | 2.025 | 2.214 | 0.915 |
-| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output rising (ps) | 86.72 | 69.3 (i) | 1.251 |
-| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output falling (ps) | 54.33 | 59.23 (i) | 0.917 |
-| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, rising (ps) | 71.86 | 52.26 (i) | 1.375 |
-| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, falling (ps) | 34.28 | 36.88 (i) | 0.930 |
-| ss_100C_1v60 | 0.05313 | 0.00272 | internal energy, rise plus fall (fJ) | 4.068 | 5.041 (i) | 0.807 |
-| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output rising (ps) | 358.6 | 277.2 (i) | 1.294 |
-| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output falling (ps) | 232.5 | 243.2 (i) | 0.956 |
-| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, rising (ps) | 293.9 | 210.9 (i) | 1.394 |
-| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, falling (ps) | 155.3 | 154.7 (i) | 1.004 |
-| ss_100C_1v60 | 0.2823 | 0.0148 | internal energy, rise plus fall (fJ) | 4.027 | 4.733 (i) | 0.851 |
-| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.979 | 2.306 | 0.858 |
-| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.979 | 2.174 | 0.910 |
+| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__inv_1 | sky130_fd_sc_hd__inv_1, characterised here | ours / characterised | sky130_fd_sc_hd__inv_1, kit's Liberty | ours / kit's Liberty |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output rising (ps) | 74.32 | 67.3 | 1.104 | 56.63 | 1.312 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | delay, output falling (ps) | 43.69 | 39.62 | 1.103 | 41.05 | 1.064 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, rising (ps) | 61.86 | 52.38 | 1.181 | 40.42 | 1.531 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | output slew, falling (ps) | 28.92 | 25.45 | 1.136 | 25.35 | 1.141 |
+| tt_025C_1v80 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 4.78 | 5.94 | 0.805 | 5.419 | 0.882 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output rising (ps) | 384.2 | 336 | 1.144 | 279.9 | 1.373 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | delay, output falling (ps) | 222.5 | 195.3 | 1.139 | 202.4 | 1.099 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, rising (ps) | 350.7 | 283.7 | 1.236 | 225.9 | 1.552 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | output slew, falling (ps) | 168 | 144.3 | 1.164 | 147.7 | 1.137 |
+| tt_025C_1v80 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 4.882 | 6.047 | 0.807 | 4.871 | 1.002 |
+| tt_025C_1v80 | | | input capacitance, rising (fF) | 2.025 | 2.423 | 0.836 | 2.39 | 0.847 |
+| tt_025C_1v80 | | | input capacitance, falling (fF) | 2.025 | 2.423 | 0.836 | 2.214 | 0.915 |
+| tt_025C_1v80 | | | leakage (pW) | 1.378 | 1.46 | 0.944 | 5.327 | 0.259 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output rising (ps) | 86.73 | 78.33 | 1.107 | 69.3 (i) | 1.252 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | delay, output falling (ps) | 54.34 | 48.97 | 1.110 | 59.23 (i) | 0.917 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, rising (ps) | 71.87 | 60.8 | 1.182 | 52.26 (i) | 1.375 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | output slew, falling (ps) | 34.28 | 29.12 | 1.177 | 36.88 (i) | 0.929 |
+| ss_100C_1v60 | 0.05313 | 0.00272 | internal energy, rise plus fall (fJ) | 4.066 | 5.054 | 0.804 | 5.041 (i) | 0.806 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output rising (ps) | 358.6 | 316.7 | 1.132 | 277.2 (i) | 1.294 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | delay, output falling (ps) | 232.5 | 204.7 | 1.136 | 243.2 (i) | 0.956 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, rising (ps) | 294 | 236.3 | 1.244 | 210.9 (i) | 1.394 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | output slew, falling (ps) | 155.2 | 132.8 | 1.169 | 154.7 (i) | 1.004 |
+| ss_100C_1v60 | 0.2823 | 0.0148 | internal energy, rise plus fall (fJ) | 4.011 | 4.974 | 0.806 | 4.733 (i) | 0.847 |
+| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.979 | 2.372 | 0.834 | 2.306 | 0.858 |
+| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.979 | 2.372 | 0.834 | 2.174 | 0.910 |
+| ss_100C_1v60 | | | leakage (pW) | 3.427 | 5.173 | 0.662 | 4026 | 0.000851 |
 
-inv_1's falling output is within 15% of the kit's at both corners, in line with its
-0.52 um N device against the kit's 0.65 um (section Devices). Its rising output is
-25 to 37% slower in delay and 37 to 55% in slew, more than the P widths (0.79 against
-1.00 um) explain. The kit's own tables are quicker on the rising side than its drive
-currents suggest: at tt, at the 10 ps input slew and 0.06789 pF, the kit's rise to
-fall slew ratio is 1.82, while its pull-down to pull-up current ratio from
-`make drive` is 2.41. For inv_1 the same two ratios are 2.41 and 2.34. Part of the
-gap may thus lie in how the kit's Liberty was made; the cause was not investigated.
-inv_1's internal energy is 0.81 to 1.01 of the kit's and its input capacitance 0.85
-to 0.92.
+Like for like, inv_1 is 10 to 14% slower than the kit's inv_1 in delay, on both
+edges at both corners, and 14 to 24% slower in output slew. Both stay under the
+1.25 to 1.29 that its drive currents, 0.77 to 0.80 of the kit's (section Drive),
+would give if the load alone set the edge. Its internal energy is 0.80 to 0.81 of
+the kit cell's and its input capacitance 0.83 to 0.84, near the 0.79 of its summed
+gate widths (section Devices). Its leakage is 0.94 of the kit cell's at tt and 0.66
+at ss.
+
+Against the kit's Liberty, inv_1's rising output looks 25 to 37% slower in delay
+and its falling output up to 8% quicker at ss. Neither holds for the cell itself:
+both come from the kit's Liberty (section The kit's Liberty beside its cells). The
+rise to fall slew ratio at tt, at the 10 ps input slew and 0.06789 pF, shows the
+same. It is 2.48 for the kit's inv_1 characterised here and 2.41 for ours, near
+their pull-down to pull-up current ratios from `make drive` of 2.41 and 2.34, while
+the kit's Liberty gives 1.82.
 
 ### buf_2 beside sky130_fd_sc_hd__buf_2
 
-buf_2's load index differs from the kit's buf_2 at both corners, so every kit
-figure is interpolated.
+Run: `make kit-compare JOBS=2`, commit bc05dc0, corners tt_025C_1v80 and
+ss_100C_1v60. buf_2's load index differs from the kit's buf_2 at both corners, so
+every figure of the kit's Liberty is interpolated.
 
-| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__buf_2 | sky130_fd_sc_hd__buf_2 | ours / kit |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output rising (ps) | 97.37 | 98.04 (i) | 0.993 |
-| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output falling (ps) | 130.9 | 120.8 (i) | 1.083 |
-| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, rising (ps) | 39.28 | 32.17 (i) | 1.221 |
-| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, falling (ps) | 30.63 | 26.72 (i) | 1.146 |
-| tt_025C_1v80 | 0.05313 | 0.003832 | internal energy, rise plus fall (fJ) | 24.9 | 26.14 (i) | 0.952 |
-| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output rising (ps) | 279.9 | 254.1 (i) | 1.102 |
-| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output falling (ps) | 302 | 277.1 (i) | 1.090 |
-| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, rising (ps) | 206.6 | 151 (i) | 1.369 |
-| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, falling (ps) | 96.93 | 80.62 (i) | 1.202 |
-| tt_025C_1v80 | 0.2823 | 0.02936 | internal energy, rise plus fall (fJ) | 25.32 | 26.85 (i) | 0.943 |
-| tt_025C_1v80 | | | input capacitance, rising (fF) | 1.822 | 1.807 | 1.008 |
-| tt_025C_1v80 | | | input capacitance, falling (fF) | 1.822 | 1.647 | 1.106 |
-| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output rising (ps) | 145.6 | 165.5 (i) | 0.880 |
-| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output falling (ps) | 190.6 | 220.4 (i) | 0.865 |
-| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, rising (ps) | 55.2 | 52.79 (i) | 1.046 |
-| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, falling (ps) | 44.51 | 48.18 (i) | 0.924 |
-| ss_100C_1v60 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 20.04 | 21.91 (i) | 0.915 |
-| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output rising (ps) | 386.5 | 391.7 (i) | 0.987 |
-| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output falling (ps) | 391 | 418.4 (i) | 0.935 |
-| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, rising (ps) | 252.6 | 211.1 (i) | 1.197 |
-| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, falling (ps) | 133 | 135.1 (i) | 0.985 |
-| ss_100C_1v60 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 20.31 | 22.77 (i) | 0.892 |
-| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.778 | 1.753 | 1.014 |
-| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.778 | 1.625 | 1.094 |
+| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__buf_2 | sky130_fd_sc_hd__buf_2, characterised here | ours / characterised | sky130_fd_sc_hd__buf_2, kit's Liberty | ours / kit's Liberty |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output rising (ps) | 97.37 | 98.38 | 0.990 | 98.04 (i) | 0.993 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | delay, output falling (ps) | 130.9 | 134.5 | 0.973 | 120.8 (i) | 1.083 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, rising (ps) | 39.28 | 35.26 | 1.114 | 32.17 (i) | 1.221 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | output slew, falling (ps) | 30.63 | 29.75 | 1.029 | 26.72 (i) | 1.146 |
+| tt_025C_1v80 | 0.05313 | 0.003832 | internal energy, rise plus fall (fJ) | 24.89 | 28.63 | 0.869 | 26.14 (i) | 0.952 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output rising (ps) | 279.9 | 260.9 | 1.073 | 254.1 (i) | 1.102 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | delay, output falling (ps) | 302 | 296 | 1.020 | 277.1 (i) | 1.090 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, rising (ps) | 206.6 | 167.4 | 1.234 | 151 (i) | 1.369 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | output slew, falling (ps) | 96.93 | 81.52 | 1.189 | 80.62 (i) | 1.202 |
+| tt_025C_1v80 | 0.2823 | 0.02936 | internal energy, rise plus fall (fJ) | 25.27 | 29.23 | 0.864 | 26.85 (i) | 0.941 |
+| tt_025C_1v80 | | | input capacitance, rising (fF) | 1.822 | 1.922 | 0.948 | 1.807 | 1.008 |
+| tt_025C_1v80 | | | input capacitance, falling (fF) | 1.822 | 1.922 | 0.948 | 1.647 | 1.106 |
+| tt_025C_1v80 | | | leakage (pW) | 4.074 | 4.24 | 0.961 | 3.934 | 1.036 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output rising (ps) | 145.6 | 148.3 | 0.982 | 165.5 (i) | 0.880 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | delay, output falling (ps) | 190.6 | 194.3 | 0.981 | 220.4 (i) | 0.865 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, rising (ps) | 55.21 | 49.96 | 1.105 | 52.79 (i) | 1.046 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | output slew, falling (ps) | 44.52 | 42.74 | 1.042 | 48.18 (i) | 0.924 |
+| ss_100C_1v60 | 0.05313 | 0.003565 | internal energy, rise plus fall (fJ) | 20.03 | 23.01 | 0.871 | 21.91 (i) | 0.914 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output rising (ps) | 386.5 | 361.3 | 1.070 | 391.7 (i) | 0.987 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | delay, output falling (ps) | 390.9 | 379.9 | 1.029 | 418.4 (i) | 0.934 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, rising (ps) | 252.6 | 202.3 | 1.249 | 211.1 (i) | 1.197 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | output slew, falling (ps) | 133 | 110.7 | 1.202 | 135.1 (i) | 0.985 |
+| ss_100C_1v60 | 0.2823 | 0.02542 | internal energy, rise plus fall (fJ) | 20.27 | 23.5 | 0.863 | 22.77 (i) | 0.890 |
+| ss_100C_1v60 | | | input capacitance, rising (fF) | 1.778 | 1.878 | 0.947 | 1.753 | 1.014 |
+| ss_100C_1v60 | | | input capacitance, falling (fF) | 1.778 | 1.878 | 0.947 | 1.625 | 1.094 |
+| ss_100C_1v60 | | | leakage (pW) | 6.282 | 9.247 | 0.679 | 5622 | 0.00112 |
 
-buf_2's delays lie within 10% of the kit's at tt and are up to 13% quicker at ss,
-although its output devices are 0.8 of the kit's: its input stage is as wide as
-the kit's and its inner node carries less capacitance. Its output slews are up to
-37% slower, in line with the output widths, and its internal energy is 0.89 to
-0.95 of the kit's.
+Like for like, buf_2's delays lie within 3% of the kit's buf_2 at the smaller
+point and are 2 to 7% slower at the larger, although its output devices are 0.8
+of the kit's: its input stage is as wide as the kit's and its inner node carries
+less capacitance. Its output slews are 3 to 11% slower at the smaller point and 19
+to 25% slower at the larger, where the output devices set the edge. Its internal
+energy is 0.86 to 0.87 of the kit cell's, its input capacitance 0.95, and its
+leakage 0.96 at tt and 0.68 at ss.
+
+### tie_1 beside sky130_fd_sc_hd__conb_1
+
+Run: `make kit-compare JOBS=2`, commit bc05dc0, corners tt_025C_1v80 and
+ss_100C_1v60. Neither cell has an arc, so leakage is the only figure.
+
+| corner | input slew (ns) | load (pF) | figure | ebrix_sc7t__tie_1 | sky130_fd_sc_hd__conb_1, characterised here | ours / characterised | sky130_fd_sc_hd__conb_1, kit's Liberty | ours / kit's Liberty |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | | | leakage (pW) | 0 | 0 | no ratio | 3.24 | 0.000 |
+| ss_100C_1v60 | | | leakage (pW) | 0 | 0 | no ratio | 3.033 | 0.000 |
+
+tie_1 and the kit's conb_1 both leak less than the solver resolves, abstol times
+the supply (1.8 fW at tt, 1.6 fW at ss), and are written as 0, so the like-for-like
+leakage has no ratio. conb_1's extracted netlist holds two poly resistors, VPWR to
+HI and LO to VGND, and no transistor. The kit's Liberty lists about 3 pW for it.
+
+### The kit's Liberty beside its cells
+
+Each entry is the kit's Liberty over the kit's cell characterised here: the quotient
+of the two kit columns in the tables above (`make kit-compare JOBS=2`, commit
+bc05dc0, corners tt_025C_1v80 and ss_100C_1v60), as the range over the two table
+points, or over rising and falling for input capacitance.
+
+| cell | corner | delay, rising | delay, falling | slew, rising | slew, falling | internal energy | input capacitance | leakage |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| inv_1 | tt_025C_1v80 | 0.833 to 0.841 | 1.036 | 0.772 to 0.796 | 0.996 to 1.024 | 0.806 to 0.912 | 0.914 to 0.986 | 3.65 |
+| inv_1 | ss_100C_1v60 (i) | 0.875 to 0.885 | 1.188 to 1.210 | 0.860 to 0.893 | 1.165 to 1.266 | 0.952 to 0.997 | 0.917 to 0.972 | 778 |
+| buf_2 | tt_025C_1v80 (i) | 0.974 to 0.997 | 0.898 to 0.936 | 0.902 to 0.912 | 0.898 to 0.989 | 0.913 to 0.919 | 0.857 to 0.940 | 0.928 |
+| buf_2 | ss_100C_1v60 (i) | 1.084 to 1.116 | 1.101 to 1.134 | 1.043 to 1.057 | 1.127 to 1.220 | 0.952 to 0.969 | 0.865 to 0.933 | 608 |
+
+At tt the kit's Liberty is quick on inv_1's rising output, by 16 to 17% in delay and
+20 to 23% in slew, and within 4% on its falling output. On buf_2 at tt it is quick
+by 0 to 10% on every edge. At ss it is quick on inv_1's rising output by 11 to 14%
+but slow on its falling output by 17 to 27%, and slow on every buf_2 edge by 4 to
+22%. The gap is thus no uniform offset: a ratio against the kit's Liberty can be off
+by up to 23% one way and 27% the other. Where the kit's figures are interpolated,
+marked (i), part of the quotient may be interpolation error; inv_1 at tt, which
+needs none, shows the largest gap on the rising side. The kit's Liberty gives
+several hundred times the leakage of its cells at ss. The extracted netlists carry
+no nwell diode, and the cause was not investigated.
 
 ### Second method
 
