@@ -24,6 +24,8 @@ layout or schematic change `make liberty` copies the fresh files into lib/lib.
 `make block` fails on a router or antenna violation, on negative setup or hold
 slack at either corner with the final design's parasitics, on a row point too far
 from a tap, and on a missing report.
+`make kit-compare` characterises the kit's inv_1, buf_2 and conb_1 with our own
+characteriser on their extracted netlists and prints the datasheet's comparison rows.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
 `make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
 from its findings and the readings in doc/hd-readings.toml.

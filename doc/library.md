@@ -122,12 +122,16 @@ kit's models (libs.tech/combined, section tt or ss). Each input is a straight ra
 from rail to rail in the input slew divided by 0.6. Delay is taken at 50% of the
 supply and slew from 20% to 80%, as each Liberty header states. One transient per
 input slew holds seven copies of the cell, one per load, each with its own supply
-sources, and carries a rising and then a falling input edge. Internal energy is
+sources, and carries a rising and then a falling input edge. The time step is held
+under 20 ps, and ngspice's truncation-error control (trtol 1, reltol 1e-4) refines
+it around each edge; tests/test_char_runs.py holds every delay and slew of a table
+row to within 0.5 ps or 1% of a run at a fiftieth of the input ramp. Internal energy is
 the supplies' energy over an edge's window less leakage and, where the output
 rises, less the load's C V^2. The kit splits the load's C V^2 between its rise and
 fall tables, so the tables below compare the sum of rise and fall. Input
 capacitance is the input's charge over the swing. Leakage is the power of every
-source, supplies and inputs, at gmin 1e-15. The tables give each Liberty's
+source, supplies and inputs, at gmin 1e-15 and abstol 1e-15 A; a state that draws
+less than abstol times the supply is written as exactly 0. The tables give each Liberty's
 cell_leakage_power, which in ours is the mean over the input states.
 
 The kit's cells go through the same characteriser, on the netlists that
