@@ -24,7 +24,8 @@ def cmd_draw(args: argparse.Namespace) -> int:
         # a fixed timestamp keeps the GDS the same from run to run
         lib.write_gds(str(gds), timestamp=_EPOCH)
         try:
-            text = lef_text(gds, g.NAME, g.PORTS, cls=getattr(g, "CLASS", "CORE"))
+            text = lef_text(gds, g.NAME, g.PORTS, cls=getattr(g, "CLASS", "CORE"),
+                            diffusion_inputs=frozenset(getattr(g, "DIFFUSION_INPUTS", ())))
         except LefError as exc:
             print(f"ebrix draw: {exc}", file=sys.stderr)
             return 2

@@ -1,6 +1,6 @@
-from ebrix.cells import buf, fill, inv, tap, tie
+from ebrix.cells import buf, dff_ppc, fill, inv, tap, tie
 
-GENERATORS = [inv, tap, buf, tie, fill.FILL_1, fill.FILL_2]
+GENERATORS = [inv, tap, buf, tie, fill.FILL_1, fill.FILL_2, dff_ppc]
 
 
 def by_name() -> dict:

@@ -18,8 +18,13 @@ LIBRARY = "ebrix_sc7t"
 FAILURES = (CharacterisationError, LibertyError, NgspiceError, ReductionError, ViewError)
 
 
+def characterised() -> list:
+    """The cells this characteriser can model; sequential arcs come with the next step of the plan."""
+    return [g for g in GENERATORS if not getattr(g, "SEQUENTIAL", False)]
+
+
 def job(name: str, corner_name: str, root: str, limits: str):
-    generator = next(g for g in GENERATORS if g.NAME == name)
+    generator = next(g for g in characterised() if g.NAME == name)
     cell = cell_view(generator, Path(root))
     corner = corners(Path(limits))[corner_name]
     return characterise(cell, corner, Path(root) / "build" / "char" / f"{name}.{corner_name}")
@@ -43,14 +48,14 @@ def main(argv: list[str] | None = None) -> int:
         unknown = [name for name in chosen if name not in known]
         if unknown:
             raise ViewError(f"no corner {', '.join(unknown)} in {args.limits}")
-        tasks = [(g.NAME, corner) for corner in chosen for g in GENERATORS]
+        tasks = [(g.NAME, corner) for corner in chosen for g in characterised()]
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {task: pool.submit(job, *task, str(root), str(root / args.limits)) for task in tasks}
             models = {task: future.result() for task, future in futures.items()}
         out = root / args.out
         out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:
-            ordered = [models[(g.NAME, corner)] for g in GENERATORS]
+            ordered = [models[(g.NAME, corner)] for g in characterised()]
             path = out / f"{library_name(LIBRARY, known[corner])}.lib"
             path.write_text(liberty_text(LIBRARY, known[corner], ordered))
             print(f"wrote {path}")

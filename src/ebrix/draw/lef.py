@@ -65,8 +65,12 @@ def _rects(region: db.Region, dbu: float) -> list[str]:
 
 
 def _antenna(ly: db.Layout, cell: db.Cell, cell_name: str, ports: list[tuple[str, str, str]],
-             pins: dict[str, tuple[str, db.Region]]) -> dict[str, list[tuple[str, float]]]:
-    """ANTENNAGATEAREA and ANTENNADIFFAREA of each signal pin, in the kit's order."""
+             pins: dict[str, tuple[str, db.Region]],
+             diffusion_inputs: frozenset[str] = frozenset()) -> dict[str, list[tuple[str, float]]]:
+    """ANTENNAGATEAREA and ANTENNADIFFAREA of each signal pin, in the kit's order.
+
+    An input named in diffusion_inputs reaches a transmission gate's diffusion and no gate.
+    """
     signals = [(name, direction) for name, direction, use in ports if use not in ("POWER", "GROUND")]
     if not signals:
         return {}
@@ -78,7 +82,10 @@ def _antenna(ly: db.Layout, cell: db.Cell, cell_name: str, ports: list[tuple[str
     for name, direction in signals:
         gate, diff = found[name]
         # an input needs a gate and an output a diffusion; as in the kit, the other figure is written when the net has it
-        if direction == "INPUT" and gate <= 0:
+        if direction == "INPUT" and name in diffusion_inputs:
+            if diff <= 0:
+                raise LefError(f"{cell_name}/{name}: no diffusion on the net of an input that drives a transmission gate")
+        elif direction == "INPUT" and gate <= 0:
             raise LefError(f"{cell_name}/{name}: no gate area (poly over diffusion) on the input's net")
         if direction == "OUTPUT" and diff <= 0:
             raise LefError(f"{cell_name}/{name}: no source or drain diffusion on the output's net")
@@ -90,7 +97,7 @@ def _antenna(ly: db.Layout, cell: db.Cell, cell_name: str, ports: list[tuple[str
 
 
 def lef_text(gds: Path, cell_name: str, ports: list[tuple[str, str, str]], *,
-             cls: str = "CORE", t: Template = SC7T) -> str:
+             cls: str = "CORE", t: Template = SC7T, diffusion_inputs: frozenset[str] = frozenset()) -> str:
     """The LEF MACRO of one cell, with a generator line first."""
     ly, cell = _read(gds, cell_name)
     dbu = ly.dbu
@@ -127,7 +134,7 @@ def lef_text(gds: Path, cell_name: str, ports: list[tuple[str, str, str]], *,
     if missing:
         raise LefError(f"{cell_name}: no label for port(s) {' '.join(missing)} on li1 or met1")
 
-    antenna = _antenna(ly, cell, cell_name, ports, pins)
+    antenna = _antenna(ly, cell, cell_name, ports, pins, frozenset(diffusion_inputs))
 
     out = [HEADER, "VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
            f"MACRO {cell_name}",
