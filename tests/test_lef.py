@@ -377,3 +377,32 @@ def test_counts_as_the_kit_does(cell, pin):
 def test_boundary_off_the_origin_in_either_axis(tmp_path, boundary):
     with pytest.raises(LefError, match="X: the boundary does not start at the origin"):
         lef_text(_gds(tmp_path / "x.gds", boundary=boundary), CELL, PORTS)
+
+
+def test_dff_ppc_1_pins_in_the_generator_order_with_their_antenna_areas(drawn):
+    from ebrix.cells import dff_ppc
+
+    lef = (drawn / "lef" / f"{dff_ppc.NAME}.lef").read_text()
+    assert _pins(lef) == ["D", "CLK", "Q", "VPWR", "VGND"]
+    directions = {name: re.search(r"DIRECTION (\w+) ;", _pin_block(lef, name)).group(1) for name in _pins(lef)}
+    assert directions == {"D": "INPUT", "CLK": "INPUT", "Q": "OUTPUT", "VPWR": "INOUT", "VGND": "INOUT"}
+    # by hand: D's diffusion runs from licon.5a left of its licon column to the master gate, in both rows;
+    # CLK gates one N and one P of 0.42 um; Q's drain runs from the output gate to licon.5a past its column
+    p = dff_ppc.plan()
+    clock, latch, output = p.chains
+    d_width = (latch.x[0] - 0.075) - (latch.nodes[0] - 0.085 - 0.04)
+    q_width = (output.nodes[2] + 0.085 + 0.04) - (output.x[0] + 0.075)
+    assert _antenna(lef, "D") == {"ANTENNADIFFAREA": f"{d_width * (0.36 + 0.47):.6f}"}
+    assert _antenna(lef, "CLK") == {"ANTENNAGATEAREA": f"{(0.42 + 0.42) * 0.15:.6f}"}
+    assert _antenna(lef, "Q") == {"ANTENNADIFFAREA": f"{q_width * (0.52 + 0.79):.6f}"}
+
+
+def test_an_input_on_diffusion_alone_is_refused_unless_the_generator_names_it(tmp_path):
+    # the fixture's A reaches the gate; moved onto Y's drain it reaches only diffusion
+    shapes = [s for s in SHAPES if s != A_LICON]
+    labels = [(m, "A" if t == "Y" else t, x, y) for m, t, x, y in LABELS if t != "A"]
+    ports = [("A", "INPUT", "SIGNAL")] + [p for p in PORTS if p[0] not in ("A", "Y")]
+    with pytest.raises(LefError, match="X/A: no gate area"):
+        lef_text(_gds(tmp_path / "x.gds", shapes=shapes, labels=labels), CELL, ports)
+    lef = lef_text(_gds(tmp_path / "y.gds", shapes=shapes, labels=labels), CELL, ports, diffusion_inputs=frozenset({"A"}))
+    assert _antenna(lef, "A") == {"ANTENNADIFFAREA": "0.060000"}

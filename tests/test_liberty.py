@@ -3,14 +3,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebrix.cells import GENERATORS
+from ebrix.char.__main__ import characterised
 from ebrix.char.characterise import ArcTables, CellModel
 from ebrix.char.liberty import FIRST_LINE, LibertyError, liberty_text, read_library, specify_findings
 from ebrix.char.views import Cell, Corner, lef_area
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-CELLS = [g.NAME for g in GENERATORS]
+CELLS = [g.NAME for g in characterised()]
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25)
 
 

@@ -210,14 +210,19 @@ def check_antennas(tmp_path, gate_area):
     return result.antennas(result.Folders(tmp_path, tmp_path, tmp_path, tmp_path))
 
 
+def library_inputs() -> int:
+    """Input pins in the committed cell LEFs: the copies give each of them a gate area."""
+    return sum(lef.read_text().count("    DIRECTION INPUT ;") for lef in (ROOT / "lib" / "lef").glob("*.lef"))
+
+
 def test_a_long_wire_on_a_small_gate_is_one_antenna_violation(tmp_path):
     # 19.8 / 0.1 is about 198, over 75
-    assert check_antennas(tmp_path, 0.1) == (1, 2)
+    assert check_antennas(tmp_path, 0.1) == (1, library_inputs())
 
 
 def test_the_same_wire_on_a_large_gate_is_none(tmp_path):
     # 19.8 / 1.0 is about 20, under 75
-    assert check_antennas(tmp_path, 1.0) == (0, 2)
+    assert check_antennas(tmp_path, 1.0) == (0, library_inputs())
 
 
 def test_without_gate_areas_nothing_is_counted_and_the_report_says_so(tmp_path):
