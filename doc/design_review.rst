@@ -148,11 +148,18 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        edge, and the generators place their rows from it. inv_1 and tie_1 keep
        one gate contact in the strip. buf_2 keeps its two gate contacts in one
        lane of its 0.60 um strip and carries its inner node on one met1 wire at
-       y = 1.53 um, since on li1 alone it needs five sites. The router and
-       dff_ppc_1 are not built yet.
+       y = 1.53 um, since on li1 alone it needs five sites. dff_ppc_1 stacks
+       the two gate contacts of each transmission-gate and clocked-feedback
+       column in a 1.08 um strip (N 0.36, P 0.47 um), joins each signal
+       node's P and N contacts by an li1 column, and src/ebrix/draw/router.py
+       routes the rest on li1 and met1.
      - tests/test_rules.py checks the stack against the kit's values. signoff
-       drc and the abutment check pass all six cells. The goal on buf_2's area
-       (four sites) passes. Pending row ``brief:cell:dff_ppc_1``.
+       drc and the abutment check pass all seven cells. The goal on buf_2's
+       area (four sites) passes. dff_ppc_1 takes 20 sites with six met1
+       trunks, against the 16 of sky130_fd_sc_hd__dfxtp_1's 7.36 um: pending
+       row ``ebrix_sc7t:goals:ebrix_sc7t__dff_ppc_1.area_um2``, which names
+       li.3 in the strip as the rule that binds. tests/test_router.py holds
+       the router's cases at and just past li.3.
    * - DR12
      - A 1 ps sweep of D's arrival for the study takes about 53 min on two
        cores for three flip-flops.

@@ -147,11 +147,21 @@ def gate_boxes(chain: Chain, gate: Gate, x: float) -> list[Box]:
     bottom, top = snap(chain.n_bot - rule("poly.8")), snap(chain.p_top + rule("poly.8"))
     if not gate.split:
         y = chain.lane(gate.lane)
-        return [Box("poly", gate.n, x - L / 2, bottom, x + L / 2, top)] + pad(gate.n, x, y, wide=False)
+        boxes = [Box("poly", gate.n, x - L / 2, bottom, x + L / 2, top)] + pad(gate.n, x, y, wide=False)
+        if gate.pin:
+            # a pin's li1 reaches over the met1 tracks kept for pin access, so that a router has two ways in
+            li = boxes[-1]
+            half = rule("mcon.1") / 2
+            access = SC7T.m1_tracks_in_cell[1:3]
+            boxes[-1] = Box("li1", li.net, li.x0, min(li.y0, snap(access[0] - half)), li.x1,
+                            max(li.y1, snap(access[-1] + half)))
+        return boxes
     yn, yp = chain.lane("n"), chain.lane("p")
-    # stacked contacts: the N contact's li1 lies along x and moves by shift, clear of a node column
-    xn = snap(x + gate.shift)
-    n_pad, p_pad = pad(gate.n, xn, yn, wide=True, li_along_x=True), pad(gate.p, x, yp, wide=True)
+    # stacked contacts: both li1 stand upright where the strip leaves li.3 between them; otherwise
+    # the N contact's li1 lies along x and moves by shift, clear of a node column
+    upright = pad(gate.p, x, yp, wide=True)[2].y0 - pad(gate.n, x, yn, wide=True)[2].y1 >= rule("li.3") - 1e-9
+    xn = x if upright else snap(x + gate.shift)
+    n_pad, p_pad = pad(gate.n, xn, yn, wide=True, li_along_x=not upright), pad(gate.p, x, yp, wide=True)
     if p_pad[1].y0 - n_pad[1].y1 < rule("poly.2") - 1e-9:
         raise ValueError(f"stacked gate contacts of {gate.p} and {gate.n} are under poly.2 apart: "
                          f"P {chain.wp} and N {chain.wn} um leave too short a strip")

@@ -15,11 +15,12 @@ pull-ups. Each table names the run that made its figures.
 | ebrix_sc7t__tap_1 | ties the nwell to VPWR and the substrate to VGND | 1 | sky130_fd_sc_hd__tapvpwrvgnd_1 |
 | ebrix_sc7t__fill_1 | filler, LEF CLASS CORE SPACER | 1 | sky130_fd_sc_hd__fill_1 |
 | ebrix_sc7t__fill_2 | filler, LEF CLASS CORE SPACER | 2 | sky130_fd_sc_hd__fill_2 |
+| ebrix_sc7t__dff_ppc_1 | Q = D at the rising edge of CLK | 20 | sky130_fd_sc_hd__dfxtp_1 |
 
 ## Area
 
 Run: `make test` (signoff's lvs figure CELL.area_um2, from the boundary), commit
-7abed79. The kit's figures are SIZE in sky130_fd_sc_hd's LEF
+7abed79, and for dff_ppc_1 `signoff run signoff/ebrix_sc7t.toml` at commit 3256eeb. The kit's figures are SIZE in sky130_fd_sc_hd's LEF
 (libs.ref/sky130_fd_sc_hd/lef), height 2.72 um.
 
 | ebrix_sc7t cell | width x height (um) | area (um2) | kit cell | width x height (um) | area (um2) | ours / kit |
@@ -30,6 +31,7 @@ Run: `make test` (signoff's lvs figure CELL.area_um2, from the boundary), commit
 | ebrix_sc7t__tap_1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
 | ebrix_sc7t__fill_1 | 0.46 x 2.38 | 1.0948 | sky130_fd_sc_hd__fill_1 | 0.46 x 2.72 | 1.2512 | 0.875 |
 | ebrix_sc7t__fill_2 | 0.92 x 2.38 | 2.1896 | sky130_fd_sc_hd__fill_2 | 0.92 x 2.72 | 2.5024 | 0.875 |
+| ebrix_sc7t__dff_ppc_1 | 9.20 x 2.38 | 21.896 | sky130_fd_sc_hd__dfxtp_1 | 7.36 x 2.72 | 20.0192 | 1.094 |
 
 inv_1 needs three sites. Its one finger with a contacted source and drain is
 0.680 um of diffusion in the drawn GDS (x 0.565 to 1.245 um): two licons of
@@ -61,7 +63,7 @@ the P width by a gate contact's 0.235 um to P diffusion and by poly.8 plus half 
 poly.2 at the VPWR edge.
 
 buf_2 carries its inner node on one met1 wire at y = 1.53 um, from x 0.215 to
-1.625 um, the only met1 inside any cell besides the rails. With li1 alone the
+1.625 um. With li1 alone the
 output gates' contact would sit between the A gate and the X column, where it
 needs 0.76 um (poly.2 from the A gate, li.3 from X) and four sites leave 0.69 um;
 right of X, X's li1 closes the strip between the inner node and the contact. A
