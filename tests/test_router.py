@@ -97,3 +97,29 @@ def test_violations_find_a_short_a_narrow_wire_and_a_small_met1_piece():
     assert any("narrower" in f for f in violations([Shape(LI1, "A", 0, 0, 0.165, 1.0)]))
     assert any("under 0.083" in f for f in violations([Shape(MET1, "A", 0, 0, 0.28, 0.28)]))
     assert violations([Shape(MET1, "A", 0, 0, 0.29, 0.29)]) == []
+
+
+def crossing() -> Channel:
+    """A plus-shaped opening in li1: A runs left to right, B bottom to top, and one met1 track along A."""
+    y, x = 1.19, 1.7
+    corridor = LI + 2 * SPACE
+    blocks = []
+    for left, right in ((0.085, round(x - corridor / 2, 3)), (round(x + corridor / 2, 3), 3.315)):
+        blocks.append(Shape(LI1, "X", left, 0.255, right, round(y - corridor / 2, 3)))
+        blocks.append(Shape(LI1, "X", left, round(y + corridor / 2, 3), right, 2.125))
+    terminals = {"A": [pad("A", 0.51, y, w=0.33, h=LI), pad("A", 2.89, y, w=0.33, h=LI)],
+                 "B": [pad("B", x, 0.5), pad("B", x, 1.88)]}
+    xs = sorted(set(steps(0.255, 3.145) + [x]))
+    return channel(terminals, blocks, met1_ys=[y], xs=xs)
+
+
+def test_a_net_in_the_way_is_ripped_up_and_routed_again():
+    result = route(crossing(), ["A", "B"])
+    assert layers(result, "B") == {LI1}
+    assert MET1 in layers(result, "A")
+    assert violations(crossing().fixed + result.shapes) == []
+
+
+def test_with_no_rip_up_the_same_order_fails():
+    with pytest.raises(RouteError, match="net B"):
+        route(crossing(), ["A", "B"], rip_ups=0)

@@ -86,6 +86,10 @@ class Router:
         self.r = channel.rules
         self.shapes: list[Shape] = list(channel.fixed)
         self.added: dict[str, list[Shape]] = {}
+        self.paths: dict[str, list[Node]] = {}
+        # cost per node that rip-up adds, so that a net moved aside stays out of the way
+        self.penalty: dict[Node, float] = {}
+        self.ignore: frozenset[str] = frozenset()
 
     # geometry of a step
 
@@ -115,7 +119,7 @@ class Router:
                 return False
             space = self.r.space(s.layer)
             for t in self.shapes:
-                if t.layer != s.layer:
+                if t.layer != s.layer or t.net in self.ignore:
                     continue
                 # mcons keep mcon.2 from every mcon, their own net's too
                 if t.net == s.net and s.layer != MCON:
@@ -188,7 +192,7 @@ class Router:
                     node = previous
                 return list(reversed(path))
             for nxt, shapes, step in self.neighbours(net, node):
-                total = cost + step
+                total = cost + step + self.penalty.get(nxt, 0.0)
                 if total >= best.get(nxt, float("inf")) - EPS:
                     continue
                 if not self.legal(shapes):
@@ -232,7 +236,30 @@ class Router:
                     self.shapes.append(s)
                     self.added[net].append(s)
                 tree.add(node)
+                self.paths.setdefault(net, []).append(node)
             tree |= reach[k]
+
+    def rip_up(self, net: str) -> None:
+        gone = set(map(id, self.added.pop(net, [])))
+        self.shapes = [s for s in self.shapes if id(s) not in gone]
+        self.paths.pop(net, None)
+
+    def blockers(self, net: str) -> tuple[list[str], list[Node]]:
+        """The nets in the way of this one: it is routed past the drawn shapes alone and taken up again."""
+        others = frozenset(self.added) - {net}
+        self.ignore = others
+        try:
+            self.route_net(net)
+        finally:
+            self.ignore = frozenset()
+        shapes, nodes = self.added.get(net, []), self.paths.get(net, [])
+        found = set()
+        for s in shapes:
+            for t in self.shapes:
+                if t.net in others and t.layer == s.layer and s.gap(t) < self.r.space(s.layer) - EPS:
+                    found.add(t.net)
+        self.rip_up(net)
+        return sorted(found), nodes
 
 
 def coalesce(shapes: list[Shape]) -> list[Shape]:
@@ -253,38 +280,46 @@ def coalesce(shapes: list[Shape]) -> list[Shape]:
     return out if len(out) == len(shapes) else coalesce(out)
 
 
-def route(channel: Channel, order: list[str]) -> Route:
-    """Routes the nets in the given order; the first order that routes every net wins.
+def route(channel: Channel, order: list[str], rip_ups: int | None = None) -> Route:
+    """Routes the nets in the given order, ripping up the nets in the way of one that fails.
 
-    Each failed net moves to the front and the rest keep their order, at most once per net.
+    A failed net is routed past the drawn shapes alone; the nets its path crosses are taken up,
+    their way there made dearer, and routed again after it. At most rip_ups (default: five per
+    net) rip-ups are made; a net with no path even alone fails at once.
     """
     unknown = [net for net in channel.terminals if net not in order]
     if unknown:
         raise RouteError(f"no place in the routing order for {', '.join(unknown)}")
-    tried = [list(order)]
-    attempt = list(order)
-    failures = []
-    for _ in range(len(order) + 1):
-        router = Router(channel)
+    limit = 5 * len(order) if rip_ups is None else rip_ups
+    router = Router(channel)
+    queue = list(order)
+    made = 0
+    while queue:
+        net = queue.pop(0)
         try:
-            for net in attempt:
-                router.route_net(net)
-        except RouteError as exc:
-            failures.append(str(exc))
-            failed = str(exc).split()[1].rstrip(":")
-            attempt = [failed] + [n for n in attempt if n != failed]
-            if attempt in tried:
-                break
-            tried.append(list(attempt))
+            router.route_net(net)
             continue
-        nets = {net: coalesce(router.added.get(net, [])) for net in attempt}
-        shapes = [s for net in attempt for s in nets[net]]
-        faults = violations(channel.fixed + shapes, channel.rules)
-        if faults:
-            raise RouteError("the routed shapes break the rules: " + "; ".join(faults[:5]))
-        trunks = {net: sum(1 for s in nets[net] if s.layer == MET1 and s.x1 - s.x0 > s.y1 - s.y0) for net in attempt}
-        return Route(shapes, nets, trunks)
-    raise RouteError("; ".join(dict.fromkeys(failures)))
+        except RouteError as exc:
+            failure = str(exc)
+        router.rip_up(net)
+        if "holds no grid point" in failure:
+            raise RouteError(failure)
+        in_the_way, nodes = router.blockers(net)
+        if not in_the_way or made >= limit:
+            raise RouteError(failure + (f" after {made} rip-ups" if made else ""))
+        made += 1
+        for node in nodes:
+            router.penalty[node] = router.penalty.get(node, 0.0) + 1.0
+        for other in in_the_way:
+            router.rip_up(other)
+        queue = [net] + in_the_way + [n for n in queue if n not in in_the_way]
+    nets = {net: coalesce(router.added.get(net, [])) for net in order}
+    shapes = [s for net in order for s in nets[net]]
+    faults = violations(channel.fixed + shapes, channel.rules)
+    if faults:
+        raise RouteError("the routed shapes break the rules: " + "; ".join(faults[:5]))
+    trunks = {net: sum(1 for s in nets[net] if s.layer == MET1 and s.x1 - s.x0 > s.y1 - s.y0) for net in order}
+    return Route(shapes, nets, trunks)
 
 
 def violations(shapes: list[Shape], rules: Rules = Rules()) -> list[str]:
