@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -454,11 +455,19 @@ def pins(p: Plan) -> list[tuple[str, Box]]:
     return found
 
 
-def draw() -> gdstk.Cell:
+@functools.cache
+def layout() -> tuple[tuple[Box, ...], tuple[tuple[str, Box], ...]]:
+    """Every shape of the cell and its pins; routing takes seconds and gives the same result each time."""
     p = plan(SITES)
     result = route(channel(p), ORDER)
+    boxes = p.boxes + [Box(s.layer, s.net, s.x0, s.y0, s.x1, s.y1) for s in result.shapes]
+    return tuple(boxes), tuple(pins(p))
+
+
+def draw() -> gdstk.Cell:
+    boxes, pin_boxes = layout()
     c = new_cell(NAME, SITES)
-    draw_boxes(c, p.boxes + [Box(s.layer, s.net, s.x0, s.y0, s.x1, s.y1) for s in result.shapes])
-    for name, b in pins(p):
+    draw_boxes(c, list(boxes))
+    for name, b in pin_boxes:
         pin(c, "li1", name, b.x0, b.y0, b.x1, b.y1)
     return c

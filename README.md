@@ -56,6 +56,7 @@ from its findings and the readings in doc/hd-readings.toml.
 | ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_1 | 1 | none | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_2 | 2 | none | GDS, LEF, SPICE, Verilog, Liberty |
+| ebrix_sc7t__dff_ppc_1 | 20 | 22: master and slave N 0.36 special_nfet_01v8, P 0.47; clock inverters N 0.42, P 0.42; output N 0.52, P 0.79 | GDS, LEF, SPICE, Verilog (Liberty comes with its characterisation) |
 
 Widths are in um; every gate is 0.15 um long. doc/library.md sets each cell beside
 its sky130_fd_sc_hd counterpart.
@@ -77,7 +78,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
 
     src/ebrix/tech/sky130.py      rule table (kit rule values with their names), template, vertical stack
     src/ebrix/tech/lyt.py         writes the platform's KLayout technology file from the layer table
-    src/ebrix/draw/               primitives, template, LEF writer, size and edge checks
+    src/ebrix/draw/               primitives, template, LEF writer and antenna areas, the channel router, edge checks
     src/ebrix/cells/              one generator per cell
     src/ebrix/spice/              the ngspice session
     src/ebrix/char/               the characteriser and the Liberty writer
@@ -88,6 +89,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     tracks.toml                   the routing grid of ebrix_sc7t, read by ebrix and by the platform
     block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), timing.tcl and
                                   antennas.tcl (run on the final design), result.py
-    bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist
+    bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
+                                  dff_ppc_sizing.py sets dff_ppc_1's schematic beside dfxtp_1's
     doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
                                   and hd-readings.toml
