@@ -147,3 +147,62 @@ def test_specify_missing_extra_or_garbled(tmp_path):
         specify_findings(model, library, "ebrix_sc7t__inv_1")
     with pytest.raises(LibertyError, match="cannot read"):
         specify_findings(tmp_path / "none.v", library, "ebrix_sc7t__inv_1")
+
+
+def flop_model(root: Path, leak_states: int = 8) -> CellModel:
+    from ebrix.char.sequential import Constraint, Flop, Sequential
+
+    ports = (("D", "INPUT", "SIGNAL"), ("CLK", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"),
+             ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND"))
+    cell = Cell("demo_dff", ports, (("Q", "IQ"),), 21.896, root / "demo_dff.spice", ("D", "CLK", "Q", "VPWR", "VGND"))
+    slews = [s * 1e-9 for s in (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64)]
+    loads = [c * 1e-12 for c in (0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064)]
+    grid = np.add.outer(np.arange(7), np.arange(7) * 10.0)
+    seq = Sequential(Flop("CLK", "D", "Q"))
+    seq.clock_to_q = {"rise": (grid + 300) * 1e-12, "fall": (grid + 250) * 1e-12}
+    seq.slew = {"rise": (grid + 40) * 1e-12, "fall": (grid + 30) * 1e-12}
+    seq.energy = {"rise": (grid + 5) * 1e-15, "fall": (grid + 6) * 1e-15}
+    seq.clock_energy = {(edge, level): np.arange(7) * 1e-15 + (2e-15 if level else 1e-15)
+                        for edge in ("rise", "fall") for level in (False, True)}
+    seq.data_energy = {"rise": -np.arange(7) * 1e-16, "fall": np.arange(7) * 1e-16}
+    seq.constraint_slews = [s * 1e-9 for s in (0.01, 0.5, 1.5)]
+    three = np.add.outer(np.arange(3) * 10.0, np.arange(3))
+    seq.constraints = [Constraint("setup", (three + 50) * 1e-12, (three + 60) * 1e-12),
+                       Constraint("hold", (three - 20) * 1e-12, (three + 80) * 1e-12)]
+    seq.pulse = {"high": np.array([170e-12, 840e-12, 2.5e-9]), "low": np.array([250e-12, 840e-12, 2.5e-9])}
+    states = [{"CLK": c, "D": d, "Q": q} for c in (False, True) for d in (False, True) for q in (False, True)]
+    model = CellModel(cell, TT, slews, loads, [], {"D": (5e-15, 5e-15), "CLK": (1.6e-15, 1.6e-15)},
+                      [(state, 1e-11) for state in states[:leak_states]], largest_load=0.064e-12)
+    model.sequential = seq
+    return model
+
+
+def test_a_flop_round_trips_through_liberty_parser(tmp_path):
+    path = tmp_path / "demo.lib"
+    path.write_text(liberty_text("demo", TT, [flop_model(tmp_path)]))
+    (cell,) = read_library(path).get_groups("cell")
+    (ff,) = cell.get_groups("ff")
+    assert ff["clocked_on"] == "CLK" and ff["next_state"] == "D"
+    pins = {label(p): p for p in cell.get_groups("pin")}
+    assert pins["CLK"]["clock"] == "true"
+    assert [str(p["when"]).strip("\"") for p in pins["CLK"].get_groups("internal_power")] == ["!D", "D"]
+    (pulse,) = pins["CLK"].get_groups("timing")
+    assert pulse["timing_type"] == "min_pulse_width"
+    assert pulse.get_group("rise_constraint").get_array("values")[0].tolist() == pytest.approx([0.17, 0.84, 2.5])
+    kinds = {str(t["timing_type"]): t for t in pins["D"].get_groups("timing")}
+    kinds = {k.strip("\""): v for k, v in kinds.items()}
+    assert sorted(kinds) == ["hold_rising", "setup_rising"]
+    setup = kinds["setup_rising"].get_group("rise_constraint")
+    assert setup.get_array("index_1")[0].tolist() == pytest.approx([0.01, 0.5, 1.5])
+    assert setup.get_array("values")[1][2] == pytest.approx(0.062)
+    assert kinds["hold_rising"].get_group("fall_constraint").get_array("values")[0][0] == pytest.approx(0.08)
+    (edge,) = pins["Q"].get_groups("timing")
+    assert edge["timing_type"] == "rising_edge" and edge["related_pin"] == "CLK"
+    assert edge.get_group("cell_fall").get_array("values")[2][3] == pytest.approx(0.25 + 0.002 + 0.03)
+    assert pins["Q"]["function"] == "IQ"
+    assert len(cell.get_groups("leakage_power")) == 8
+
+
+def test_a_flop_with_a_leakage_state_missing_is_refused(tmp_path):
+    with pytest.raises(LibertyError, match="7 leakage states"):
+        liberty_text("demo", TT, [flop_model(tmp_path, leak_states=7)])

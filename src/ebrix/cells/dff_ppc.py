@@ -24,8 +24,9 @@ PORTS = [
 ]
 # D reaches only the master transmission gate's diffusion, so its LEF carries a diffusion area
 DIFFUSION_INPUTS = {"D"}
-# the characteriser's sequential arcs come with the next step of the plan
-SEQUENTIAL = True
+# Q takes D at each rise of CLK; its Liberty function is the flip-flop's state
+FUNCTIONS = {"Q": "IQ"}
+FLOP = {"clock": "CLK", "data": "D", "output": "Q"}
 L = rule("poly.1a")
 LIC = rule("licon.1")
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ebrix.cells import GENERATORS
 from ebrix.char.characterise import CharacterisationError, characterise
+from ebrix.char.sequential import Flop, characterise_flop
 from ebrix.char.liberty import LibertyError, library_name, liberty_text
 from ebrix.char.reduce import ReductionError
 from ebrix.char.views import ViewError, cell_view, corners
@@ -19,15 +20,18 @@ FAILURES = (CharacterisationError, LibertyError, NgspiceError, ReductionError, V
 
 
 def characterised() -> list:
-    """The cells this characteriser can model; sequential arcs come with the next step of the plan."""
-    return [g for g in GENERATORS if not getattr(g, "SEQUENTIAL", False)]
+    """The cells in the Liberty: every cell the library draws."""
+    return list(GENERATORS)
 
 
 def job(name: str, corner_name: str, root: str, limits: str):
     generator = next(g for g in characterised() if g.NAME == name)
     cell = cell_view(generator, Path(root))
     corner = corners(Path(limits))[corner_name]
-    return characterise(cell, corner, Path(root) / "build" / "char" / f"{name}.{corner_name}")
+    run_dir = Path(root) / "build" / "char" / f"{name}.{corner_name}"
+    if hasattr(generator, "FLOP"):
+        return characterise_flop(cell, corner, run_dir, Flop(**generator.FLOP))
+    return characterise(cell, corner, run_dir)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -48,7 +52,9 @@ def main(argv: list[str] | None = None) -> int:
         unknown = [name for name in chosen if name not in known]
         if unknown:
             raise ViewError(f"no corner {', '.join(unknown)} in {args.limits}")
-        tasks = [(g.NAME, corner) for corner in chosen for g in characterised()]
+        # the flip-flops first: they take longest
+        ordered = sorted(characterised(), key=lambda g: not hasattr(g, "FLOP"))
+        tasks = [(g.NAME, corner) for g in ordered for corner in chosen]
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {task: pool.submit(job, *task, str(root), str(root / args.limits)) for task in tasks}
             models = {task: future.result() for task, future in futures.items()}

@@ -74,6 +74,8 @@ class CellModel:
     transients: int = 0
     operating_points: int = 0
     sessions: int = 0
+    # a flip-flop's arcs, constraints and energies (ebrix.char.sequential)
+    sequential: object = None
 
 
 class Bench:

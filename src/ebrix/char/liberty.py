@@ -80,6 +80,8 @@ def header(corner: Corner) -> list[str]:
 def liberty_text(library: str, corner: Corner, models: list[CellModel]) -> str:
     writer = Writer()
     writer.lines += header(corner)
+    if any(model.sequential is not None for model in models):
+        writer.lines += flop_header()
     writer.open(f'library ("{library_name(library, corner)}")')
     writer.line('technology ("cmos");')
     writer.attribute("delay_model", "table_lookup")
@@ -127,6 +129,8 @@ def liberty_text(library: str, corner: Corner, models: list[CellModel]) -> str:
     writer.line(f"index_1 ({index});")
     writer.line(f"index_2 ({index});")
     writer.close()
+    if any(model.sequential is not None for model in models):
+        sequential_templates(writer)
     for model in models:
         cell_group(writer, model, corner)
     writer.close()
@@ -134,6 +138,9 @@ def liberty_text(library: str, corner: Corner, models: list[CellModel]) -> str:
 
 
 def cell_group(writer: Writer, model: CellModel, corner: Corner) -> None:
+    if model.sequential is not None:
+        flop_group(writer, model, corner)
+        return
     cell = model.cell
     writer.open(f'cell ("{cell.name}")')
     writer.attribute("area", float(cell.area))
@@ -202,6 +209,155 @@ def cell_group(writer: Writer, model: CellModel, corner: Corner) -> None:
     writer.close()
 
 
+CONSTRAINT_POINTS = 3
+
+
+def flop_header() -> list[str]:
+    from ebrix.char import sequential
+
+    return [
+        f"/* A flip-flop's setup and hold are the arrival of D, 50% to 50% of CLK, at which clock-to-Q at "
+        f"{sequential.CONSTRAINT_LOAD:g} pF has grown {sequential.PUSH_OUT:.0%} over its value with D far from the "
+        f"clock, bisected {sequential.SEARCH_STEPS} times. Its min_pulse_width is the least CLK pulse, 50% to 50%, "
+        "that meets the same limit, and no less than the CLK ramp. */",
+        "/* CLK's internal power is a clock edge with D held at the level its `when` names and Q still; Q's "
+        "internal power is what a clock edge that moves Q takes beyond that edge with D held. */",
+    ]
+
+
+def sequential_templates(writer: Writer) -> None:
+    index = '"' + ", ".join(str(i + 1) for i in range(grid.POINTS)) + '"'
+    short = '"' + ", ".join(str(i + 1) for i in range(CONSTRAINT_POINTS)) + '"'
+    writer.open('power_lut_template ("input_energy_template")')
+    writer.attribute("variable_1", "input_transition_time")
+    writer.line(f"index_1 ({index});")
+    writer.close()
+    writer.open('lu_table_template ("constraint_template")')
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.attribute("variable_2", "constrained_pin_transition")
+    writer.line(f"index_1 ({short});")
+    writer.line(f"index_2 ({short});")
+    writer.close()
+    writer.open('lu_table_template ("pulse_template")')
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.line(f"index_1 ({short});")
+    writer.close()
+
+
+def vector(writer: Writer, kind: str, template: str, slews: list[float], values, scale: float) -> None:
+    writer.open(f'{kind} ("{template}")')
+    writer.line(f"index_1 ({row(s * NS for s in slews)});")
+    writer.line(f"values ({row(v * scale for v in values)});")
+    writer.close()
+
+
+def grid_table(writer: Writer, kind: str, template: str, first: list[float], second: list[float],
+               values: np.ndarray, scale: float) -> None:
+    writer.open(f'{kind} ("{template}")')
+    writer.line(f"index_1 ({row(s * NS for s in first)});")
+    writer.line(f"index_2 ({row(s * NS for s in second)});")
+    rows = [row(v * scale for v in values[i]) for i in range(values.shape[0])]
+    writer.line("values (" + (", \\\n" + "    " * (writer.depth + 1)).join(rows) + ");")
+    writer.close()
+
+
+def flop_group(writer: Writer, model: CellModel, corner: Corner) -> None:
+    """A positive-edge flip-flop: its state, clock-to-Q tables, setup, hold, pulse widths and energies."""
+    cell, seq = model.cell, model.sequential
+    flop = seq.flop
+    writer.open(f'cell ("{cell.name}")')
+    writer.attribute("area", float(cell.area))
+    powers = [power for _, power in model.leakage]
+    if len(powers) != 8:
+        raise LibertyError(f"{cell.name} at {corner.name}: {len(powers)} leakage states, not 8")
+    writer.attribute("cell_leakage_power", float(np.mean(powers)) * NW)
+    for state, power in model.leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("when", condition(state), quoted=True)
+        writer.attribute("value", power * NW)
+        writer.close()
+    writer.open('ff ("IQ", "IQN")')
+    writer.attribute("clocked_on", flop.clock, quoted=True)
+    writer.attribute("next_state", flop.data, quoted=True)
+    writer.close()
+    power_pin = next((name for name, use in cell.supplies if use == "POWER"), None)
+    ground_pin = next((name for name, use in cell.supplies if use == "GROUND"), None)
+    for name, use in cell.supplies:
+        writer.open(f'pg_pin ("{name}")')
+        writer.attribute("pg_type", "primary_power" if use == "POWER" else "primary_ground", quoted=True)
+        writer.attribute("voltage_name", name, quoted=True)
+        writer.close()
+    for pin in (flop.clock, flop.data):
+        if pin not in model.capacitance:
+            raise LibertyError(f"{cell.name} at {corner.name}: input {pin} has no capacitance")
+    # the clock
+    rise, fall = model.capacitance[flop.clock]
+    writer.open(f'pin ("{flop.clock}")')
+    writer.attribute("direction", "input", quoted=True)
+    writer.attribute("clock", "true", quoted=True)
+    writer.attribute("capacitance", (rise + fall) / 2 * PF)
+    writer.attribute("rise_capacitance", rise * PF)
+    writer.attribute("fall_capacitance", fall * PF)
+    writer.attribute("max_transition", float(grid.MAX_TRANSITION))
+    related(writer, power_pin, ground_pin)
+    for level in (False, True):
+        writer.open("internal_power ()")
+        writer.attribute("when", flop.data if level else f"!{flop.data}", quoted=True)
+        for kind, key in (("rise_power", "rise"), ("fall_power", "fall")):
+            vector(writer, kind, "input_energy_template", model.slews, seq.clock_energy[(key, level)], PJ)
+        writer.close()
+    writer.open("timing ()")
+    writer.attribute("related_pin", flop.clock, quoted=True)
+    writer.attribute("timing_type", "min_pulse_width", quoted=True)
+    for kind, key in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        vector(writer, kind, "pulse_template", seq.constraint_slews, seq.pulse[key], NS)
+    writer.close()
+    writer.close()
+    # the data
+    rise, fall = model.capacitance[flop.data]
+    writer.open(f'pin ("{flop.data}")')
+    writer.attribute("direction", "input", quoted=True)
+    writer.attribute("capacitance", (rise + fall) / 2 * PF)
+    writer.attribute("rise_capacitance", rise * PF)
+    writer.attribute("fall_capacitance", fall * PF)
+    writer.attribute("max_transition", float(grid.MAX_TRANSITION))
+    related(writer, power_pin, ground_pin)
+    writer.open("internal_power ()")
+    for kind, key in (("rise_power", "rise"), ("fall_power", "fall")):
+        vector(writer, kind, "input_energy_template", model.slews, seq.data_energy[key], PJ)
+    writer.close()
+    for constraint in seq.constraints:
+        writer.open("timing ()")
+        writer.attribute("related_pin", flop.clock, quoted=True)
+        writer.attribute("timing_type", f"{constraint.kind}_rising", quoted=True)
+        for kind, values in (("rise_constraint", constraint.rise), ("fall_constraint", constraint.fall)):
+            grid_table(writer, kind, "constraint_template", seq.constraint_slews, seq.constraint_slews, values, NS)
+        writer.close()
+    writer.close()
+    # the output
+    writer.open(f'pin ("{flop.output}")')
+    writer.attribute("direction", "output", quoted=True)
+    writer.attribute("function", "IQ", quoted=True)
+    writer.attribute("max_capacitance", model.largest_load * PF)
+    writer.attribute("max_transition", float(grid.MAX_TRANSITION))
+    related(writer, power_pin, ground_pin)
+    writer.open("timing ()")
+    writer.attribute("related_pin", flop.clock, quoted=True)
+    writer.attribute("timing_type", "rising_edge", quoted=True)
+    writer.attribute("timing_sense", "non_unate", quoted=True)
+    for kind, key, source in (("cell_rise", "rise", seq.clock_to_q), ("cell_fall", "fall", seq.clock_to_q),
+                              ("rise_transition", "rise", seq.slew), ("fall_transition", "fall", seq.slew)):
+        writer.table(kind, "delay_template", model.slews, model.loads, source[key], NS)
+    writer.close()
+    writer.open("internal_power ()")
+    writer.attribute("related_pin", flop.clock, quoted=True)
+    for kind, key in (("rise_power", "rise"), ("fall_power", "fall")):
+        writer.table(kind, "energy_template", model.slews, model.loads, seq.energy[key], PJ)
+    writer.close()
+    writer.close()
+    writer.close()
+
+
 def related(writer: Writer, power_pin: str | None, ground_pin: str | None) -> None:
     if power_pin:
         writer.attribute("related_power_pin", power_pin, quoted=True)
@@ -227,19 +383,27 @@ def read_library(path: Path):
 
 
 SPECIFY = re.compile(r"^\s*\((\w+)\s*=>\s*(\w+)\)\s*=\s*\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)\s*;\s*$")
+EDGE_PATH = re.compile(r"^\s*\(posedge\s+(\w+)\s*=>\s*\(\s*(\w+)\s*\+:\s*\w+\s*\)\)\s*=\s*"
+                       r"\(\s*([0-9.]+)\s*,\s*([0-9.]+)\s*\)\s*;\s*$")
+SETUPHOLD = re.compile(r"^\s*\$setuphold\s*\(\s*posedge\s+(\w+)\s*,\s*(\w+)\s*,\s*(-?[0-9.]+)\s*,"
+                       r"\s*(-?[0-9.]+)\s*\)\s*;\s*$")
+# the centre of the 3 x 3 constraint tables, both slews 0.5 ns
+CONSTRAINT_POINT = (1, 1)
 
 
 def specify_findings(verilog: Path, library, cell: str, point: tuple[int, int] = (3, 3)) -> list[str]:
     """One line per Verilog specify delay that is not the Liberty table entry at `point`,
     to the model's 1 ps, and one per arc of the Liberty with no specify delay.
 
-    The model's (rise, fall) are cell_rise and cell_fall of the arc at that index pair.
+    The model's (rise, fall) are cell_rise and cell_fall of the arc at that index pair, for a
+    combinational arc and a clock edge alike. A $setuphold takes the larger of the rise and fall
+    constraint of setup and of hold at the centre of their tables.
     """
     try:
         text = Path(verilog).read_text()
     except (OSError, UnicodeDecodeError) as exc:
         raise LibertyError(f"cannot read {verilog}: {exc}") from None
-    delays = {}
+    delays, checks = {}, {}
     inside = False
     for n, line in enumerate(text.splitlines(), 1):
         if line.strip() == "specify":
@@ -247,27 +411,49 @@ def specify_findings(verilog: Path, library, cell: str, point: tuple[int, int] =
         elif line.strip() == "endspecify":
             inside = False
         elif inside and line.strip() and not line.strip().startswith("//"):
-            m = SPECIFY.match(line)
-            if not m:
+            m = SPECIFY.match(line) or EDGE_PATH.match(line)
+            c = SETUPHOLD.match(line)
+            if m:
+                delays[(m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
+            elif c:
+                checks[(c.group(1), c.group(2))] = (float(c.group(3)), float(c.group(4)))
+            else:
                 raise LibertyError(f"{verilog}:{n}: cannot read the specify line {line.strip()!r}")
-            delays[(m.group(1), m.group(2))] = (float(m.group(3)), float(m.group(4)))
     groups = [c for c in library.get_groups("cell") if str(c.args[0]).strip('"') == cell]
     if len(groups) != 1:
         raise LibertyError(f"the Liberty holds {len(groups)} cells named {cell}")
-    out, arcs = [], set()
+    out, arcs, constraints = [], set(), {}
     for pin in groups[0].get_groups("pin"):
-        output = str(pin.args[0]).strip('"')
+        name = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             related_pin = str(timing["related_pin"]).strip('"')
-            arcs.add((related_pin, output))
+            kind = str(timing["timing_type"]).strip('"') if "timing_type" in timing else "combinational"
+            if kind in ("setup_rising", "hold_rising"):
+                worst = max(float(timing.get_group(c).get_array("values")[CONSTRAINT_POINT[0]][CONSTRAINT_POINT[1]])
+                            for c in ("rise_constraint", "fall_constraint"))
+                constraints.setdefault((related_pin, name), {})[kind.split("_")[0]] = worst
+                continue
+            if kind not in ("combinational", "rising_edge"):
+                continue
+            arcs.add((related_pin, name))
             want = tuple(float(timing.get_group(kind).get_array("values")[point[0]][point[1]])
                          for kind in ("cell_rise", "cell_fall"))
-            got = delays.get((related_pin, output))
+            got = delays.get((related_pin, name))
             if got is None:
-                out.append(f"{cell}: no specify delay for {related_pin} => {output}")
+                out.append(f"{cell}: no specify delay for {related_pin} => {name}")
             elif any(abs(g - w) > 0.0005 + 1e-9 for g, w in zip(got, want)):
-                out.append(f"{cell}: specify ({related_pin} => {output}) = ({got[0]}, {got[1]}) ns, "
+                out.append(f"{cell}: specify ({related_pin} => {name}) = ({got[0]}, {got[1]}) ns, "
                            f"the Liberty's entry is ({want[0]:.3f}, {want[1]:.3f}) ns")
+    for key, want in constraints.items():
+        got = checks.get(key)
+        pair = (want.get("setup"), want.get("hold"))
+        if got is None:
+            out.append(f"{cell}: no $setuphold for {key[1]} against {key[0]}")
+        elif None in pair or any(abs(g - w) > 0.0005 + 1e-9 for g, w in zip(got, pair)):
+            out.append(f"{cell}: $setuphold of {key[1]} against {key[0]} is ({got[0]}, {got[1]}) ns, "
+                       f"the Liberty's is ({pair[0]}, {pair[1]}) ns")
     for extra in sorted(set(delays) - arcs):
         out.append(f"{cell}: specify delay {extra[0]} => {extra[1]} has no Liberty arc")
+    for extra in sorted(set(checks) - set(constraints)):
+        out.append(f"{cell}: $setuphold of {extra[1]} against {extra[0]} has no Liberty constraint")
     return out
