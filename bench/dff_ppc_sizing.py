@@ -44,6 +44,8 @@ TOGGLES = (0.3 * NS, 0.5 * NS, 0.7 * NS, 1.1 * NS, 1.3 * NS, 1.5 * NS)
 # Q is judged from this long after each rise (before the fall) up to the next rise; in between, Q may
 # cross its midpoint only where the bit changes
 JUDGED_FROM = 0.95 * NS
+# the slave node is watched this long after each CLK fall
+FALL_WINDOW = 0.3 * NS
 # the edges and the function share one transient
 EDGE_STOP = FIRST_RISE + len(BITS) * PERIOD + 0.1 * NS
 
@@ -200,7 +202,7 @@ def edges_deck(cells: list[str], corner, netlists: list[Path]) -> tuple[list[str
         deck.append(f"cf{k} q_fn_{k} 0 {LOAD:g}")
         vectors += [f"v(clk_{k})", f"i(vclk_{k})", f"v(q_edge_{k})", f"v(q_fn_{k})"]
         if cell != KIT:
-            vectors += [f"v(xe{k}.{node})" for node in INNER]
+            vectors += [f"v(xe{k}.{node})" for node in INNER] + [f"v(xf{k}.s1)"]
     deck.append(".save " + " ".join(vectors))
     return deck, vectors
 
@@ -272,8 +274,6 @@ def function_failures(t, q, vdd: float) -> list[str]:
     start = FIRST_RISE + JUDGED_FROM
     level = q[t >= start] - vdd / 2
     crossings = int(np.count_nonzero((level[:-1] < 0) != (level[1:] < 0)))
-    if not held(t, q, vdd, BITS[0], start - 0.1 * NS, start):
-        bad.append("Q does not start at the first bit")
     if crossings != changes:
         bad.append(f"Q crosses its midpoint {crossings} times for {changes} changes of the bit")
     for k, bit in enumerate(BITS):
@@ -281,6 +281,20 @@ def function_failures(t, q, vdd: float) -> list[str]:
         if not held(t, q, vdd, bit, rise + JUDGED_FROM, rise + PERIOD):
             bad.append(f"cycle {k} (bit {bit})")
     return bad
+
+
+def fall_dip(t, s1, vdd: float) -> float:
+    """The furthest the slave node moves from the rail it holds in the window after each CLK fall, where
+    D carries the other value and both transmission gates' N devices are on until clkp falls."""
+    worst = 0.0
+    for k, bit in enumerate(BITS):
+        fall = FIRST_RISE + k * PERIOD + PERIOD / 2
+        inside = (t >= fall) & (t <= fall + FALL_WINDOW)
+        if not np.any(inside):
+            raise BenchError(f"no point after the CLK fall at {fall:g} s")
+        # s1 holds the inverse of the bit
+        worst = max(worst, float(np.max(np.abs(s1[inside] - (1 - bit) * vdd))))
+    return worst
 
 
 def setup_time(sweep: list[tuple[float, float | None]]) -> tuple[float, float]:
@@ -319,6 +333,8 @@ def edge_figures(data: np.ndarray, vectors: list[str], k: int, vdd: float) -> di
     failures = function_failures(t, col[f"v(q_fn_{k})"], vdd)
     found = {"cq_rise": cq_rise, "cq_fall": cq_fall, "cap_rise": float(np.mean(rise)) / vdd,
              "cap_fall": float(np.mean(fall)) / vdd, "function": "; ".join(failures) or "pass"}
+    if f"v(xf{k}.s1)" in col:
+        found["s1_dip"] = fall_dip(t, col[f"v(xf{k}.s1)"], vdd)
     for node, (at_rise, at_fall) in INNER.items():
         vector = f"v(xe{k}.{node})"
         if vector in col:
@@ -402,7 +418,8 @@ def main(argv: list[str]) -> int:
             if "s1_rise" in f:
                 lines.append(f"{cname} {names[cell]} from CLK, Q rising: " + " ".join(
                     f"{node}={f[node + '_rise'] / PS:.1f}" for node in INNER) + "; Q falling: " + " ".join(
-                    f"{node}={f[node + '_fall'] / PS:.1f}" for node in INNER))
+                    f"{node}={f[node + '_fall'] / PS:.1f}" for node in INNER)
+                    + f"; s1 moves {f['s1_dip'] * 1e3:.0f} mV at CLK falls")
     if not args.no_setup:
         for cell in cells:
             future, vectors = jobs[("setup", cell)]

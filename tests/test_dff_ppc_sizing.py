@@ -118,3 +118,16 @@ def test_variant_of_a_schematic_missing_a_resized_device_raises():
 def test_kit_subckt_missing_raises():
     with pytest.raises(bench.BenchError):
         bench.kit_subckt(".subckt other A Y\n.ends\n")
+
+
+@pytest.mark.parametrize("early,late", [(0.4, 0.3), (0.3, 0.4)])
+def test_fall_dip_is_the_largest_move_off_the_held_rail(early, late):
+    t = np.arange(0.0, bench.EDGE_STOP, 1 * PS)
+    s1 = np.zeros(t.shape)
+    for k, bit in enumerate(bench.BITS):
+        s1[t >= bench.FIRST_RISE + k * bench.PERIOD + 0.3 * bench.NS] = (1 - bit) * VDD
+    # cycle 3 holds s1 low, cycle 5 high
+    for k, move in ((3, -early), (5, late)):
+        fall = bench.FIRST_RISE + k * bench.PERIOD + bench.PERIOD / 2
+        s1[(t > fall + 50 * PS) & (t < fall + 60 * PS)] += move
+    assert bench.fall_dip(t, s1, VDD) == pytest.approx(max(early, late))

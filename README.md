@@ -88,6 +88,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     tracks.toml                   the routing grid of ebrix_sc7t, read by ebrix and by the platform
     block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), timing.tcl and
                                   antennas.tcl (run on the final design), result.py
-    bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist
+    bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
+                                  dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1
     doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
                                   and hd-readings.toml
