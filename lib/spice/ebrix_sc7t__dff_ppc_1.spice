@@ -1,8 +1,10 @@
 * ebrix_sc7t__dff_ppc_1: positive-edge master-slave flip-flop, PowerPC style (transmission-gate latches
 * with clocked feedback inverters), Q = D after CLK rises. Schematic written apart from the layout.
 * Master and slave devices are N 0.36 um (special_nfet_01v8) and P 0.47 um (pfet_01v8_hvt), the most that
-* two stacked gate contacts in one column allow. Clock inverters N 0.42 um (nfet_01v8), P 0.42 um
-* (pfet_01v8_hvt); output inverter N 0.52 um (nfet_01v8), P 0.79 um (pfet_01v8_hvt).
+* two stacked gate contacts in one column allow. Clock inverters are the smallest, N 0.42 um (nfet_01v8)
+* and P 0.42 um (pfet_01v8_hvt): larger ones add CLK load but barely speed the Q fall, which the master
+* inverter's 0.47 um pull-up limits through the slave gate. The output inverter is the largest allowed,
+* N 0.52 um (nfet_01v8) and P 0.79 um (pfet_01v8_hvt), for Q drive.
 .subckt ebrix_sc7t__dff_ppc_1 D CLK Q VPWR VGND
 XMN0 clkn CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 clkn CLK VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
