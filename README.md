@@ -90,6 +90,6 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), timing.tcl and
                                   antennas.tcl (run on the final design), result.py
     bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
-                                  dff_ppc_sizing.py sets dff_ppc_1's schematic beside dfxtp_1's
+                                  dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1
     doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
                                   and hd-readings.toml
