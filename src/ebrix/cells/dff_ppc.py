@@ -9,7 +9,7 @@ import gdstk
 from ebrix.draw.primitives import contact_stack_y, rect, snap
 from ebrix.draw.router import LI1, MCON, MET1, Channel, Shape, route
 from ebrix.draw.template import new_cell, pin
-from ebrix.tech.sky130 import SC7T, device_model, half_spacing, rule
+from ebrix.tech.sky130 import SC7T, half_spacing, rule
 
 NAME = "ebrix_sc7t__dff_ppc_1"
 SITES = 20
@@ -242,68 +242,6 @@ def place_chains(found: list[Chain], start: float) -> float:
     return snap(x_edge - rule("diff/tap.3"))
 
 
-def on_track(x: float) -> float:
-    """The first li1 track at or right of x."""
-    t = SC7T
-    k = math.ceil(round((x - t.li_x0) / t.li_pitch, 6))
-    return round(t.li_x0 + k * t.li_pitch, 3)
-
-
-def up(value: float) -> float:
-    """The next grid point at or above value."""
-    grid = SC7T.grid
-    return round(-(-round(value / grid, 6) // 1) * grid, 3)
-
-
-def place_chains(found: list[Chain], start: float) -> float:
-    """Places each chain's gates and nodes left to right; returns the right edge of the last diffusion.
-
-    Each item takes the least x at which the diffusion rules hold (licon.11a between a gate and a
-    contacted node, poly.2 between the gates around a stack node) and its strip shapes, a signal
-    node's li1 column among them, keep their spacing from everything placed before.
-    """
-    end = rule("licon.5a") + LIC / 2
-    to_gate = LIC / 2 + rule("licon.11a") + L / 2
-    placed: list[Box] = []
-    x_edge = start
-    for chain in found:
-        chain.x, chain.nodes = [], {}
-        last_gate: float | None = None
-        for k, item in enumerate(chain.items):
-            if isinstance(item, Node):
-                if not item.contacted:
-                    continue
-                lower = snap(x_edge + end) if last_gate is None else snap(last_gate + to_gate)
-                x = clear_of(node_boxes(chain, item, 0.0), placed, lower)
-                if item.pin:
-                    x = on_track(x)
-                chain.nodes[k] = x
-                placed += node_boxes(chain, item, x)
-                continue
-            if last_gate is None:
-                lower = snap(chain.nodes[k - 1] + to_gate)
-            elif chain.items[k - 1].contacted:
-                lower = snap(chain.nodes[k - 1] + to_gate)
-            else:
-                lower = snap(last_gate + L + rule("poly.2"))
-            x = snap(clear_of(gate_boxes(chain, item, 0.0), placed, lower) + item.room)
-            if item.pin:
-                x = on_track(x)
-            chain.x.append(x)
-            placed += gate_boxes(chain, item, x)
-            last_gate = x
-        x_edge = snap(chain.nodes[len(chain.items) - 1] + end + rule("diff/tap.3"))
-    return snap(x_edge - rule("diff/tap.3"))
-
-
-def node_pitch(left: Node, right: Node) -> float:
-    """Least distance between two contacted nodes' licon columns: their li1 keeps li.3."""
-    half = {True: LIC / 2, False: LIC / 2 + rule("li.5")}
-    a = half[left.p in ("VPWR",) and left.n in ("VGND",)]
-    b = half[right.p in ("VPWR",) and right.n in ("VGND",)]
-    return up(a + rule("li.3") + b)
-
-
 def node_boxes(chain: Chain, node: Node, x: float) -> list[Box]:
     """Licons in each row of a contacted node, and li1 over them with li.5's enclosure."""
     if not node.contacted:
@@ -346,7 +284,7 @@ class Plan:
     width: float
 
 
-def plan(sites: int = SITES, spread: dict[int, float] | None = None) -> Plan:
+def plan(sites: int = SITES) -> Plan:
     """Devices, gate and diffusion contacts, supply straps and pins, before routing."""
     t = SC7T
     width = snap(sites * t.site_width)
