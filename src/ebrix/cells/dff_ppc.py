@@ -9,7 +9,7 @@ import gdstk
 from ebrix.draw.primitives import contact_stack_y, rect, snap
 from ebrix.draw.router import LI1, MCON, MET1, Channel, Shape, route
 from ebrix.draw.template import new_cell, pin
-from ebrix.tech.sky130 import SC7T, half_spacing, rule
+from ebrix.tech.sky130 import SC7T, diffusion_rows, half_spacing, rule
 
 NAME = "ebrix_sc7t__dff_ppc_1"
 SITES = 20
@@ -59,6 +59,9 @@ class Gate:
     shift: float = 0.0
     # a pin's gate contact stands on an li1 track
     pin: bool = False
+    # widths (um) of this gate's own devices where they are wider than its chain's
+    wp: float | None = None
+    wn: float | None = None
 
     @property
     def split(self) -> bool:
@@ -126,7 +129,24 @@ class Box:
         return max(other.x0 - self.x1, self.x0 - other.x1, other.y0 - self.y1, self.y0 - other.y1)
 
 
-SPACING = {"poly": rule("poly.2"), "li1": rule("li.3"), "licon": rule("licon.2")}
+# least spacing between the layers of two shapes of different nets; a gate contact's licon is "pc", a
+# diffusion contact's "licon", and diffusion is "pdiff" or "ndiff"
+SPACING = {
+    ("poly", "poly"): rule("poly.2"),
+    ("li1", "li1"): rule("li.3"),
+    ("licon", "licon"): rule("licon.2"),
+    ("licon", "pc"): rule("licon.2"),
+    ("pc", "pc"): rule("licon.2"),
+    ("pc", "pdiff"): rule("licon.9+psdm.5a"),
+    ("pc", "ndiff"): rule("licon.14"),
+    ("poly", "pdiff"): rule("poly.4"),
+    ("poly", "ndiff"): rule("poly.4"),
+}
+
+
+def spacing(a: str, b: str) -> float | None:
+    """The least spacing between shapes on layers a and b, or None where no rule spaces them."""
+    return SPACING.get((a, b), SPACING.get((b, a)))
 
 
 def pad(net: str, x: float, y: float, wide: bool, li_along_x: bool = False) -> list[Box]:
@@ -138,12 +158,46 @@ def pad(net: str, x: float, y: float, wide: bool, li_along_x: bool = False) -> l
     ex, ey = (rule("licon.8a"), rule("licon.8")) if wide else (rule("licon.8"), rule("licon.8a"))
     e = rule("li.5")
     li = ((x - h - e, y - h, x + h + e, y + h) if li_along_x else (x - h, y - h - e, x + h, y + h + e))
-    return [Box("licon", net, x - h, y - h, x + h, y + h),
+    return [Box("pc", net, x - h, y - h, x + h, y + h),
             Box("poly", net, snap(x - h - ex), snap(y - h - ey), snap(x + h + ex), snap(y + h + ey)),
             Box("li1", net, *(snap(v) for v in li))]
 
 
+def wide_boxes(chain: Chain, gate: Gate, x: float) -> list[Box]:
+    """Diffusion under a gate whose devices are wider than its chain's, ending poly.7 past the gate.
+
+    The chain's rows are drawn apart; these boxes cover the whole width of the wider device.
+    """
+    wn = chain.wn if gate.wn is None else gate.wn
+    wp = chain.wp if gate.wp is None else gate.wp
+    if wn < chain.wn - 1e-9 or wp < chain.wp - 1e-9:
+        raise ValueError(f"the {gate.p}/{gate.n} gate is narrower than its chain: only wider devices are drawn")
+    diffusion_rows(wn, wp)
+    half = L / 2 + rule("poly.7")
+    out = []
+    if wn > chain.wn + 1e-9:
+        out.append(Box("ndiff", None, snap(x - half), chain.n_bot, snap(x + half), snap(chain.n_bot + wn)))
+    if wp > chain.wp + 1e-9:
+        out.append(Box("pdiff", None, snap(x - half), snap(chain.p_top - wp), snap(x + half), chain.p_top))
+    return out
+
+
 def gate_boxes(chain: Chain, gate: Gate, x: float) -> list[Box]:
+    """The poly, gate licons and their li1 of one gate column centred on x, and its wider diffusion."""
+    boxes = column_boxes(chain, gate, x)
+    wide = wide_boxes(chain, gate, x)
+    # the gate's own contacts, licon and poly pad (wider than the gate), keep their spacing from its wider diffusion
+    pads = [b for b in boxes if b.layer == "pc" or b.layer == "poly" and b.x1 - b.x0 > L + 1e-9]
+    for s in pads:
+        for t in wide:
+            space = spacing(s.layer, t.layer)
+            if s.gap(t) < space - 1e-9:
+                raise ValueError(f"the {gate.p}/{gate.n} gate's own contact is under {s.layer}-{t.layer} spacing "
+                                 f"({space} um) from its wider diffusion")
+    return boxes + wide
+
+
+def column_boxes(chain: Chain, gate: Gate, x: float) -> list[Box]:
     """The poly, gate licons and their li1 of one gate column centred on x."""
     bottom, top = snap(chain.n_bot - rule("poly.8")), snap(chain.p_top + rule("poly.8"))
     if not gate.split:
@@ -173,14 +227,15 @@ def gate_boxes(chain: Chain, gate: Gate, x: float) -> list[Box]:
 
 
 def clear_of(boxes: list[Box], placed: list[Box], lower: float) -> float:
-    """The least x at or above lower at which boxes, drawn about x = 0, keep their spacing from placed."""
+    """The least x at or above lower at which boxes, drawn about x = 0, keep their spacing from placed.
+
+    Spacing is taken square at corners, so a shape that clears another in y by its rule may pass it in x.
+    """
     x = lower
     for t in placed:
-        if t.layer not in SPACING:
-            continue
-        space = SPACING[t.layer]
         for s in boxes:
-            if s.layer != t.layer or s.net == t.net:
+            space = spacing(s.layer, t.layer)
+            if space is None or s.net == t.net:
                 continue
             if max(t.y0 - s.y1, s.y0 - t.y1) >= space - 1e-9:
                 continue
@@ -296,21 +351,43 @@ def plan(sites: int = SITES) -> Plan:
     for chain in found:
         left = snap(chain.nodes[0] - rule("licon.5a") - LIC / 2)
         right = snap(chain.nodes[len(chain.items) - 1] + rule("licon.5a") + LIC / 2)
-        boxes.append(Box("diff", None, left, chain.n_bot, right, chain.n_top))
-        boxes.append(Box("diff", None, left, chain.p_bot, right, chain.p_top))
+        boxes.append(Box("ndiff", None, left, chain.n_bot, right, chain.n_top))
+        boxes.append(Box("pdiff", None, left, chain.p_bot, right, chain.p_top))
         gates = [item for item in chain.items if isinstance(item, Gate)]
-        for gate, x in zip(gates, chain.x):
-            boxes += gate_boxes(chain, gate, x)
-        licons = [b for b in boxes if b.layer == "licon" and chain.n_top < b.y0 < chain.p_bot
-                  and left <= b.x0 and b.x1 <= right]
-        n = rule("licon.15")
-        boxes.append(Box("npc", None, snap(min(b.x0 for b in licons) - n), snap(min(b.y0 for b in licons) - n),
-                         snap(max(b.x1 for b in licons) + n), snap(max(b.y1 for b in licons) + n)))
+        columns = [b for gate, x in zip(gates, chain.x) for b in gate_boxes(chain, gate, x)]
+        boxes += columns
+        boxes += npc_boxes([b for b in columns if b.layer == "pc"],
+                           [b for b in columns if b.layer in ("ndiff", "pdiff")])
         for k, item in enumerate(chain.items):
             if isinstance(item, Node) and item.contacted:
                 boxes += node_boxes(chain, item, chain.nodes[k])
     boxes += straps(boxes)
     return Plan(found, boxes, width)
+
+
+def npc_boxes(contacts: list[Box], wide: list[Box]) -> list[Box]:
+    """npc over a chain's gate contacts, licon.15 past them, in rectangles that keep from each wider
+    diffusion as far as a contact's own npc must, so that no npc lies on a gate."""
+    n = rule("licon.15")
+    pieces = [Box("npc", None, snap(min(b.x0 for b in contacts) - n), snap(min(b.y0 for b in contacts) - n),
+                  snap(max(b.x1 for b in contacts) + n), snap(max(b.y1 for b in contacts) + n))]
+    for w in wide:
+        g = spacing("pc", w.layer) - n
+        k0, k1, low, high = snap(w.x0 - g), snap(w.x1 + g), snap(w.y0 - g), snap(w.y1 + g)
+        cut = []
+        for b in pieces:
+            if k0 >= b.x1 or k1 <= b.x0 or low >= b.y1 or high <= b.y0:
+                cut.append(b)
+                continue
+            x0, x1 = max(b.x0, k0), min(b.x1, k1)
+            cut += [Box("npc", None, *r) for r in ((b.x0, b.y0, k0, b.y1), (k1, b.y0, b.x1, b.y1),
+                                                    (x0, b.y0, x1, low), (x0, high, x1, b.y1))
+                    if r[2] > r[0] + 1e-9 and r[3] > r[1] + 1e-9]
+        pieces = cut
+    for b in pieces:
+        if min(b.x1 - b.x0, b.y1 - b.y0) < rule("npc.1") - 1e-9:
+            raise ValueError(f"npc cut around a wider diffusion is under npc.1 at {b.x0:.3f},{b.y0:.3f}")
+    return pieces
 
 
 def straps(boxes: list[Box]) -> list[Box]:
@@ -328,7 +405,8 @@ def straps(boxes: list[Box]) -> list[Box]:
     return out
 
 
-DRAWN = {"diff": "diff", "poly": "poly", "licon": "licon", "li1": "li1", "npc": "npc", "mcon": "mcon", "met1": "met1"}
+DRAWN = {"ndiff": "diff", "pdiff": "diff", "poly": "poly", "licon": "licon", "pc": "licon", "li1": "li1",
+         "npc": "npc", "mcon": "mcon", "met1": "met1"}
 
 
 def draw_boxes(cell: gdstk.Cell, boxes: list[Box]) -> None:
