@@ -35,6 +35,10 @@ LIC = rule("licon.1")
 CLOCK = (0.42, 0.42)
 LATCH = (0.36, 0.47)
 OUTPUT = (0.52, 0.79)
+# The master inverter's pull-up charges the slave node through the slave gate and so sets the Q fall.
+# Its column has one gate contact, in the N lane, so its P diffusion widens under that gate alone; the
+# m2 gate beside it takes its contact in the N lane too, where it needs no licon.9 from the wider diffusion.
+MASTER_PULL_UP = 0.79
 
 
 @dataclass
@@ -105,8 +109,9 @@ def chains() -> list[Chain]:
                        Gate("clkn", "clkn", "p"), Node("clkp", "clkp")]),
         Chain(*LATCH, [Node("D", "D", pin=True), Gate("clkp", "clkn"), Node("m1", "m1"),
                        Gate("clkn", "clkp", shift=0.08, room=ROOM),
-                       Node("xmp", "xmn", False), Gate("m2", "m2", "p"), Node("VPWR", "VGND"),
-                       Gate("m1", "m1", "n"), Node("m2", "m2"), Gate("clkn", "clkp"), Node("s1", "s1"),
+                       Node("xmp", "xmn", False), Gate("m2", "m2"), Node("VPWR", "VGND"),
+                       Gate("m1", "m1", "n", wp=MASTER_PULL_UP), Node("m2", "m2"),
+                       Gate("clkn", "clkp"), Node("s1", "s1"),
                        Gate("clkp", "clkn", shift=0.08, room=ROOM), Node("xsp", "xsn", False), Gate("s2", "s2", "p"),
                        Node("VPWR", "VGND"), Gate("s1", "s1", "n"), Node("s2", "s2")]),
         Chain(*OUTPUT, [Node("VPWR", "VGND"), Gate("s1", "s1", "n"), Node("Q", "Q", pin=True)]),

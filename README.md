@@ -56,7 +56,7 @@ from its findings and the readings in doc/hd-readings.toml.
 | ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_1 | 1 | none | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_2 | 2 | none | GDS, LEF, SPICE, Verilog, Liberty |
-| ebrix_sc7t__dff_ppc_1 | 20 | 22: master and slave N 0.36 special_nfet_01v8, P 0.47; clock inverters N 0.42, P 0.42; output N 0.52, P 0.79 | GDS, LEF, SPICE, Verilog (Liberty comes with its characterisation) |
+| ebrix_sc7t__dff_ppc_1 | 20 | 22: master and slave N 0.36 special_nfet_01v8, P 0.47 (the master inverter's P 0.79); clock inverters N 0.42, P 0.42; output N 0.52, P 0.79 | GDS, LEF, SPICE, Verilog (Liberty comes with its characterisation) |
 
 Widths are in um; every gate is 0.15 um long. doc/library.md sets each cell beside
 its sky130_fd_sc_hd counterpart.
