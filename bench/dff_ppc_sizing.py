@@ -143,6 +143,26 @@ def kit_subckt(text: str) -> str:
     raise BenchError(f"no complete subckt {KIT} in the kit's netlist")
 
 
+def ports(text: str, where: str) -> list[str]:
+    """The ports of the cell's subckt in a netlist, from its one-line .subckt statement."""
+    found = [line.split()[2:] for line in text.splitlines()
+             if line.split()[:2] == [".subckt", CELL]]
+    if len(found) != 1:
+        raise BenchError(f"{where} holds {len(found)} one-line .subckt {CELL} statements, not one")
+    return found[0]
+
+
+def extracted_cell(path: Path, schematic: str) -> str:
+    """The cell's extracted netlist, with the schematic's ports in the schematic's order."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read the extracted netlist: {exc}") from None
+    if ports(text, str(path)) != ports(schematic, "the schematic"):
+        raise BenchError(f"{path}: the ports of {CELL} differ from the schematic's")
+    return text
+
+
 def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
@@ -379,6 +399,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--no-setup", action="store_true", help="skip the setup sweeps")
     parser.add_argument("--only", nargs="*", help="the candidates to run (lib, kit, a, b ...); all by default")
+    parser.add_argument("--extracted", type=Path, help="lib from this extracted netlist (signoff extract writes "
+                        "build/extracted) instead of the schematic; the candidates stay on the schematic")
     args = parser.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -387,7 +409,8 @@ def main(argv: list[str]) -> int:
     run_dir.mkdir(parents=True, exist_ok=True)
     schematic = (args.root / "lib/spice" / f"{CELL}.spice").read_text()
     netlist = run_dir / "cells.spice"
-    parts = [schematic, kit_subckt((Path(pdk) / KIT_NETLIST).read_text())]
+    lib = schematic if args.extracted is None else extracted_cell(args.extracted, schematic)
+    parts = [lib, kit_subckt((Path(pdk) / KIT_NETLIST).read_text())]
     parts += [variant(schematic, c, f"{CELL}_{c.name}") for c in CANDIDATES]
     netlist.write_text("".join(parts))
     names = {CELL: "lib", KIT: "kit"} | {f"{CELL}_{c.name}": c.name for c in CANDIDATES}
@@ -428,6 +451,7 @@ def main(argv: list[str]) -> int:
             lines.append(f"{SETUP_CORNER} {names[cell]} setup_rise_ps={f['setup_r'] / PS:.0f} "
                          f"setup_fall_ps={f['setup_f'] / PS:.0f} fail_rise_ps={f['fail_r'] / PS:.0f} "
                          f"fail_fall_ps={f['fail_f'] / PS:.0f}")
+    lines.append(f"lib: {args.extracted or 'the schematic'}")
     for c in CANDIDATES:
         lines.append(f"candidate {c.name}: {c.label()}")
     (run_dir / "figures.txt").write_text("\n".join(lines) + "\n")

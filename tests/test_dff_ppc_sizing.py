@@ -115,6 +115,35 @@ def test_variant_of_a_schematic_missing_a_resized_device_raises():
         bench.variant(text, bench.CANDIDATES[0], "probe")
 
 
+SCHEMATIC_HEAD = f".subckt {bench.CELL} D CLK Q VPWR VGND\nXMN0 clkn CLK VGND VGND m w=1 l=1\n.ends\n"
+
+
+def test_an_extracted_netlist_with_the_schematics_ports_is_taken(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(f"* extracted\n.subckt {bench.CELL} D CLK Q VPWR VGND\nX0 a b c d m w=1 l=1\n.ends\n")
+    assert bench.extracted_cell(path, SCHEMATIC_HEAD) == path.read_text()
+
+
+@pytest.mark.parametrize("text, match", [
+    (f".subckt {bench.CELL} CLK D Q VPWR VGND\n.ends\n", "differ"),
+    (f".subckt {bench.CELL} D CLK Q VPWR\n.ends\n", "differ"),
+    (".subckt other D CLK Q VPWR VGND\n.ends\n", "0 one-line"),
+    (f".subckt {bench.CELL} D CLK\n+ Q VPWR VGND\n.ends\n", "differ"),
+    (f".subckt {bench.CELL} D CLK Q VPWR VGND\n.ends\n" * 2, "2 one-line"),
+    ("", "0 one-line"),
+])
+def test_an_extracted_netlist_with_other_ports_or_no_cell_raises(tmp_path, text, match):
+    path = tmp_path / "x.spice"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=match):
+        bench.extracted_cell(path, SCHEMATIC_HEAD)
+
+
+def test_a_missing_extracted_netlist_raises(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.extracted_cell(tmp_path / "none.spice", SCHEMATIC_HEAD)
+
+
 def test_kit_subckt_missing_raises():
     with pytest.raises(bench.BenchError):
         bench.kit_subckt(".subckt other A Y\n.ends\n")
