@@ -69,6 +69,91 @@ needs 0.76 um (poly.2 from the A gate, li.3 from X) and four sites leave 0.69 um
 right of X, X's li1 closes the strip between the inner node and the contact. A
 reaches met1 tracks 0.85 and 1.19, X tracks 0.51, 0.85, 1.19 and 1.87.
 
+## dff_ppc_1
+
+dff_ppc_1 is the PowerPC-style master-slave flip-flop of Transparent Mode Flip-Flops
+for Collapsible Pipelines, section 3.1 and Figure 1, with the positive edge of
+sky130_fd_sc_hd__dfxtp_1. Its pins are D, CLK and Q; two inverters inside the cell
+make clkn and clkp from CLK. The master is a transmission gate from D to m1, open
+while CLK is low, an inverter from m1 to m2 and a clocked inverter from m2 back to
+m1, on while CLK is high. The slave is a transmission gate from m2 to s1, open while
+CLK is high, an inverter from s1 to s2 and a clocked inverter from s2 back to s1, on
+while CLK is low. An output inverter drives Q from s1. In each clocked inverter the
+device gated by data sits at the supply and the clocked one at the storage node.
+
+### Devices
+
+| stage | N | P | why |
+| --- | --- | --- | --- |
+| clock inverters, CLK to clkn and clkn to clkp | nfet_01v8 W 0.42 | pfet_01v8_hvt W 0.42 | the least load on CLK; wider ones gain at most 16 ps of clock-to-Q for up to 56% more CLK capacitance |
+| transmission gates, clocked inverters and the slave inverter | special_nfet_01v8 W 0.36 | pfet_01v8_hvt W 0.47 | two stacked gate contacts in one column need the P and N widths to sum to 0.835 um or less (DR11) |
+| master inverter, m1 to m2 | special_nfet_01v8 W 0.36 | pfet_01v8_hvt W 0.79 | it charges s1 through the slave's transmission gate, the path of Q's fall; its P diffusion is widened under its own gate alone |
+| output inverter, s1 to Q | nfet_01v8 W 0.52 | pfet_01v8_hvt W 0.79 | the widest devices of the template, as inv_1 |
+
+The widths were chosen on the schematics, ours beside the kit's
+sky130_fd_sc_hd__dfxtp_1 (libs.ref/sky130_fd_sc_hd/spice), with
+bench/dff_ppc_sizing.py: CLK and D ramps of 0.0531 ns input slew, 0.0095 pF on Q,
+clock-to-Q from CLK 50% to Q 50%. Run: `bench/dff_ppc_sizing.py --no-setup` at
+commit 70ac337, corners tt_025C_1v80 and ss_100C_1v60.
+
+| figure | corner | ebrix_sc7t__dff_ppc_1 | sky130_fd_sc_hd__dfxtp_1 | ours / kit |
+| --- | --- | --- | --- | --- |
+| clock-to-Q, Q rising (ps) | tt_025C_1v80 | 247 | 254 | 0.97 |
+| clock-to-Q, Q falling (ps) | tt_025C_1v80 | 224 | 204 | 1.10 |
+| clock-to-Q, Q rising (ps) | ss_100C_1v60 | 405 | 395 | 1.03 |
+| clock-to-Q, Q falling (ps) | ss_100C_1v60 | 348 | 322 | 1.08 |
+| CLK capacitance, charge over swing (fF) | tt_025C_1v80 | 1.09 | 1.33 | 0.82 |
+
+With the master inverter's pull-up at 0.47 um, as the rest of its chain, Q fell in
+252 ps at tt and 404 ps at ss, 23% and 25% over dfxtp_1. On the extracted netlist the
+clock path is slower than on the schematic: clkp settles 213 ps after CLK at tt
+(92 ps on the schematic), for it carries 3.3 fF of wiring across the cell. The
+characterised tables, on the extracted netlist, come with the next step of the plan.
+
+### Layout
+
+The devices sit in three diffusion chains in Euler order, each sharing its supply
+contacts: the clock inverters, the master and slave (eight gate columns), and the
+output inverter. Each transmission gate and clocked inverter column has a P gate and
+an N gate on opposite clocks, so its two gate contacts stand one above the other in
+the strip, licon.14 above the N diffusion and licon.9 below the P diffusion, poly.2
+apart. The P and N contacts of every signal node meet on one li1 column through the
+strip. D and Q are such columns, on li1 tracks 2.07 and 8.51 um, and CLK's contact
+is a bar on track 0.69 um that reaches over met1 tracks 0.85 and 1.19. The channel
+router (src/ebrix/draw/router.py) joins the rest on li1 and met1: it searches a grid
+of wire centres just clear of every drawn shape, keeps li.3, met1.2 and mcon.2
+squared at corners as Magic does, and checks its result for width, spacing, notches
+and area before the cell is written.
+
+Run: `ebrix draw` and `signoff run signoff/ebrix_sc7t.toml --only drc,lvs,pex,lef,abutment,original,rebuilt,logic`
+at commit 70ac337.
+
+| figure | ebrix_sc7t__dff_ppc_1 | sky130_fd_sc_hd__dfxtp_1 |
+| --- | --- | --- |
+| width (um) | 9.20 (20 sites) | 7.36 (16 sites) |
+| height (um) | 2.38 | 2.72 |
+| devices | 22 | 24 |
+| strip of the master and slave (um) | 1.08 (0.595 to 1.675), 0.76 under the master inverter | |
+| strip of the clock inverters (um) | 1.07 (0.655 to 1.725) | |
+| strip of the output inverter (um) | 0.60 (0.755 to 1.355) | |
+| met1 wires inside the cell (y, um) | seven: clkn 1.53; clkp 0.51 and 1.87; m1 0.85 and 1.19; s1 0.51 and 0.85 | two |
+
+signoff's drc, lvs, pex, lef, abutment, original, rebuilt and logic checks pass it,
+logic at tt and ss against the Verilog model (48 steps each). Its Liberty comes with
+the next step of the plan.
+
+The plan's goal is 16 sites, dfxtp_1's width. What binds is li.3 in the strip: a
+signal node's li1 column must stand 0.34 um from an upright gate contact's li1 and
+0.42 um from one that lies along x, where the diffusion alone allows 0.21 um, so
+each signal node costs about 0.3 um of width over the kit's 2.72 um cells, whose
+strip holds li1 jogs that ours cannot. Three attempts were made:
+
+| attempt | devices alone | result |
+| --- | --- | --- |
+| nodes joined by the router, N 0.36 and P 0.47 | 14.9 sites | the router left clkp, m1 or D open at 16 to 20 sites |
+| li1 node columns, pins on tracks, N 0.36 and P 0.47 | 19.1 sites | routed at 20 sites with six met1 wires; seven once the master inverter's pull-up is 0.79 um |
+| the same with P 0.455, so that both stacked contacts' li1 stand upright in a 1.095 um strip | 18.1 sites | clkp left open at 19 sites |
+
 ## Antenna areas
 
 The LEF writer follows each signal pin's net through li1, mcon and met1 to its
