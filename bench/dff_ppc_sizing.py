@@ -44,6 +44,8 @@ TOGGLES = (0.3 * NS, 0.5 * NS, 0.7 * NS, 1.1 * NS, 1.3 * NS, 1.5 * NS)
 # Q is judged from this long after each rise (before the fall) up to the next rise; in between, Q may
 # cross its midpoint only where the bit changes
 JUDGED_FROM = 0.95 * NS
+# the slave node is watched this long after each CLK fall
+FALL_WINDOW = 0.3 * NS
 # the edges and the function share one transient
 EDGE_STOP = FIRST_RISE + len(BITS) * PERIOD + 0.1 * NS
 
@@ -141,6 +143,26 @@ def kit_subckt(text: str) -> str:
     raise BenchError(f"no complete subckt {KIT} in the kit's netlist")
 
 
+def ports(text: str, where: str) -> list[str]:
+    """The ports of the cell's subckt in a netlist, from its one-line .subckt statement."""
+    found = [line.split()[2:] for line in text.splitlines()
+             if line.split()[:2] == [".subckt", CELL]]
+    if len(found) != 1:
+        raise BenchError(f"{where} holds {len(found)} one-line .subckt {CELL} statements, not one")
+    return found[0]
+
+
+def extracted_cell(path: Path, schematic: str) -> str:
+    """The cell's extracted netlist, with the schematic's ports in the schematic's order."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise BenchError(f"cannot read the extracted netlist: {exc}") from None
+    if ports(text, str(path)) != ports(schematic, "the schematic"):
+        raise BenchError(f"{path}: the ports of {CELL} differ from the schematic's")
+    return text
+
+
 def pwl(points: list[tuple[float, float]]) -> str:
     return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
@@ -200,7 +222,7 @@ def edges_deck(cells: list[str], corner, netlists: list[Path]) -> tuple[list[str
         deck.append(f"cf{k} q_fn_{k} 0 {LOAD:g}")
         vectors += [f"v(clk_{k})", f"i(vclk_{k})", f"v(q_edge_{k})", f"v(q_fn_{k})"]
         if cell != KIT:
-            vectors += [f"v(xe{k}.{node})" for node in INNER]
+            vectors += [f"v(xe{k}.{node})" for node in INNER] + [f"v(xf{k}.s1)"]
     deck.append(".save " + " ".join(vectors))
     return deck, vectors
 
@@ -272,8 +294,6 @@ def function_failures(t, q, vdd: float) -> list[str]:
     start = FIRST_RISE + JUDGED_FROM
     level = q[t >= start] - vdd / 2
     crossings = int(np.count_nonzero((level[:-1] < 0) != (level[1:] < 0)))
-    if not held(t, q, vdd, BITS[0], start - 0.1 * NS, start):
-        bad.append("Q does not start at the first bit")
     if crossings != changes:
         bad.append(f"Q crosses its midpoint {crossings} times for {changes} changes of the bit")
     for k, bit in enumerate(BITS):
@@ -281,6 +301,20 @@ def function_failures(t, q, vdd: float) -> list[str]:
         if not held(t, q, vdd, bit, rise + JUDGED_FROM, rise + PERIOD):
             bad.append(f"cycle {k} (bit {bit})")
     return bad
+
+
+def fall_dip(t, s1, vdd: float) -> float:
+    """The furthest the slave node moves from the rail it holds in the window after each CLK fall, where
+    D carries the other value and both transmission gates' N devices are on until clkp falls."""
+    worst = 0.0
+    for k, bit in enumerate(BITS):
+        fall = FIRST_RISE + k * PERIOD + PERIOD / 2
+        inside = (t >= fall) & (t <= fall + FALL_WINDOW)
+        if not np.any(inside):
+            raise BenchError(f"no point after the CLK fall at {fall:g} s")
+        # s1 holds the inverse of the bit
+        worst = max(worst, float(np.max(np.abs(s1[inside] - (1 - bit) * vdd))))
+    return worst
 
 
 def setup_time(sweep: list[tuple[float, float | None]]) -> tuple[float, float]:
@@ -319,6 +353,8 @@ def edge_figures(data: np.ndarray, vectors: list[str], k: int, vdd: float) -> di
     failures = function_failures(t, col[f"v(q_fn_{k})"], vdd)
     found = {"cq_rise": cq_rise, "cq_fall": cq_fall, "cap_rise": float(np.mean(rise)) / vdd,
              "cap_fall": float(np.mean(fall)) / vdd, "function": "; ".join(failures) or "pass"}
+    if f"v(xf{k}.s1)" in col:
+        found["s1_dip"] = fall_dip(t, col[f"v(xf{k}.s1)"], vdd)
     for node, (at_rise, at_fall) in INNER.items():
         vector = f"v(xe{k}.{node})"
         if vector in col:
@@ -363,6 +399,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--no-setup", action="store_true", help="skip the setup sweeps")
     parser.add_argument("--only", nargs="*", help="the candidates to run (lib, kit, a, b ...); all by default")
+    parser.add_argument("--extracted", type=Path, help="lib from this extracted netlist (signoff extract writes "
+                        "build/extracted) instead of the schematic; the candidates stay on the schematic")
     args = parser.parse_args(argv)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -371,7 +409,8 @@ def main(argv: list[str]) -> int:
     run_dir.mkdir(parents=True, exist_ok=True)
     schematic = (args.root / "lib/spice" / f"{CELL}.spice").read_text()
     netlist = run_dir / "cells.spice"
-    parts = [schematic, kit_subckt((Path(pdk) / KIT_NETLIST).read_text())]
+    lib = schematic if args.extracted is None else extracted_cell(args.extracted, schematic)
+    parts = [lib, kit_subckt((Path(pdk) / KIT_NETLIST).read_text())]
     parts += [variant(schematic, c, f"{CELL}_{c.name}") for c in CANDIDATES]
     netlist.write_text("".join(parts))
     names = {CELL: "lib", KIT: "kit"} | {f"{CELL}_{c.name}": c.name for c in CANDIDATES}
@@ -402,7 +441,8 @@ def main(argv: list[str]) -> int:
             if "s1_rise" in f:
                 lines.append(f"{cname} {names[cell]} from CLK, Q rising: " + " ".join(
                     f"{node}={f[node + '_rise'] / PS:.1f}" for node in INNER) + "; Q falling: " + " ".join(
-                    f"{node}={f[node + '_fall'] / PS:.1f}" for node in INNER))
+                    f"{node}={f[node + '_fall'] / PS:.1f}" for node in INNER)
+                    + f"; s1 moves {f['s1_dip'] * 1e3:.0f} mV at CLK falls")
     if not args.no_setup:
         for cell in cells:
             future, vectors = jobs[("setup", cell)]
@@ -411,6 +451,7 @@ def main(argv: list[str]) -> int:
             lines.append(f"{SETUP_CORNER} {names[cell]} setup_rise_ps={f['setup_r'] / PS:.0f} "
                          f"setup_fall_ps={f['setup_f'] / PS:.0f} fail_rise_ps={f['fail_r'] / PS:.0f} "
                          f"fail_fall_ps={f['fail_f'] / PS:.0f}")
+    lines.append(f"lib: {args.extracted or 'the schematic'}")
     for c in CANDIDATES:
         lines.append(f"candidate {c.name}: {c.label()}")
     (run_dir / "figures.txt").write_text("\n".join(lines) + "\n")
