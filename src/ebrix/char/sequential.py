@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from ebrix.char import grid
-from ebrix.char.characterise import (LEAD, LEAKAGE_ABSTOL, LEAKAGE_GMIN, MAX_STEP, NS, PF, RAMP_SHARE, Bench,
-                                     CellModel, CharacterisationError, resolved)
+from ebrix.char.characterise import (LEAD, LEAKAGE_ABSTOL, LEAKAGE_GMIN, MAX_STEP, NS, PF, RAMP_SHARE, RETRIES,
+                                     Bench, CellModel, CharacterisationError, resolved)
 from ebrix.char.logic import condition
 from ebrix.char.reduce import DELAY_LEVEL, SETTLED, Edge, NotSettled, ReductionError, crossing, edge, integral
 from ebrix.char.views import Cell, Corner
@@ -165,8 +165,25 @@ class TableRun:
     charge: dict[str, dict[str, list[float]]]
 
 
+class Unsettled(CharacterisationError):
+    pass
+
+
 def table_run(session: Session, bench: FlopBench, flop: Flop, slew: float, loads: list[float],
               label: str) -> TableRun:
+    """table_once with the settling time after each moving edge doubled, a counted number of times,
+    until every copy's Q settles."""
+    settle = SETTLE
+    for _ in range(RETRIES + 1):
+        try:
+            return table_once(session, bench, flop, slew, loads, label, settle)
+        except Unsettled:
+            settle *= 2
+    raise CharacterisationError(f"{label}: Q did not settle after {RETRIES} doublings of the settling time")
+
+
+def table_once(session: Session, bench: FlopBench, flop: Flop, slew: float, loads: list[float],
+               label: str, settle: float) -> TableRun:
     """Q rises at one clock rise and falls at a later one; between them the clock pulses with D held
     at 0 and at 1, and D rises and falls while the clock is low."""
     vdd = bench.corner.vdd
@@ -182,17 +199,17 @@ def table_run(session: Session, bench: FlopBench, flop: Flop, slew: float, loads
         t += ramp + wait
 
     # an opening pulse with D low leaves Q low
-    step(clock, "start_rise", True, SETTLE)
+    step(clock, "start_rise", True, settle)
     step(clock, "start_fall", False, QUIET)
     step(clock, "rise_d0", True, QUIET)
     step(clock, "fall_d0", False, QUIET)
     step(data, "d_rise", True, QUIET)
-    step(clock, "q_rise", True, SETTLE)
+    step(clock, "q_rise", True, settle)
     step(clock, "after_q_rise", False, QUIET)
     step(clock, "rise_d1", True, QUIET)
     step(clock, "fall_d1", False, QUIET)
     step(data, "d_fall", False, QUIET)
-    step(clock, "q_fall", True, SETTLE)
+    step(clock, "q_fall", True, settle)
     step(clock, "end", False, QUIET)
     stop = t - ramp / 2
     alters = [bench.pwl(flop.clock, clock.points), bench.pwl(flop.data, data.points)]
@@ -211,15 +228,14 @@ def table_run(session: Session, bench: FlopBench, flop: Flop, slew: float, loads
                     "end": False}
         for name, high in expected.items():
             if not settled(time, q, window[name][1], high, vdd):
-                raise CharacterisationError(f"{label}: copy {k}'s Q is not {'high' if high else 'low'} "
-                                            f"at the end of {name}")
+                raise Unsettled(f"{label}: copy {k}'s Q is not {'high' if high else 'low'} at the end of {name}")
         edges = {}
         for key, name in (("rise", "q_rise"), ("fall", "q_fall")):
             start, end = window[name]
             try:
                 edges[key] = edge(time, clk, q, vdd, start, end, True, key == "rise")
             except NotSettled as exc:
-                raise CharacterisationError(f"{label}: copy {k}: {exc}") from None
+                raise Unsettled(f"{label}: copy {k}: {exc}") from None
         run.edges.append(edges)
         run.q_energy.append({key: supply_energy(result, col, bench, k, *window[name])
                              for key, name in (("rise", "q_rise"), ("fall", "q_fall"))})
