@@ -24,8 +24,8 @@ def near(a: float, b: float, absolute: float = 0.0) -> bool:
 def committed_loads(cell: str, corner: str) -> list[float]:
     library = read_library(ROOT / f"lib/lib/ebrix_sc7t__{corner}.lib")
     group = next(c for c in library.get_groups("cell") if c.args[0] == cell)
-    pin = next(p for p in group.get_groups("pin") if p.get_groups("timing"))
-    return [c * 1e-12 for c in pin.get_groups("timing")[0].get_group("cell_rise").get_array("index_2")[0]]
+    timing = next(t for p in group.get_groups("pin") for t in p.get_groups("timing") if t.get_groups("cell_rise"))
+    return [c * 1e-12 for c in timing.get_group("cell_rise").get_array("index_2")[0]]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -81,3 +81,49 @@ def test_a_second_solver_gives_the_same_figures(tmp_path, monkeypatch, cell):
     for name, value in ours.items():
         absolute = DELAY_ABS if (" delay " in name or " slew " in name) else 0.0
         assert near(second[name], value, absolute), (name, value, second[name])
+
+
+FLOP = "ebrix_sc7t__dff_ppc_1"
+
+
+def flop_view():
+    from ebrix.char.sequential import Flop
+
+    generator = by_name()[FLOP]
+    return cell_view(generator, ROOT), Flop(**generator.FLOP)
+
+
+def test_a_flop_table_row_keeps_the_fine_step_figures(tmp_path):
+    """One copy at the committed table's middle load and the smallest CLK slew: clock-to-Q and Q's slew
+    with tmax 20 ps within 0.5 ps or 1% of a run at a fiftieth of the ramp."""
+    from ebrix.char.sequential import FlopBench, table_run
+
+    view, flop = flop_view()
+    corner = CORNERS["tt_025C_1v80"]
+    bench = FlopBench(view, corner, 1)
+    slew = grid.KIT_SLEWS[0] * char.NS
+    load = [committed_loads(FLOP, corner.name)[3]]
+    with Session(tmp_path, bench.deck()) as session:
+        coarse = table_run(session, bench, flop, slew, load, "coarse")
+        fine = table_run(session, bench, flop, slew, load, "fine", max_step=slew / char.RAMP_SHARE / 50)
+    for key in ("rise", "fall"):
+        assert near(coarse.edges[0][key].delay, fine.edges[0][key].delay, DELAY_ABS), key
+        assert near(coarse.edges[0][key].slew, fine.edges[0][key].slew, DELAY_ABS), key
+
+
+def test_a_flop_constraint_is_the_same_through_the_sparse_solver(tmp_path, monkeypatch):
+    """Setup of a rising D at the centre of the constraint grid, through KLU and through ngspice's
+    sparse solver, within 0.5 ps: the bisection ends a quarter picosecond wide."""
+    from ebrix.char import sequential as seq
+
+    view, flop = flop_view()
+    corner = CORNERS["tt_025C_1v80"]
+    slew = seq.CONSTRAINT_SLEWS[1] * char.NS
+    found = []
+    for solver in ("klu", "sparse"):
+        monkeypatch.setattr(char, "SIMULATOR_OPTIONS", char.SIMULATOR_OPTIONS.replace(" klu", f" {solver}"))
+        bench = seq.FlopBench(view, corner, seq.SEARCH_COPIES, own=(flop.data,))
+        with Session(tmp_path / solver, bench.deck()) as session:
+            found.append(seq.constraint_run(session, bench, flop, "setup", True, slew, slew, "setup"))
+        monkeypatch.undo()
+    assert abs(found[0] - found[1]) <= DELAY_ABS, found

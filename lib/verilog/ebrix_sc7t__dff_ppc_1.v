@@ -10,6 +10,11 @@ module ebrix_sc7t__dff_ppc_1 (D, CLK, Q, VPWR, VGND);
   reg Q;
   always @(posedge CLK)
     Q <= D;
-  // no specify block yet: the delays come with the cell's Liberty
+  // from the tt_025C_1v80 Liberty: clock-to-Q at CLK slew 0.1225 ns and load 0.0095 pF; setup and hold
+  // the larger of D rising and falling at CLK and D slews of 0.5 ns
+  specify
+    (posedge CLK => (Q +: D)) = (0.452, 0.366);
+    $setuphold(posedge CLK, D, 0.178, 0.236);
+  endspecify
 endmodule
 `endcelldefine

@@ -170,20 +170,20 @@ class Unsettled(CharacterisationError):
 
 
 def table_run(session: Session, bench: FlopBench, flop: Flop, slew: float, loads: list[float],
-              label: str) -> TableRun:
+              label: str, max_step: float = MAX_STEP) -> TableRun:
     """table_once with the settling time after each moving edge doubled, a counted number of times,
     until every copy's Q settles."""
     settle = SETTLE
     for _ in range(RETRIES + 1):
         try:
-            return table_once(session, bench, flop, slew, loads, label, settle)
+            return table_once(session, bench, flop, slew, loads, label, settle, max_step)
         except Unsettled:
             settle *= 2
     raise CharacterisationError(f"{label}: Q did not settle after {RETRIES} doublings of the settling time")
 
 
 def table_once(session: Session, bench: FlopBench, flop: Flop, slew: float, loads: list[float],
-               label: str, settle: float) -> TableRun:
+               label: str, settle: float, max_step: float) -> TableRun:
     """Q rises at one clock rise and falls at a later one; between them the clock pulses with D held
     at 0 and at 1, and D rises and falls while the clock is low."""
     vdd = bench.corner.vdd
@@ -216,7 +216,7 @@ def table_once(session: Session, bench: FlopBench, flop: Flop, slew: float, load
     alters += bench.loads(flop.output, loads)
     vectors = bench.vectors()
     col = columns(vectors)
-    result, _ = session.transient(alters, MAX_STEP, stop + LEAD, MAX_STEP, vectors, label)
+    result, _ = session.transient(alters, max_step, stop + LEAD, max_step, vectors, label)
     time = result[:, 0]
     starts = [mid - ramp / 2 for _, mid in marks] + [stop]
     window = {name: (starts[i], starts[i + 1]) for i, (name, _) in enumerate(marks)}
