@@ -13,7 +13,9 @@ from ebrix.tech.sky130 import SC7T, diffusion_rows, half_spacing, rule
 
 NAME = "ebrix_sc7t__dff_ppc_1"
 SITES = 20
-# room (um) left before each clocked-feedback column for the router
+# room (um) left for the router before the master's transmission gate, whose stacked contacts must
+# reach met1 past the room kept for D's pin access, and before the slave's clocked feedback
+ROOM_MASTER_GATE = 0.1
 ROOM = 0.09
 PORTS = [
     ("D", "INPUT", "SIGNAL"),
@@ -108,8 +110,8 @@ def chains() -> list[Chain]:
     return [
         Chain(*CLOCK, [Node("clkn", "clkn"), Gate("CLK", "CLK", "n", pin=True), Node("VPWR", "VGND"),
                        Gate("clkn", "clkn", "p"), Node("clkp", "clkp")]),
-        Chain(*LATCH, [Node("D", "D", pin=True), Gate("clkp", "clkn"), Node("m1", "m1"),
-                       Gate("clkn", "clkp", shift=0.08, room=ROOM),
+        Chain(*LATCH, [Node("D", "D", pin=True), Gate("clkp", "clkn", room=ROOM_MASTER_GATE), Node("m1", "m1"),
+                       Gate("clkn", "clkp", shift=0.08),
                        Node("xmp", "xmn", False), Gate("m2", "m2"), Node("VPWR", "VGND"),
                        Gate("m1", "m1", "n", wp=MASTER_PULL_UP), Node("m2", "m2"),
                        Gate("clkn", "clkp"), Node("s1", "s1"),
@@ -334,8 +336,8 @@ def node_boxes(chain: Chain, node: Node, x: float) -> list[Box]:
 
 
 
-# the clocks first, s1 between them: a later clock finds no way past s1's met1
-ORDER = ["clkn", "s1", "clkp", "m1", "m2", "s2", "D", "Q", "CLK"]
+# clkp first: its contact above D's pin access has one way to met1, up through the P row
+ORDER = ["clkp", "m2", "clkn", "s1", "m1", "s2", "D", "Q", "CLK"]
 
 
 @dataclass
@@ -420,6 +422,29 @@ def draw_boxes(cell: gdstk.Cell, boxes: list[Box]) -> None:
         rect(cell, DRAWN[b.layer], b.x0, b.y0, b.x1, b.y1)
 
 
+# the met1 kept free round a pin's access point: the kit's mcon via landing along the met1 track,
+# 0.29 by 0.23 um, which keeps met1.2 from wires on the tracks above and below
+PIN_ACCESS = (0.145, 0.115)
+
+
+def pin_access(p: Plan) -> list[Shape]:
+    """Room for a block's router on every pin where an li1 track crosses the met1 tracks kept for pin
+    access: an mcon and PIN_ACCESS of met1 round it, of the pin's own net, so that the cell's other
+    nets keep their spacing from them. They are kept, never drawn."""
+    half = rule("mcon.1") / 2
+    found = []
+    for name, b in pins(p):
+        x = snap((b.x0 + b.x1) / 2)
+        for y in SC7T.m1_tracks_in_cell[1:3]:
+            if b.y0 - 1e-9 <= y - half and y + half <= b.y1 + 1e-9:
+                found.append(Shape(MCON, name, snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
+                ax, ay = PIN_ACCESS
+                found.append(Shape(MET1, name, snap(x - ax), snap(y - ay), snap(x + ax), snap(y + ay)))
+    if len(found) != 4 * len(pins(p)):
+        raise ValueError("a pin's li1 does not reach both met1 tracks kept for pin access")
+    return found
+
+
 def channel(p: Plan, extra: list[Box] = ()) -> Channel:
     """The router's view of a plan: its li1 shapes by net, the rails, and a grid over the cell."""
     t = SC7T
@@ -449,6 +474,12 @@ def channel(p: Plan, extra: list[Box] = ()) -> Channel:
         if s.net not in ("VPWR", "VGND"):
             xs |= {snap((s.x0 + s.x1) / 2), snap(s.x0 + h), snap(s.x1 - h)}
             ys |= {snap((s.y0 + s.y1) / 2), snap(s.y0 + h), snap(s.y1 - h)}
+    # and vias and met1 wires just clear of the room kept for pin access
+    landing = rule("mcon.1") / 2 + rule("met1.5")
+    for s in pin_access(p):
+        if s.layer == MET1:
+            for clear in (rule("met1.2") + landing, rule("met1.2") + rule("met1.1") / 2):
+                xs |= {snap(s.x0 - clear), snap(s.x1 + clear)}
     xs = {x for x in xs if half_spacing("li1") + h - 1e-9 <= x <= w - half_spacing("li1") - h + 1e-9}
     xs |= set(t.li_tracks(w))
     met1_ys = list(t.m1_tracks_in_cell)
@@ -457,7 +488,7 @@ def channel(p: Plan, extra: list[Box] = ()) -> Channel:
                    li1_area=(half_spacing("li1"), 0.0, w - half_spacing("li1"), t.height),
                    met1_area=(half_spacing("met1"), hm + rule("met1.2"), w - half_spacing("met1"),
                               t.height - hm - rule("met1.2")),
-                   fixed=fixed, terminals=terminals,
+                   fixed=fixed, terminals=terminals, kept=pin_access(p),
                    track_cost={t.m1_tracks_in_cell[1]: 1.0, t.m1_tracks_in_cell[2]: 1.0})
 
 

@@ -64,6 +64,9 @@ class Channel:
     met1_area: tuple[float, float, float, float]
     fixed: list[Shape] = field(default_factory=list)
     terminals: dict[str, list[Shape]] = field(default_factory=dict)
+    # room kept for something drawn later, such as a block's via onto a pin: routed wires keep their
+    # spacing from it, but it is no part of the cell and is not judged with it
+    kept: list[Shape] = field(default_factory=list)
     # a track that costs this much more per um, e.g. met1 tracks kept for pin access
     track_cost: dict[float, float] = field(default_factory=dict)
     via_cost: float = 1.0
@@ -84,7 +87,7 @@ class Router:
     def __init__(self, channel: Channel):
         self.c = channel
         self.r = channel.rules
-        self.shapes: list[Shape] = list(channel.fixed)
+        self.shapes: list[Shape] = list(channel.fixed) + list(channel.kept)
         self.added: dict[str, list[Shape]] = {}
         self.paths: dict[str, list[Node]] = {}
         # cost per node that rip-up adds, so that a net moved aside stays out of the way
