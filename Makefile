@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty kit-compare block block-inputs
+.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty kit-compare block block-inputs flop-check
 
 all: draw
 
@@ -136,3 +136,11 @@ kit-compare: $(BIN)/ebrix
 	  $(BIN)/python -m ebrix.char.compare --characterised build/kit --cell $$cell \
 	    $$($(BIN)/python -c '$(BLOCK_CORNERS)' $(BLOCK_LIMITS)) || exit 1; echo; \
 	done | tee build/kit/compare.md
+
+# dff_ppc_1's setup and hold by a plain sweep beside the characteriser's bisection, and its CLK energy
+# beside C V^2 of the clock nets, at every locked corner; about half an hour, so not part of make test
+FLOP_CELL := ebrix_sc7t__dff_ppc_1
+flop-check: draw
+	$(SIGNOFF) extract $(CONFIG) $(FLOP_CELL)
+	rm -rf build/flop_check
+	$(BIN)/python bench/flop_second_method.py --run build/flop_check | tee build/flop_check.txt
