@@ -6,8 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 PLATFORM = ROOT / "block" / "platform" / "ebrix_sc7t"
-CELLS = ["inv_1", "buf_2", "tie_1", "tap_1", "fill_1", "fill_2"]
-LIBERTY = "ebrix_sc7t__tt_025C_1v80.lib"
+CELLS = ["inv_1", "buf_2", "tie_1", "dff_ppc_1", "tap_1", "fill_1", "fill_2"]
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 
 
 def library(tmp_path, cells=CELLS, liberty_cells=CELLS):
@@ -20,7 +20,8 @@ def library(tmp_path, cells=CELLS, liberty_cells=CELLS):
         (lib / "lef" / f"ebrix_sc7t__{cell}.lef").write_text(f"MACRO ebrix_sc7t__{cell}\n")
         (lib / "gds" / f"ebrix_sc7t__{cell}.gds").write_bytes(b"")
     groups = "".join(f'  cell ("ebrix_sc7t__{cell}") {{ area : 1; }}\n' for cell in liberty_cells)
-    (lib / "lib" / LIBERTY).write_text(f"library (ebrix_sc7t__tt_025C_1v80) {{\n{groups}}}\n")
+    for corner in CORNERS:
+        (lib / "lib" / f"ebrix_sc7t__{corner}.lib").write_text(f"library (ebrix_sc7t__{corner}) {{\n{groups}}}\n")
     return lib
 
 
@@ -64,17 +65,28 @@ def test_a_cell_missing_from_liberty_stops_the_flow(tmp_path, cell):
     assert f"has no cell ebrix_sc7t__{cell}" in done.stderr
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_flip_flop_missing_from_one_corner_stops_the_flow(tmp_path, corner):
+    lib = library(tmp_path)
+    path = lib / "lib" / f"ebrix_sc7t__{corner}.lib"
+    path.write_text(path.read_text().replace('  cell ("ebrix_sc7t__dff_ppc_1") { area : 1; }\n', ""))
+    done = parse(lib, tmp_path)
+    assert done.returncode != 0
+    assert f"ebrix_sc7t__{corner}.lib has no cell ebrix_sc7t__dff_ppc_1" in done.stderr
+
+
 def test_a_cell_whose_name_only_begins_another_is_not_taken_for_it(tmp_path):
     lib = library(tmp_path, liberty_cells=[c for c in CELLS if c != "fill_1"] + ["fill_12"])
     done = parse(lib, tmp_path)
     assert done.returncode != 0 and "has no cell ebrix_sc7t__fill_1" in done.stderr
 
 
-def test_a_missing_liberty_file_stops_the_flow(tmp_path):
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_missing_liberty_file_stops_the_flow(tmp_path, corner):
     lib = library(tmp_path)
-    (lib / "lib" / LIBERTY).unlink()
+    (lib / "lib" / f"ebrix_sc7t__{corner}.lib").unlink()
     done = parse(lib, tmp_path)
-    assert done.returncode != 0 and f"{LIBERTY} is missing" in done.stderr
+    assert done.returncode != 0 and f"ebrix_sc7t__{corner}.lib is missing" in done.stderr
 
 
 def test_a_missing_kit_stops_the_flow(tmp_path):
