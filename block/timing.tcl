@@ -67,13 +67,43 @@ foreach {kind delay} {setup max hold min} {
   set slack($kind) [worst_slack -$delay]
 }
 
+# clock skew: the latest arrival of the clock's rise at a register clock pin less the earliest,
+# through the built tree (the library's registers are all positive edge); a pin's arrival is the
+# latest of every clock that reaches it, so each pin must have one clock
+set clock_pins [all_registers -clock_pins]
+if { [llength $clock_pins] == 0 } {
+  error "timing.tcl: no register has a clock pin"
+}
+set earliest ""
+set latest ""
+foreach pin $clock_pins {
+  set reaching [llength [get_property $pin clocks]]
+  if { $reaching != 1 } {
+    error "timing.tcl: $reaching clocks reach [get_full_name $pin], not one"
+  }
+  set early [get_property $pin arrival_min_rise]
+  set late [get_property $pin arrival_max_rise]
+  foreach arrival [list $early $late] {
+    if { ![string is double -strict $arrival] || abs($arrival) > 1e6 } {
+      error "timing.tcl: the clock's arrival at [get_full_name $pin] is $arrival"
+    }
+  }
+  if { $earliest eq "" || $early < $earliest } {
+    set earliest $early
+  }
+  if { $latest eq "" || $late > $latest } {
+    set latest $late
+  }
+}
+
 set lines [list \
   "corner = $corner" \
   "library = [get_name [lindex $libraries 0]]" \
   "unannotated_drivers = $unannotated" \
   "unconstrained_endpoints = $unconstrained" \
   "setup_slack_ns = [format %.17g $slack(setup)]" \
-  "hold_slack_ns = [format %.17g $slack(hold)]"]
+  "hold_slack_ns = [format %.17g $slack(hold)]" \
+  "clock_skew_ns = [format %.17g [expr {$latest - $earliest}]]"]
 set stream [open $report.part w]
 puts $stream [join $lines "\n"]
 close $stream

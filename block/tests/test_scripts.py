@@ -13,22 +13,28 @@ spec.loader.exec_module(result)
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 
-# inverters from port a to ports y and w, and a tie cell whose HI output drives no net
-NETLIST = """module top (a, y, w, z);
+# a clock through two buffers to two registers, with an inverter between them; an inverter from
+# port a to port w; a tie cell whose HI output drives no net
+NETLIST = """module top (clk, a, y, w, z);
+  input clk;
   input a;
   output y;
   output w;
   output z;
-  ebrix_sc7t__inv_1 u1 (.A(a), .Y(y));
+  ebrix_sc7t__buf_2 b1 (.A(clk), .X(c1));
+  ebrix_sc7t__buf_2 b2 (.A(clk), .X(c2));
+  ebrix_sc7t__dff_ppc_1 r1 (.D(a), .CLK(c1), .Q(q1));
+  ebrix_sc7t__inv_1 u1 (.A(q1), .Y(n1));
+  ebrix_sc7t__dff_ppc_1 r2 (.D(n1), .CLK(c2), .Q(y));
   ebrix_sc7t__inv_1 u3 (.A(a), .Y(w));
   ebrix_sc7t__tie_1 u2 (.LO(z));
 endmodule
 """
 
 SDC = """current_design top
-create_clock -name sample_clock -period {period}
-set_input_delay 0.5 -clock sample_clock [all_inputs]
-set_output_delay 0.5 -clock sample_clock [all_outputs]
+create_clock -name clk -period {period} [get_ports clk]
+set_input_delay 0.5 -clock clk [get_ports a]
+set_output_delay 0.5 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 """
 
@@ -48,6 +54,7 @@ SPEF_HEADER = """*SPEF "ieee 1481-1999"
 *L_UNIT 1 HENRY
 
 *PORTS
+clk I
 a I
 y O
 w O
@@ -55,28 +62,39 @@ z O
 """
 
 
-def spef_net(net, driver, *loads):
-    """One net of 1 fF a pin and 20 ohm from the driver to each load; pins are (name, kind, direction)."""
+def spef_net(net, driver, *loads, ohms=20, farads=0.001):
+    """One net of `farads` pF a pin and `ohms` from the driver to each load; pins are (name, kind, direction)."""
     pins = (driver, *loads)
     conn = "\n".join(f"*{kind} {name} {direction}" for name, kind, direction in pins)
-    caps = "\n".join(f"{n} {name} 0.001" for n, (name, _, _) in enumerate(pins, 1))
-    resistors = "\n".join(f"{n} {driver[0]} {name} 20" for n, (name, _, _) in enumerate(loads, 1))
-    return f"\n*D_NET {net} {0.001 * len(pins):g}\n*CONN\n{conn}\n*CAP\n{caps}\n*RES\n{resistors}\n*END\n"
+    caps = "\n".join(f"{n} {name} {farads}" for n, (name, _, _) in enumerate(pins, 1))
+    resistors = "\n".join(f"{n} {driver[0]} {name} {ohms}" for n, (name, _, _) in enumerate(loads, 1))
+    return f"\n*D_NET {net} {farads * len(pins):g}\n*CONN\n{conn}\n*CAP\n{caps}\n*RES\n{resistors}\n*END\n"
 
 
-NETS = {
-    "a": spef_net("a", ("a", "P", "I"), ("u1:A", "I", "I"), ("u3:A", "I", "I")),
-    "y": spef_net("y", ("u1:Y", "I", "O"), ("y", "P", "O")),
-    "w": spef_net("w", ("u3:Y", "I", "O"), ("w", "P", "O")),
-    "z": spef_net("z", ("u2:LO", "I", "O"), ("z", "P", "O")),
-}
+def nets(slow_clock="c2"):
+    """Every net; the clock wire named by slow_clock carries 2 kohm and 20 fF, the other 20 ohm and 1 fF."""
+    clock = {name: dict(ohms=2000, farads=0.02) if name == slow_clock else {} for name in ("c1", "c2")}
+    return {
+        "clk": spef_net("clk", ("clk", "P", "I"), ("b1:A", "I", "I"), ("b2:A", "I", "I")),
+        "c1": spef_net("c1", ("b1:X", "I", "O"), ("r1:CLK", "I", "I"), **clock["c1"]),
+        "c2": spef_net("c2", ("b2:X", "I", "O"), ("r2:CLK", "I", "I"), **clock["c2"]),
+        "a": spef_net("a", ("a", "P", "I"), ("r1:D", "I", "I"), ("u3:A", "I", "I")),
+        "q1": spef_net("q1", ("r1:Q", "I", "O"), ("u1:A", "I", "I")),
+        "n1": spef_net("n1", ("u1:Y", "I", "O"), ("r2:D", "I", "I")),
+        "y": spef_net("y", ("r2:Q", "I", "O"), ("y", "P", "O")),
+        "w": spef_net("w", ("u3:Y", "I", "O"), ("w", "P", "O")),
+        "z": spef_net("z", ("u2:LO", "I", "O"), ("z", "P", "O")),
+    }
 
 
-def write_design(folder, period=2.0, nets=("a", "y", "w", "z"), sdc=None):
+NETS = nets()
+
+
+def write_design(folder, period=2.0, nets=tuple(NETS), sdc=None, netlist=NETLIST, spef=NETS):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "6_final.v").write_text(NETLIST)
+    (folder / "6_final.v").write_text(netlist)
     (folder / "6_final.sdc").write_text(SDC.format(period=period) if sdc is None else sdc)
-    (folder / "6_final.spef").write_text(SPEF_HEADER + "".join(NETS[net] for net in nets))
+    (folder / "6_final.spef").write_text(SPEF_HEADER + "".join(spef[net] for net in nets))
     return folder
 
 
@@ -98,7 +116,7 @@ def test_the_timing_script_reports_each_figure_once(tmp_path, corner):
     assert run.returncode == 0, run.stdout + run.stderr
     folders = result.Folders(tmp_path, tmp_path, tmp_path, tmp_path)
     timing = result.corner_timing(folders, corner)
-    assert 0 < timing.setup_slack_ns < 1 and 1 < timing.hold_slack_ns < 2
+    assert 0 < timing.setup_slack_ns < 2 and 0 < timing.hold_slack_ns < 2 and 0 < timing.clock_skew_ns < 1
 
 
 def test_the_slow_corner_has_less_setup_slack(tmp_path):
@@ -122,6 +140,67 @@ def test_a_period_one_ns_shorter_takes_one_ns_of_setup_slack_and_goes_negative(t
     assert slack[2.0].setup_slack_ns - slack[1.0].setup_slack_ns == pytest.approx(1.0, abs=1e-6)
     assert slack[1.0].setup_slack_ns < 0
     assert slack[2.0].hold_slack_ns == pytest.approx(slack[1.0].hold_slack_ns, abs=1e-6)
+
+
+def skew(folder, corner="tt_025C_1v80"):
+    run, _ = time_corner(folder, corner)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return result.corner_timing(result.Folders(folder, folder, folder, folder), corner).clock_skew_ns
+
+
+def test_the_clock_skew_is_the_later_register_clock_less_the_earlier_in_both_orders(tmp_path):
+    # the SDC sets no propagated clock: the script must propagate it to see the slow wire at all
+    late_second = skew(write_design(tmp_path / "c2", spef=nets(slow_clock="c2")))
+    late_first = skew(write_design(tmp_path / "c1", spef=nets(slow_clock="c1")))
+    level = skew(write_design(tmp_path / "none", spef=nets(slow_clock=None)))
+    assert late_first == pytest.approx(late_second, abs=1e-6)
+    assert late_first > 0.05
+    assert level == pytest.approx(0.0, abs=1e-6)
+
+
+def test_the_skew_of_the_slow_clock_wire_is_greater_at_ss(tmp_path):
+    folder = write_design(tmp_path)
+    assert skew(folder, "ss_100C_1v60") > skew(folder, "tt_025C_1v80") > 0
+
+
+def test_the_clock_skew_agrees_with_the_latency_report_of_opensta(tmp_path):
+    folder = write_design(tmp_path)
+    measured = skew(folder)
+    script = tmp_path / "latency.tcl"
+    script.write_text(f"read_liberty {ROOT}/lib/lib/ebrix_sc7t__tt_025C_1v80.lib\nread_verilog 6_final.v\n"
+                      "link_design top\nread_sdc 6_final.sdc\nread_spef 6_final.spef\n"
+                      "set_propagated_clock [all_clocks]\nreport_clock_latency -digits 6\n")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rise = run.stdout.split("rise -> rise")[1].split("fall -> fall")[0]
+    reported = re.search(r"^\s+(-?[0-9.]+) skew$", rise, re.M)
+    assert reported, run.stdout
+    assert measured == pytest.approx(float(reported.group(1)), abs=2e-6)
+
+
+@pytest.mark.parametrize("case", ["virtual clock", "two clocks", "no register"])
+def test_timing_without_one_clock_at_each_register_leaves_no_report(tmp_path, case):
+    if case == "two clocks":
+        sdc = SDC.format(period=2.0) + "create_clock -name other -period 3.0 -add [get_ports clk]\n"
+        folder = write_design(tmp_path, sdc=sdc)
+        says = "2 clocks reach"
+    elif case == "virtual clock":
+        folder = write_design(tmp_path, sdc=SDC.format(period=2.0).replace(" [get_ports clk]", ""))
+        says = "0 clocks reach"
+    else:
+        netlist = NETLIST.split("  ebrix_sc7t__buf_2 b1")[0] + (
+            "  ebrix_sc7t__inv_1 u1 (.A(a), .Y(y));\n  ebrix_sc7t__inv_1 u3 (.A(a), .Y(w));\n"
+            "  ebrix_sc7t__tie_1 u2 (.LO(z));\nendmodule\n")
+        spef = dict(NETS, a=spef_net("a", ("a", "P", "I"), ("u1:A", "I", "I"), ("u3:A", "I", "I")),
+                    y=spef_net("y", ("u1:Y", "I", "O"), ("y", "P", "O")))
+        folder = write_design(tmp_path, netlist=netlist, spef=spef, nets=("a", "y", "w", "z"))
+        says = "no register has a clock pin"
+    report = folder / "timing_tt_025C_1v80.txt"
+    run, report = time_corner(folder, "tt_025C_1v80")
+    assert run.returncode != 0
+    assert says in run.stdout + run.stderr
+    assert not report.exists()
 
 
 @pytest.mark.parametrize("missing", ["y", "a"])
