@@ -87,7 +87,7 @@ block: block-inputs draw
 	  openroad -no_init -no_splash -threads $(NUM_CORES) -exit block/antennas.tcl > $(BLOCK_WORK)/antennas.log 2>&1 || \
 	  { tail -n 5 $(BLOCK_WORK)/antennas.log; echo "block: check_antennas failed; see $(BLOCK_WORK)/antennas.log" >&2; }
 	$(BIN)/python block/result.py $(BLOCK_WORK) $(BLOCK_DESIGN) --limits $(BLOCK_LIMITS) \
-	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --tap-lef lib/lef/ebrix_sc7t__tap_1.lef \
+	  --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech --tap-lef lib/lef/ebrix_sc7t__tap_1.lef --library lib/lef \
 	  | tee -a $(BLOCK_WORK)/figures.txt
 
 # output drive beside the kit's cell at tt (doc/library.md); not part of make test

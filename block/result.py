@@ -10,10 +10,11 @@ from pathlib import Path
 PLATFORM = "ebrix_sc7t"
 VARIANT = "base"
 TAP_MASTER = "ebrix_sc7t__tap_1"
+CLOCK_BUFFER = "ebrix_sc7t__buf_2"
 # step along a row for the tap reach: the kit's 0.005 um grid
 STEP_UM = 0.005
 TIMING_FIGURES = ("corner", "library", "unannotated_drivers", "unconstrained_endpoints",
-                  "setup_slack_ns", "hold_slack_ns")
+                  "setup_slack_ns", "hold_slack_ns", "clock_skew_ns")
 ANTENNA_FIGURES = ("antenna_violations", "antenna_gate_pins")
 NUMBER = re.compile(r"-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?")
 
@@ -152,6 +153,7 @@ def locked_corners(limits: Path) -> list[str]:
 class Timing:
     setup_slack_ns: float
     hold_slack_ns: float
+    clock_skew_ns: float
 
 
 def corner_timing(folders: Folders, corner: str) -> Timing:
@@ -169,7 +171,10 @@ def corner_timing(folders: Folders, corner: str) -> Timing:
     unconstrained = count(found, "unconstrained_endpoints", path)
     if unconstrained:
         raise ResultError(f"{path}: {unconstrained} endpoints have no required time")
-    return Timing(number(found, "setup_slack_ns", path), number(found, "hold_slack_ns", path))
+    skew = number(found, "clock_skew_ns", path)
+    if skew < 0:
+        raise ResultError(f"{path}: clock_skew_ns is negative: {found['clock_skew_ns']}")
+    return Timing(number(found, "setup_slack_ns", path), number(found, "hold_slack_ns", path), skew)
 
 
 def antennas(folders: Folders) -> tuple[int, int]:
@@ -246,6 +251,94 @@ def read_def(path: Path, site_height: float) -> tuple[list[Row], list[tuple[floa
     return rows, taps
 
 
+def library_cells(folder: Path) -> list[str]:
+    """Every MACRO of the cell LEFs in a folder, in name order."""
+    lefs = sorted(folder.glob("*.lef"))
+    if not lefs:
+        raise ResultError(f"{folder}: no LEF file")
+    names: list[str] = []
+    for lef in lefs:
+        found = re.findall(r"^\s*MACRO\s+(\S+)\s*$", read_text(lef), re.M)
+        if not found:
+            raise ResultError(f"{lef}: no MACRO")
+        for name in found:
+            if name in names:
+                raise ResultError(f"{folder}: MACRO {name} twice")
+            names.append(name)
+    return sorted(names)
+
+
+@dataclass(frozen=True)
+class Instance:
+    master: str
+    # DEF's SOURCE TIMING: placed by a tool of the flow, not by the netlist
+    inserted: bool
+
+
+@dataclass(frozen=True)
+class Design:
+    instances: dict[str, Instance]
+    # each net marked USE CLOCK and the instances on it
+    clock_nets: dict[str, list[str]]
+
+
+def def_statements(text: str, section: str, path: Path) -> list[str]:
+    """The statements of one DEF section, as many as its header counts."""
+    m = re.search(rf"^{section} (\d+) ;(.*?)^END {section}\s*$", text, re.M | re.S)
+    if not m:
+        raise ResultError(f"{path}: no {section} section")
+    statements = [s.strip() for s in m.group(2).split(";") if s.strip()]
+    if len(statements) != int(m.group(1)):
+        raise ResultError(f"{path}: {section} holds {len(statements)} statements where its header counts {m.group(1)}")
+    return statements
+
+
+def read_design(path: Path) -> Design:
+    """Instances with their masters and the clock nets of a final DEF."""
+    text = read_text(path)
+    instances: dict[str, Instance] = {}
+    for statement in def_statements(text, "COMPONENTS", path):
+        words = statement.split()
+        if len(words) < 3 or words[0] != "-":
+            raise ResultError(f"{path}: a component without a name and a master: {statement[:60]}")
+        if words[1] in instances:
+            raise ResultError(f"{path}: component {words[1]} twice")
+        inserted = re.search(r"\+ SOURCE TIMING\b", statement) is not None
+        instances[words[1]] = Instance(words[2], inserted)
+    clock_nets: dict[str, list[str]] = {}
+    for statement in def_statements(text, "NETS", path):
+        # connections come before the first option; routed wires after it hold points in brackets too
+        head = re.split(r"\s\+\s", statement, maxsplit=1)[0]
+        words = head.split()
+        if len(words) < 2 or words[0] != "-":
+            raise ResultError(f"{path}: a net without a name: {statement[:60]}")
+        if not re.search(r"\+ USE CLOCK\b", statement):
+            continue
+        members = [inst for inst, _ in re.findall(r"\(\s*(\S+)\s+(\S+)\s*\)", head) if inst != "PIN"]
+        for inst in members:
+            if inst not in instances:
+                raise ResultError(f"{path}: clock net {words[1]} reaches {inst}, which is no component")
+        clock_nets[words[1]] = members
+    return Design(instances, clock_nets)
+
+
+def cell_counts(design: Design, cells: list[str], path: Path) -> dict[str, int]:
+    """Instances of each library cell; a master outside the library is unreadable."""
+    counts = dict.fromkeys(cells, 0)
+    for name, instance in design.instances.items():
+        if instance.master not in counts:
+            raise ResultError(f"{path}: the master of {name}, {instance.master}, is in no LEF of the library")
+        counts[instance.master] += 1
+    return counts
+
+
+def clock_tree(design: Design) -> dict[str, str]:
+    """The cells that the flow inserted on the clock nets, CTS's tree, and their masters."""
+    members = {inst for insts in design.clock_nets.values() for inst in insts}
+    return {name: design.instances[name].master for name in sorted(members)
+            if design.instances[name].inserted}
+
+
 def tap_reach(rows: list[Row], taps: list[tuple[float, float]], tap_width: float) -> float:
     """The greatest distance from a point of a row to the nearest tap that ties the same well.
 
@@ -287,6 +380,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--tap-lef", type=Path, required=True, help="the tap cell's LEF (width, row height)")
     parser.add_argument("--tech", type=Path, required=True, help="the kit's Magic tech file (LU.2, LU.3)")
     parser.add_argument("--limits", type=Path, required=True, help="the project's locked limits (corners)")
+    parser.add_argument("--library", type=Path, required=True,
+                        help="the folder of the cell LEFs, each of whose MACROs the design must use")
     args = parser.parse_args(argv)
     folders = Folders.of(args.work, args.design)
     try:
@@ -296,8 +391,12 @@ def main(argv: list[str]) -> int:
         timing = {corner: corner_timing(folders, corner) for corner in locked_corners(args.limits)}
         limit = latchup_limit(args.tech)
         tap_width, row_height = lef_size(args.tap_lef)
-        rows, taps = read_def(folders.results / "6_final.def", row_height)
+        final = folders.results / "6_final.def"
+        rows, taps = read_def(final, row_height)
         reach = tap_reach(rows, taps, tap_width)
+        design = read_design(final)
+        counts = cell_counts(design, library_cells(args.library), final)
+        tree = clock_tree(design)
     except ResultError as exc:
         print(f"block: {exc}", file=sys.stderr)
         return 2
@@ -309,7 +408,13 @@ def main(argv: list[str]) -> int:
     for corner, slack in timing.items():
         print(f"setup_slack_ns_{corner} = {slack.setup_slack_ns:g}")
         print(f"hold_slack_ns_{corner} = {slack.hold_slack_ns:g}")
+    for corner, slack in timing.items():
+        print(f"clock_skew_ns_{corner} = {slack.clock_skew_ns:g}"
+              " (OpenSTA on the final netlist and SPEF: latest less earliest clock rise at a register)")
     print(f"tap_reach_um = {reach:.3f}")
+    print(f"cts_buffers = {len(tree)}")
+    for master, number in counts.items():
+        print(f"cells_{master} = {number}")
     failed = []
     if violations:
         failed.append(f"the detailed router left {violations} violations")
@@ -325,6 +430,16 @@ def main(argv: list[str]) -> int:
     if reach > limit:
         failed.append(f"a point of a row lies {reach:.3f} um from a tap of its well, over {limit:g} um"
                       " (LU.2, LU.3)")
+    if not design.clock_nets:
+        failed.append("the final design has no clock net")
+    elif not tree:
+        failed.append("CTS inserted no cell on the clock nets")
+    for name, master in tree.items():
+        if master != CLOCK_BUFFER:
+            failed.append(f"CTS inserted {name} ({master}) on the clock nets; only {CLOCK_BUFFER} may serve")
+    for master, number in counts.items():
+        if not number:
+            failed.append(f"the final design has no {master}")
     for line in failed:
         print(f"block: {line}", file=sys.stderr)
     return 1 if failed else 0

@@ -38,18 +38,62 @@ END ebrix_sc7t__tap_1
 """
 
 
-def def_text(rows, taps):
-    """A DEF of rows (y, orient, sites from x 0) and taps (x, y), in um."""
+LIBRARY = ("ebrix_sc7t__buf_2", "ebrix_sc7t__dff_ppc_1", "ebrix_sc7t__fill_1", "ebrix_sc7t__fill_2",
+           "ebrix_sc7t__inv_1", "ebrix_sc7t__tap_1", "ebrix_sc7t__tie_1")
+
+# the final design besides its taps, as (name, master, source): a tree of two clock buffers and a
+# port buffer that the flow inserted, and the design's own cells
+COMPONENTS = (
+    ("clkbuf_0_clk", "ebrix_sc7t__buf_2", "TIMING"),
+    ("clkbuf_1_0__f_clk", "ebrix_sc7t__buf_2", "TIMING"),
+    ("input1", "ebrix_sc7t__buf_2", "TIMING"),
+    ("fanout", "ebrix_sc7t__buf_2", None),
+    (r"sample\[0\]$_DFF_P_", "ebrix_sc7t__dff_ppc_1", None),
+    (r"q\[0\]$_DFF_P_", "ebrix_sc7t__dff_ppc_1", None),
+    (r"invert\[0\].gate", "ebrix_sc7t__inv_1", None),
+    ("level", "ebrix_sc7t__tie_1", None),
+    ("FILLER_0_0", "ebrix_sc7t__fill_1", "DIST"),
+    ("FILLER_0_1", "ebrix_sc7t__fill_2", "DIST"),
+)
+
+# the clock's wire has points in brackets after + ROUTED, which are no connections
+NETS = (
+    "- clk ( PIN clk ) ( clkbuf_0_clk A ) + USE CLOCK + NONDEFAULTRULE CTS_NDR_0\n"
+    "      + ROUTED met3 ( 460 32980 0 ) ( 1380 * )\n"
+    "      NEW met2 ( 17250 20230 ) ( * 32300 )",
+    "- clknet_0_clk ( clkbuf_1_0__f_clk A ) ( clkbuf_0_clk X ) + USE CLOCK",
+    r"- clknet_1_0__leaf_clk ( sample\[0\]$_DFF_P_ CLK ) ( q\[0\]$_DFF_P_ CLK ) ( clkbuf_1_0__f_clk X )"
+    "\n      + USE CLOCK",
+    r"- d\[0\] ( PIN d[0] ) ( input1 A ) + USE SIGNAL",
+    r"- net1 ( input1 X ) ( sample\[0\]$_DFF_P_ D ) + USE SIGNAL"
+    "\n      + ROUTED met1 ( 920 170 ) ( 1380 * )",
+)
+
+
+def def_text(rows, taps, components=COMPONENTS, nets=NETS):
+    """A DEF of rows (y, orient, sites from x 0), taps (x, y) in um, other components and nets."""
     lines = ["VERSION 5.8 ;", "DESIGN sampler ;", "UNITS DISTANCE MICRONS 1000 ;"]
     for n, (y, orient, sites) in enumerate(rows):
         lines.append(f"ROW ROW_{n} ebrix_sc7t_site 0 {round(y * 1000)} {orient} DO {sites} BY 1 STEP 460 0 ;")
-    lines.append(f"COMPONENTS {len(taps) + 1} ;")
-    lines.append("    - _02_ ebrix_sc7t__inv_1 + PLACED ( 920 0 ) N ;")
+    lines.append(f"COMPONENTS {len(taps) + len(components)} ;")
+    for name, master, source in components:
+        lines.append(f"    - {name} {master}{f' + SOURCE {source}' if source else ''} + PLACED ( 920 0 ) N ;")
     for n, (x, y) in enumerate(taps):
         lines.append(f"    - TAP_{n} ebrix_sc7t__tap_1 + SOURCE DIST + FIXED ( {round(x * 1000)} {round(y * 1000)} ) N ;")
     lines.append("END COMPONENTS")
+    lines.append("SPECIALNETS 1 ;\n    - VGND ( * VGND ) + USE GROUND ;\nEND SPECIALNETS")
+    lines.append(f"NETS {len(nets)} ;")
+    lines.extend(f"    {net} ;" for net in nets)
+    lines.append("END NETS")
     lines.append("END DESIGN")
     return "\n".join(lines) + "\n"
+
+
+def write_library(folder, cells=LIBRARY):
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (folder / f"{cell}.lef").write_text(f"VERSION 5.7 ;\nMACRO {cell}\n  CLASS CORE ;\nEND {cell}\n")
+    return folder
 
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
@@ -59,13 +103,14 @@ def limits_text(corners):
     return "".join(f'[[corner]]\nname = "{name}"\n' for name in corners)
 
 
-def timing_text(corner, setup="0.69422658", hold="1.2092943", unannotated=0, unconstrained=0):
+def timing_text(corner, setup="0.69422658", hold="1.2092943", unannotated=0, unconstrained=0, skew="0.016061"):
     return (f"corner = {corner}\nlibrary = ebrix_sc7t__{corner}\nunannotated_drivers = {unannotated}\n"
-            f"unconstrained_endpoints = {unconstrained}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n")
+            f"unconstrained_endpoints = {unconstrained}\nsetup_slack_ns = {setup}\nhold_slack_ns = {hold}\n"
+            f"clock_skew_ns = {skew}\n")
 
 
 def make_run(tmp_path, violations_listed=0, violations_counted=0, rows=((0.0, "N", 40),), taps=((9.2, 0.0),),
-             corners=CORNERS, antenna_violations=0, router_antenna_nets=0):
+             corners=CORNERS, antenna_violations=0, router_antenna_nets=0, components=COMPONENTS, nets=NETS):
     folders = result.Folders.of(tmp_path / "work", "sampler")
     for folder in (folders.logs, folders.reports, folders.results):
         folder.mkdir(parents=True)
@@ -76,19 +121,21 @@ def make_run(tmp_path, violations_listed=0, violations_counted=0, rows=((0.0, "N
     (folders.logs / "6_report.json").write_text(json.dumps({
         "finish__design__die__area": 1401.34, "finish__design__core__area": 788.256,
         "finish__design__instance__utilization": 0.293, "finish__design__instance__count": 75}))
-    (folders.results / "6_final.def").write_text(def_text(rows, taps))
+    (folders.results / "6_final.def").write_text(def_text(rows, taps, components, nets))
     for corner in corners:
         folders.timing(corner).write_text(timing_text(corner))
     folders.antennas.write_text(f"antenna_violations = {antenna_violations}\nantenna_gate_pins = 2\n")
     (tmp_path / "sky130A.tech").write_text(TECH)
     (tmp_path / "tap.lef").write_text(TAP_LEF)
     (tmp_path / "limits.toml").write_text(limits_text(corners))
+    write_library(tmp_path / "lef")
     return folders
 
 
 def main(tmp_path):
     return result.main([str(tmp_path / "work"), "sampler", "--tech", str(tmp_path / "sky130A.tech"),
-                        "--tap-lef", str(tmp_path / "tap.lef"), "--limits", str(tmp_path / "limits.toml")])
+                        "--tap-lef", str(tmp_path / "tap.lef"), "--limits", str(tmp_path / "limits.toml"),
+                        "--library", str(tmp_path / "lef")])
 
 
 def test_a_clean_run_passes_and_prints_its_figures(tmp_path, capsys):
@@ -99,6 +146,11 @@ def test_a_clean_run_passes_and_prints_its_figures(tmp_path, capsys):
     assert "antenna_violations = 0" in out and "antenna_gate_pins = 2" in out
     for corner in CORNERS:
         assert f"setup_slack_ns_{corner} = 0.694227" in out and f"hold_slack_ns_{corner} = 1.20929" in out
+        assert f"clock_skew_ns_{corner} = 0.016061 (OpenSTA on the final netlist and SPEF" in out
+    assert "cts_buffers = 2\n" in out
+    counts = {"buf_2": 4, "dff_ppc_1": 2, "fill_1": 1, "fill_2": 1, "inv_1": 1, "tap_1": 1, "tie_1": 1}
+    for cell, number in counts.items():
+        assert f"cells_ebrix_sc7t__{cell} = {number}\n" in out
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
@@ -188,7 +240,10 @@ def test_a_garbled_timing_line_fails(tmp_path, capsys, line, says):
 @pytest.mark.parametrize("text, says", [
     (timing_text("tt_025C_1v80").replace("hold_slack_ns = 1.2092943\n", ""), "no hold_slack_ns"),
     (timing_text("tt_025C_1v80") + "hold_slack_ns = -1\n", "hold_slack_ns twice"),
-    (timing_text("tt_025C_1v80") + "worst_slack_ns = -1\n", "line 7 is no figure"),
+    (timing_text("tt_025C_1v80") + "worst_slack_ns = -1\n", "line 8 is no figure"),
+    (timing_text("tt_025C_1v80").replace("clock_skew_ns = 0.016061\n", ""), "no clock_skew_ns"),
+    (timing_text("tt_025C_1v80", skew="-0.001"), "clock_skew_ns is negative"),
+    (timing_text("tt_025C_1v80", skew="inf"), "clock_skew_ns is no number"),
     (timing_text("ss_100C_1v60"), "timed at ss_100C_1v60"),
     (timing_text("tt_025C_1v80").replace("library = ebrix_sc7t__tt", "library = ebrix_sc7t__ss"),
      "with the Liberty of ebrix_sc7t__ss_025C_1v80"),
@@ -377,3 +432,137 @@ def test_a_lef_with_two_sizes_fails(tmp_path):
     path.write_text(TAP_LEF + TAP_LEF)
     with pytest.raises(result.ResultError, match="2 SIZE"):
         result.lef_size(path)
+
+
+
+def dropping(master):
+    """The components and nets left when every instance of one master goes."""
+    gone = [name for name, cell, _ in COMPONENTS if cell == master]
+    components = tuple(c for c in COMPONENTS if c[1] != master)
+    nets = tuple(n for n in NETS if not any(f"( {name} " in n for name in gone))
+    return components, nets
+
+
+@pytest.mark.parametrize("cell", [c for c in LIBRARY if c != "ebrix_sc7t__tap_1"])
+def test_a_library_cell_missing_from_the_final_design_fails(tmp_path, capsys, cell):
+    # the clean run holds one instance or more of each cell; here the count falls to none
+    components, nets = dropping(cell)
+    make_run(tmp_path, components=components, nets=nets)
+    assert main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert f"cells_{cell} = 0\n" in captured.out
+    assert f"block: the final design has no {cell}\n" in captured.err
+
+
+def test_a_final_design_without_taps_is_unreadable(tmp_path, capsys):
+    # the tap reach has nothing to measure from, so the run stops before the cell count
+    make_run(tmp_path, taps=())
+    assert main(tmp_path) == 2
+    assert "no ebrix_sc7t__tap_1" in capsys.readouterr().err
+
+
+def test_one_instance_of_each_cell_is_enough(tmp_path, capsys):
+    components = tuple(c for c in COMPONENTS if c[0] not in ("input1", "fanout", r"q\[0\]$_DFF_P_"))
+    nets = tuple(n for n in NETS if "input1" not in n and "q\\[0\\]" not in n)
+    nets += (r"- clknet_1_0__leaf_clk ( sample\[0\]$_DFF_P_ CLK ) ( clkbuf_1_0__f_clk X ) + USE CLOCK",)
+    make_run(tmp_path, components=components, nets=nets)
+    assert main(tmp_path) == 0
+    out = capsys.readouterr().out
+    assert "cells_ebrix_sc7t__buf_2 = 2\n" in out and "cells_ebrix_sc7t__dff_ppc_1 = 1\n" in out
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_a_clock_cell_other_than_buf_2_fails_wherever_it_stands(tmp_path, capsys, first):
+    # a dummy load of CTS on the leaf net, listed before or after the clock buffers
+    load = ("clkload0", "ebrix_sc7t__inv_1", "TIMING")
+    components = (load,) + COMPONENTS if first else COMPONENTS + (load,)
+    nets = tuple(n.replace("( clkbuf_1_0__f_clk X )", "( clkload0 A ) ( clkbuf_1_0__f_clk X )") for n in NETS)
+    make_run(tmp_path, components=components, nets=nets)
+    assert main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "cts_buffers = 3\n" in captured.out
+    assert captured.err == ("block: CTS inserted clkload0 (ebrix_sc7t__inv_1) on the clock nets;"
+                            " only ebrix_sc7t__buf_2 may serve\n")
+
+
+def test_a_clock_net_without_an_inserted_cell_fails_and_one_passes(tmp_path, capsys):
+    # the port drives the registers straight: none; then one clock buffer between them
+    components = tuple(c for c in COMPONENTS if not c[0].startswith("clkbuf"))
+    nets = NETS[3:] + (r"- clk ( PIN clk ) ( sample\[0\]$_DFF_P_ CLK ) ( q\[0\]$_DFF_P_ CLK ) + USE CLOCK",)
+    make_run(tmp_path, components=components, nets=nets)
+    assert main(tmp_path) == 1
+    captured = capsys.readouterr()
+    assert "cts_buffers = 0\n" in captured.out
+    assert captured.err == "block: CTS inserted no cell on the clock nets\n"
+    components += (("clkbuf_0_clk", "ebrix_sc7t__buf_2", "TIMING"),)
+    nets = NETS[3:] + ("- clk ( PIN clk ) ( clkbuf_0_clk A ) + USE CLOCK",
+                       r"- clknet_0_clk ( clkbuf_0_clk X ) ( sample\[0\]$_DFF_P_ CLK ) ( q\[0\]$_DFF_P_ CLK )"
+                       " + USE CLOCK")
+    make_run(tmp_path / "one", components=components, nets=nets)
+    assert main(tmp_path / "one") == 0
+    assert "cts_buffers = 1\n" in capsys.readouterr().out
+
+
+def test_a_design_cell_on_the_clock_is_not_counted_as_inserted(tmp_path, capsys):
+    # the design's own buffer in the clock's path stands on a clock net but CTS did not place it
+    nets = tuple(n.replace("( clkbuf_0_clk A )", "( clkbuf_0_clk A ) ( fanout A )") for n in NETS)
+    make_run(tmp_path, nets=nets)
+    assert main(tmp_path) == 0
+    assert "cts_buffers = 2\n" in capsys.readouterr().out
+
+
+def test_a_final_design_without_a_clock_net_fails(tmp_path, capsys):
+    nets = tuple(n.replace("USE CLOCK", "USE SIGNAL") for n in NETS)
+    make_run(tmp_path, nets=nets)
+    assert main(tmp_path) == 1
+    assert capsys.readouterr().err == "block: the final design has no clock net\n"
+
+
+def test_the_routed_points_of_a_clock_net_are_no_connections(tmp_path):
+    path = tmp_path / "6_final.def"
+    path.write_text(def_text([(0.0, "N", 40)], [(9.2, 0.0)]))
+    design = result.read_design(path)
+    assert design.clock_nets == {
+        "clk": ["clkbuf_0_clk"], "clknet_0_clk": ["clkbuf_1_0__f_clk", "clkbuf_0_clk"],
+        "clknet_1_0__leaf_clk": [r"sample\[0\]$_DFF_P_", r"q\[0\]$_DFF_P_", "clkbuf_1_0__f_clk"]}
+    assert result.clock_tree(design) == {"clkbuf_0_clk": "ebrix_sc7t__buf_2",
+                                         "clkbuf_1_0__f_clk": "ebrix_sc7t__buf_2"}
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda text: text.replace("COMPONENTS 11 ;", "COMPONENTS 12 ;"), "COMPONENTS holds 11 statements where its header counts 12"),
+    (lambda text: text.replace("NETS 5 ;", "NETS 4 ;"), "NETS holds 5 statements where its header counts 4"),
+    (lambda text: text[:text.index("NETS 5 ;")] + "END DESIGN\n", "no NETS section"),
+    (lambda text: text.replace("    - level ebrix_sc7t__tie_1 + PLACED ( 920 0 ) N ;", "    - level ;"),
+     "a component without a name and a master"),
+    (lambda text: text.replace("    - FILLER_0_1 ", "    - FILLER_0_0 "), "component FILLER_0_0 twice"),
+    (lambda text: text.replace("( clkbuf_0_clk X )", "( clkbuf_9_clk X )"),
+     "clock net clknet_0_clk reaches clkbuf_9_clk, which is no component"),
+    (lambda text: text.replace("ebrix_sc7t__tie_1 + PLACED", "ebrix_sc7t__tie_2 + PLACED"),
+     "the master of level, ebrix_sc7t__tie_2, is in no LEF of the library"),
+])
+def test_a_final_design_that_cannot_be_read_fails(tmp_path, capsys, damage, says):
+    folders = make_run(tmp_path)
+    path = folders.results / "6_final.def"
+    path.write_text(damage(path.read_text()))
+    assert main(tmp_path) == 2
+    assert says in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda lef: lef.unlink(), "ebrix_sc7t__inv_1"),
+    (lambda lef: lef.write_text("VERSION 5.7 ;\n"), "ebrix_sc7t__inv_1.lef: no MACRO"),
+    (lambda lef: lef.write_text(lef.read_text().replace("MACRO ebrix_sc7t__inv_1", "MACRO ebrix_sc7t__tie_1")),
+     "MACRO ebrix_sc7t__tie_1 twice"),
+])
+def test_a_library_that_cannot_be_read_fails(tmp_path, capsys, damage, says):
+    make_run(tmp_path)
+    damage(tmp_path / "lef" / "ebrix_sc7t__inv_1.lef")
+    assert main(tmp_path) == 2
+    assert says in capsys.readouterr().err
+
+
+def test_an_empty_library_folder_fails(tmp_path):
+    (tmp_path / "lef").mkdir()
+    with pytest.raises(result.ResultError, match="no LEF file"):
+        result.library_cells(tmp_path / "lef")
