@@ -142,3 +142,44 @@ def test_a_garbled_grid_stops_the_floorplan(tmp_path):
     done = floorplan(tmp_path, tracks)
     assert done.returncode != 0
     assert "not TOML" in done.stdout + done.stderr
+
+
+def signal_pins(lef):
+    """The input and output pins of a cell LEF."""
+    pins, name = [], None
+    for line in lef.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            name = words[1]
+        elif words[:2] == ["DIRECTION", "INPUT"] or words[:2] == ["DIRECTION", "OUTPUT"]:
+            pins.append(name)
+    return pins
+
+
+@pytest.mark.parametrize("orient", ["N", "FS"])
+@pytest.mark.parametrize("cell", ["inv_1", "buf_2", "tie_1", "dff_ppc_1"])
+def test_the_router_reaches_every_signal_pin(tmp_path, cell, orient):
+    # one instance in a row of the platform's tracks, a net on each pin; the detailed router's
+    # pin access must find a way onto each
+    pins = signal_pins(ROOT / "lib" / "lef" / f"ebrix_sc7t__{cell}.lef")
+    assert pins
+    nets = "".join(f"    - n_{pin} ( u0 {pin} ) ;\n" for pin in pins)
+    (tmp_path / "access.def").write_text(
+        'VERSION 5.8 ;\nDIVIDERCHAR "/" ;\nBUSBITCHARS "[]" ;\nDESIGN access ;\nUNITS DISTANCE MICRONS 1000 ;\n'
+        "DIEAREA ( 0 0 ) ( 18400 7140 ) ;\n"
+        f"ROW ROW_0 ebrix_sc7t_site 0 2380 {orient} DO 40 BY 1 STEP 460 0 ;\n"
+        f"COMPONENTS 1 ;\n    - u0 ebrix_sc7t__{cell} + PLACED ( 4600 2380 ) {orient} ;\nEND COMPONENTS\n"
+        f"NETS {len(pins)} ;\n{nets}END NETS\nEND DESIGN\n")
+    tech = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    lefs = [tech, ROOT / "lib" / "techlef" / "ebrix_sc7t.tlef", *sorted((ROOT / "lib" / "lef").glob("*.lef"))]
+    reads = "".join(f"read_lef {lef}\n" for lef in lefs)
+    (tmp_path / "access.tcl").write_text(
+        f"{reads}read_def access.def\nsource {PLATFORM}/make_tracks.tcl\n"
+        "set_routing_layers -signal met1-met5\npin_access\n")
+    env = dict(os.environ, EBRIX_PYTHON=str(ROOT / ".venv" / "bin" / "python"), PLATFORM_DIR=str(PLATFORM),
+               EBRIX_TRACKS=str(ROOT / "tracks.toml"))
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "access.tcl"],
+                          cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
+    assert "DRT-0073" not in done.stdout, [line for line in done.stdout.splitlines() if "DRT-0073" in line]
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    assert "Complete pin access." in done.stdout
