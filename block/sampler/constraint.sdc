@@ -1,6 +1,6 @@
 current_design sampler
 
-set period 4.0
+set period 3.0
 set io_share 0.25
 create_clock -name clk -period $period [get_ports clk]
 
