@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -183,3 +184,52 @@ def test_the_router_reaches_every_signal_pin(tmp_path, cell, orient):
     assert "DRT-0073" not in done.stdout, [line for line in done.stdout.splitlines() if "DRT-0073" in line]
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr
     assert "Complete pin access." in done.stdout
+
+
+def test_synthesis_maps_the_registers_to_dff_ppc_1_and_the_floorplan_keeps_the_instantiated_cells(tmp_path):
+    done = floorplan(tmp_path, ROOT / "tracks.toml")
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+    netlist = (tmp_path / "work/results/ebrix_sc7t/sampler/base/1_2_yosys.v").read_text()
+    masters = re.findall(r"^\s*(ebrix_sc7t__\w+) ", netlist, re.M)
+    assert {m: masters.count(m) for m in set(masters)} == {
+        "ebrix_sc7t__dff_ppc_1": 22, "ebrix_sc7t__inv_1": 12, "ebrix_sc7t__buf_2": 1, "ebrix_sc7t__tie_1": 1}
+    for line in ("12 ebrix_sc7t__inv_1 kept", "1 ebrix_sc7t__buf_2 kept", "1 ebrix_sc7t__tie_1 kept"):
+        assert f"keep.tcl: {line}" in done.stdout
+
+
+KEEP_NETLIST = """module top (a, y, z);
+  input a;
+  output y;
+  output z;
+  ebrix_sc7t__inv_1 u1 (.A(a), .Y(n1));
+  ebrix_sc7t__buf_2 u2 (.A(n1), .X(y));
+  ebrix_sc7t__tie_1 u3 (.LO(z));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("missing", [None, "ebrix_sc7t__buf_2", "ebrix_sc7t__tie_1"])
+def test_keep_marks_each_instantiated_cell_and_stops_without_one(tmp_path, missing):
+    netlist = KEEP_NETLIST
+    if missing == "ebrix_sc7t__buf_2":
+        netlist = netlist.replace("ebrix_sc7t__buf_2 u2 (.A(n1), .X(y));", "ebrix_sc7t__inv_1 u2 (.A(n1), .Y(y));")
+    elif missing == "ebrix_sc7t__tie_1":
+        netlist = netlist.replace("ebrix_sc7t__tie_1 u3 (.LO(z));", "ebrix_sc7t__inv_1 u3 (.A(a), .Y(z));")
+    (tmp_path / "top.v").write_text(netlist)
+    (tmp_path / "keep.tcl").write_text(
+        f"read_liberty {ROOT}/lib/lib/ebrix_sc7t__tt_025C_1v80.lib\n"
+        f"read_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef\n"
+        f"read_lef {ROOT}/lib/techlef/ebrix_sc7t.tlef\n"
+        + "".join(f"read_lef {lef}\n" for lef in sorted((ROOT / "lib" / "lef").glob("*.lef")))
+        + f"read_verilog top.v\nlink_design top\nsource {ROOT}/block/sampler/keep.tcl\n"
+        "foreach inst [[ord::get_db_block] getInsts] {\n"
+        "  puts \"[$inst getName] dont_touch [$inst isDoNotTouch]\"\n}\n")
+    done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "keep.tcl"],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    if missing:
+        assert done.returncode != 0
+        assert f"keep.tcl: the synthesised netlist has no {missing}" in done.stdout + done.stderr
+    else:
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr
+        for inst in ("u1", "u2", "u3"):
+            assert f"{inst} dont_touch 1" in done.stdout
