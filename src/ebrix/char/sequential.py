@@ -309,7 +309,8 @@ def k_ary(run, lo: float, hi: float, probes: int, steps: int, floor: bool = Fals
 
 def constraint_run(session: Session, bench: FlopBench, flop: Flop, kind: str, d_rising: bool,
                    clock_slew: float, data_slew: float, label: str) -> float:
-    """Setup or hold (s) of one D edge at one CLK and D slew, by k_ary over seven staggered copies."""
+    """Setup or hold (s) of one D edge at one CLK and D slew, by k_ary over the bench's copies after the
+    first, which holds D far from the clock as the reference."""
     vdd = bench.corner.vdd
     rc, rd = clock_slew / RAMP_SHARE, data_slew / RAMP_SHARE
     far = ((SETUP_RANGE if kind == "setup" else HOLD_RANGE)[1] + 1.0) * NS

@@ -21,11 +21,16 @@ in ngspice at every locked corner and writes build/lib/ebrix_sc7t__CORNER.lib;
 `JOBS=N` sets its worker processes. signoff's rebuilt check compares the committed
 lib/lib/ebrix_sc7t__CORNER.lib with it (figures within 1% or 0.5 ps), so after a
 layout or schematic change `make liberty` copies the fresh files into lib/lib.
-`make block` fails on a router or antenna violation, on negative setup or hold
-slack at either corner with the final design's parasitics, on a row point too far
-from a tap, and on a missing report.
-`make kit-compare` characterises the kit's inv_1, buf_2 and conb_1 with our own
-characteriser on their extracted netlists and prints the datasheet's comparison rows.
+`make block` places and routes the sampler, a block clocked through dff_ppc_1
+registers whose clock tree CTS builds of buf_2. It fails on a router or antenna
+violation, on negative setup or hold slack at either corner with the final
+design's parasitics, on a row point too far from a tap, on a library cell missing
+from the final design, and on a missing report.
+`make kit-compare` characterises the kit's inv_1, buf_2, conb_1 and dfxtp_1 with our
+own characteriser on their extracted netlists and prints the datasheet's comparison
+rows. `make flop-check` measures dff_ppc_1's setup and hold a second way, by a
+sweep of D's arrival, and its CLK energy against C V^2 of its clock nets, beside
+the characteriser's figures.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
 `make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
 from its findings and the readings in doc/hd-readings.toml.
@@ -56,7 +61,7 @@ from its findings and the readings in doc/hd-readings.toml.
 | ebrix_sc7t__tap_1 | 1 | none: N tap to VPWR, P tap to VGND | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_1 | 1 | none | GDS, LEF, SPICE, Verilog, Liberty |
 | ebrix_sc7t__fill_2 | 2 | none | GDS, LEF, SPICE, Verilog, Liberty |
-| ebrix_sc7t__dff_ppc_1 | 20 | 22: master and slave N 0.36 special_nfet_01v8, P 0.47 (the master inverter's P 0.79); clock inverters N 0.42, P 0.42; output N 0.52, P 0.79 | GDS, LEF, SPICE, Verilog (Liberty comes with its characterisation) |
+| ebrix_sc7t__dff_ppc_1 | 20 | 22: master and slave N 0.36 special_nfet_01v8, P 0.47 (the master inverter's P 0.79); clock inverters N 0.42, P 0.42; output N 0.52, P 0.79 | GDS, LEF, SPICE, Verilog, Liberty |
 
 Widths are in um; every gate is 0.15 um long. doc/library.md sets each cell beside
 its sky130_fd_sc_hd counterpart.
@@ -90,6 +95,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     block/                        platform/ebrix_sc7t (the ORFS platform), sampler/ (the routed block), timing.tcl and
                                   antennas.tcl (run on the final design), result.py
     bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
-                                  dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1
+                                  dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1;
+                                  flop_second_method.py checks dff_ppc_1's setup, hold and CLK energy
     doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
                                   and hd-readings.toml

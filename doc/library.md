@@ -123,7 +123,10 @@ is a bar on track 0.69 um that reaches over met1 tracks 0.85 and 1.19. The chann
 router (src/ebrix/draw/router.py) joins the rest on li1 and met1: it searches a grid
 of wire centres just clear of every drawn shape, keeps li.3, met1.2 and mcon.2
 squared at corners as Magic does, and checks its result for width, spacing, notches
-and area before the cell is written.
+and area before the cell is written. Each of D, CLK and Q keeps room for an mcon and
+its met1 landing on tracks 0.85 and 1.19 um, which the router's wires keep their
+spacing from, so that the block's detailed router can reach every pin in N and FS
+rows. Those two tracks then carry no wire of the cell.
 
 Run: `ebrix draw` and `signoff run signoff/ebrix_sc7t.toml --only drc,lvs,pex,lef,abutment,original,rebuilt,logic`
 at commit 70ac337.
@@ -136,7 +139,7 @@ at commit 70ac337.
 | strip of the master and slave (um) | 1.08 (0.595 to 1.675), 0.76 under the master inverter | |
 | strip of the clock inverters (um) | 1.07 (0.655 to 1.725) | |
 | strip of the output inverter (um) | 0.60 (0.755 to 1.355) | |
-| met1 wires inside the cell (y, um) | seven: clkn 1.53; clkp 0.51 and 1.87; m1 0.85 and 1.19; s1 0.51 and 0.85 | two |
+| met1 wires inside the cell (y, um) | five: clkp 1.53, clkn 0.51 and 1.87, m1 0.51, s1 0.51 | two |
 
 signoff's drc, lvs, pex, lef, abutment, original, rebuilt and logic checks pass it,
 logic at tt and ss against the Verilog model (48 steps each). Its Liberty comes with
