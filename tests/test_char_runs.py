@@ -127,3 +127,40 @@ def test_a_flop_constraint_is_the_same_through_the_sparse_solver(tmp_path, monke
             found.append(seq.constraint_run(session, bench, flop, "setup", True, slew, slew, "setup"))
         monkeypatch.undo()
     assert abs(found[0] - found[1]) <= DELAY_ABS, found
+
+
+def test_the_leakage_refuses_a_flop_whose_output_leaves_its_state(tmp_path):
+    """A cell that passes D to Q while the clock is low, with the pins of a flip-flop: in the state CLK
+    low, D high, Q low its Q stands at the supply, which the leakage transient must refuse."""
+    from ebrix.char.characterise import CharacterisationError
+    from ebrix.char.sequential import Flop, leakage_states
+    from ebrix.char.views import Cell
+
+    netlist = tmp_path / "not_a_flop.spice"
+    netlist.write_text("\n".join([
+        ".subckt not_a_flop D CLK Q VPWR VGND",
+        "XN0 n D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "XP0 n D VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "XN1 Q n VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "XP1 Q n VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15",
+        "XN2 VGND CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        ".ends", ""]))
+    cell = Cell("not_a_flop", (("D", "INPUT", "SIGNAL"), ("CLK", "INPUT", "SIGNAL"), ("Q", "OUTPUT", "SIGNAL"),
+                               ("VPWR", "INOUT", "POWER"), ("VGND", "INOUT", "GROUND")), (("Q", "IQ"),), 1.0,
+                netlist, ("D", "CLK", "Q", "VPWR", "VGND"))
+    with pytest.raises(CharacterisationError, match="Q left its rail in the leakage state !CLK&D&!Q"):
+        leakage_states(cell, CORNERS["tt_025C_1v80"], tmp_path / "run", Flop("CLK", "D", "Q"))
+
+
+def test_the_leakage_refuses_a_state_held_too_short_to_settle(tmp_path, monkeypatch):
+    """dff_ppc_1 held a nanosecond in each state: its supply current still falls after each edge, so the
+    last two shares of the hold differ by more than LEAK_AGREE."""
+    from ebrix.char import sequential as seq
+    from ebrix.char.characterise import CharacterisationError
+
+    monkeypatch.setattr(seq, "LEAK_HOLD", 1e-9)
+    monkeypatch.setattr(seq, "LEAK_STEP", 10e-12)
+    monkeypatch.setattr(seq, "LEAK_RAMP", 50e-12)
+    view, flop = flop_view()
+    with pytest.raises(CharacterisationError, match="has not settled"):
+        seq.leakage_states(view, CORNERS["tt_025C_1v80"], tmp_path, flop)

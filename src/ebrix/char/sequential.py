@@ -13,9 +13,14 @@ from ebrix.char.reduce import DELAY_LEVEL, SETTLED, Edge, NotSettled, ReductionE
 from ebrix.char.views import Cell, Corner
 from ebrix.spice.ngspice import Session
 
-# each leakage state is held this long, with this time step limit, and read over its last share
-LEAK_HOLD = 100e-6
-LEAK_STEP = 200e-9
+# each leakage state is held this long, with this time step limit, and read over its last share.
+# A node between two off devices settles over milliseconds, so the hold is long and the step grows
+# to a share of it; the edges between states are slow enough to stay apart in the PWL's nine digits.
+# Steps much longer than these let Newton hop a latch into its other state at the next edge, which
+# the check on Q refuses.
+LEAK_HOLD = 10e-3
+LEAK_STEP = 100e-6
+LEAK_RAMP = 10e-9
 LEAK_READ = 0.1
 LEAK_AGREE = 0.01
 # the kit's 3-point constraint index (ns): CLK slew, and D slew for setup and hold
@@ -425,11 +430,12 @@ def leakage_states(cell: Cell, corner: Corner, run_dir: Path, flop: Flop) -> tup
     """Power in each of the eight states of the clock, D and Q, from one transient through them at the
     leakage gmin and abstol, with the same floor as a combinational cell's leakage. An operating point
     cannot choose the stored state, and a stack node between two off devices settles only over
-    microseconds, so each state is held LEAK_HOLD and read over the last LEAK_READ share of it, which
-    must agree with the share before it within LEAK_AGREE."""
+    milliseconds, so each state is held LEAK_HOLD and read over the last LEAK_READ share of it, which
+    must agree with the share before it within LEAK_AGREE. Q must stay at its state's rail through both
+    shares."""
     vdd = corner.vdd
     bench = FlopBench(cell, corner, 1)
-    ramp = grid.KIT_SLEWS[2] * NS / RAMP_SHARE
+    ramp = LEAK_RAMP
     clock, data = Wave(vdd), Wave(vdd)
     plan = [("clock", True), ("clock", False), ("data", True), ("data", False), ("clock", True), ("data", True),
             ("clock", False), ("clock", True), ("data", False), ("clock", False), ("data", True)]
@@ -461,8 +467,14 @@ def leakage_states(cell: Cell, corner: Corner, run_dir: Path, flop: Flop) -> tup
         return total / (end - start)
 
     found: dict[tuple, tuple[dict[str, bool], float]] = {}
+    q_wave = result[:, col[f"v({bench.output(0, flop.output)})"]]
     for state, end in reads:
         read = LEAK_READ * LEAK_HOLD
+        held = (time >= end - 2 * read) & (time <= end)
+        level = vdd if state[flop.output] else 0.0
+        if not held.any() or np.max(np.abs(q_wave[held] - level)) > SETTLED * vdd:
+            raise CharacterisationError(f"{cell.name}: {flop.output} left its rail in the leakage state "
+                                        f"{condition(state)}")
         last, before = power(end - read, end), power(end - 2 * read, end - read)
         if abs(last - before) > max(LEAK_AGREE * abs(last), LEAKAGE_ABSTOL * vdd):
             raise CharacterisationError(f"{cell.name}: the leakage at {condition(state)} has not settled: "
