@@ -154,7 +154,7 @@ strip holds li1 jogs that ours cannot. Three attempts were made:
 | attempt | devices alone | result |
 | --- | --- | --- |
 | nodes joined by the router, N 0.36 and P 0.47 | 14.9 sites | the router left clkp, m1 or D open at 16 to 20 sites |
-| li1 node columns, pins on tracks, N 0.36 and P 0.47 | 19.1 sites | routed at 20 sites with six met1 wires; seven once the master inverter's pull-up is 0.79 um |
+| li1 node columns, pins on tracks, N 0.36 and P 0.47 | 19.1 sites | routed at 20 sites with six met1 wires; seven once the master inverter's pull-up is 0.79 um; five as drawn, with each pin's landing kept on 0.85 and 1.19 um |
 | the same with P 0.455, so that both stacked contacts' li1 stand upright in a 1.095 um strip | 18.1 sites | clkp left open at 19 sites |
 
 ## Antenna areas
