@@ -21,8 +21,9 @@ CELL = "ebrix_sc7t__dff_ppc_1"
 PS = 1e-12
 FF = 1e-15
 EPSILON_0 = 8.8541878128e-12
-# the centre grid point: CLK and D slews (ns), 20% to 80%
-SLEW = 0.5
+# grid points, CLK and D slew alike (ns, 20% to 80%): the centre, and the corner where the clock
+# edge is fastest and the flop's own clock inverters lag it most
+SLEWS = (0.5, 0.01)
 # the definition checked: clock-to-Q at this load (pF) may grow this share over its value with D far away
 LOAD = grid.KIT_LOADS[1]
 PUSH_OUT = 0.10
@@ -113,10 +114,10 @@ class Sweep:
 
 
 def sweep(session: Session, bench: FlopBench, flop: Flop, kind: str, d_rising: bool, centre: float,
-          label: str) -> Sweep:
+          label: str, slew: float = SLEWS[0] * NS) -> Sweep:
     """Clock-to-Q of one copy per arrival of D, in one transient, beside a copy with D far away."""
     vdd = bench.corner.vdd
-    width = SLEW * NS / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
+    width = slew / (SLEW_LEVELS[1] - SLEW_LEVELS[0])
     arrivals = [centre + k * STEP for k in range(-HALF_STEPS, HALF_STEPS + 1)]
     if bench.copies != len(arrivals) + 1:
         raise CheckError(f"{bench.copies} copies for {len(arrivals)} arrivals and the reference")
@@ -492,29 +493,29 @@ def constraints(cell, corner, flop: Flop, run: Path) -> tuple[list[str], int]:
     swept = FlopBench(cell, corner, 2 * HALF_STEPS + 2, own=(flop.data,))
     with Session(run / "bisection", searched.deck(), name=f"{cell.name}.{corner.name}") as bisecting, \
             Session(run / "sweep", swept.deck(), name=f"{cell.name}.{corner.name}") as sweeping:
-        for kind in ("setup", "hold"):
-            for rising in (True, False):
-                edge = "rise" if rising else "fall"
-                found = constraint_run(bisecting, searched, flop, kind, rising, SLEW * NS, SLEW * NS, f"{kind}-{edge}")
-                centre = -found if kind == "setup" else found
-                result = sweep(sweeping, swept, flop, kind, rising, centre, f"{kind}-{edge}")
-                tolerance = STEP + bisection_resolution(kind)
-                difference = result.value - found
-                agree = abs(difference) <= tolerance
-                # a factor of 2 or a sign error moves the value by at least half of it
-                telling = tolerance < abs(result.value) / 2
-                misses += not agree
-                (run / f"sweep-{kind}-{edge}.txt").write_text(
-                    f"# clock-to-Q of {cell.name} at {corner.name}, {kind} of D {edge}, far value {result.far / PS:.3f} ps\n"
-                    "# arrival of D after CLK (ps), clock-to-Q (ps)\n"
-                    + "".join(f"{a / PS:.3f} {d / PS:.3f}\n" for a, d in zip(result.arrivals, result.delays)))
-                lines.append(
-                    f"{corner.name} {kind} D {edge}: bisection {found / PS:.2f} ps, sweep {result.value / PS:.2f} ps "
-                    f"({'interpolated' if result.interpolated else 'passing step, the next one failed outright'}), "
-                    f"difference {difference / PS:+.2f} ps, tolerance {tolerance / PS:.2f} ps: "
-                    f"{'agree' if agree else 'DISAGREE'}; far clock-to-Q {result.far / PS:.2f} ps; "
-                    f"{'a factor of 2 or a sign error would fail' if telling else 'TOO CLOSE TO 0 to tell a factor of 2'}")
-                misses += not telling
+        for slew, kind, rising in [(s, k, r) for s in SLEWS for k in ("setup", "hold") for r in (True, False)]:
+            edge = "rise" if rising else "fall"
+            label = f"{kind}-{edge}-{slew:g}"
+            found = constraint_run(bisecting, searched, flop, kind, rising, slew * NS, slew * NS, label)
+            centre = -found if kind == "setup" else found
+            result = sweep(sweeping, swept, flop, kind, rising, centre, label, slew * NS)
+            tolerance = STEP + bisection_resolution(kind)
+            difference = result.value - found
+            agree = abs(difference) <= tolerance
+            # a factor of 2 or a sign error moves the value by at least half of it
+            telling = tolerance < abs(result.value) / 2
+            misses += not agree
+            (run / f"sweep-{label}.txt").write_text(
+                f"# clock-to-Q of {cell.name} at {corner.name}, {kind} of D {edge}, far value {result.far / PS:.3f} ps\n"
+                "# arrival of D after CLK (ps), clock-to-Q (ps)\n"
+                + "".join(f"{a / PS:.3f} {d / PS:.3f}\n" for a, d in zip(result.arrivals, result.delays)))
+            lines.append(
+                f"{corner.name} slews {slew:g} ns, {kind} D {edge}: bisection {found / PS:.2f} ps, sweep {result.value / PS:.2f} ps "
+                f"({'interpolated' if result.interpolated else 'passing step, the next one failed outright'}), "
+                f"difference {difference / PS:+.2f} ps, tolerance {tolerance / PS:.2f} ps: "
+                f"{'agree' if agree else 'DISAGREE'}; far clock-to-Q {result.far / PS:.2f} ps; "
+                f"{'a factor of 2 or a sign error would fail' if telling else 'TOO CLOSE TO 0 to tell a factor of 2'}")
+            misses += not telling
     return lines, misses
 
 
