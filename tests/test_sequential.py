@@ -99,3 +99,18 @@ def test_a_flop_bench_gives_each_copy_its_own_source_of_a_named_pin(tmp_path):
     assert bench.vectors()[:3] == ["v(in_d0)", "v(in_d1)", "v(in_clk)"]
     assert "i(vin_clk)" in bench.vectors() and not any(v.startswith("i(vin_d") for v in bench.vectors())
     assert bench.pwl_copy("D", 1, [(0, 0.0), (1e-9, VDD)]) == "alter @vin_d1[pwl] = [ 0 0 1e-09 1.8 ]"
+
+
+@pytest.mark.parametrize("rise, fall", [(288e-12, 305e-12), (305e-12, 288e-12)])
+def test_the_pulse_width_is_the_wider_of_q_rising_and_q_falling(monkeypatch, rise, fall):
+    from ebrix.char import sequential
+
+    asked = []
+
+    def fake(session, bench, flop, high, slew, label, captured=True):
+        asked.append((label, captured))
+        return rise if captured else fall
+
+    monkeypatch.setattr(sequential, "pulse_run", fake)
+    assert sequential.pulse_width(None, None, None, True, 10e-12, "pulse-high-0") == 305e-12
+    assert asked == [("pulse-high-0-rise", True), ("pulse-high-0-fall", False)]

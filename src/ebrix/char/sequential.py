@@ -370,8 +370,9 @@ def constraint_run(session: Session, bench: FlopBench, flop: Flop, kind: str, d_
     return k_ary(run, low * NS, high * NS, bench.copies - 1, SEARCH_STEPS)
 
 
-def pulse_run(session: Session, bench: FlopBench, flop: Flop, high: bool, slew: float, label: str) -> float:
-    """The least clock pulse (s), high or low, after which Q holds the captured D in time."""
+def pulse_run(session: Session, bench: FlopBench, flop: Flop, high: bool, slew: float, label: str,
+              captured: bool = True) -> float:
+    """The least clock pulse (s), high or low, after which Q holds the captured D, at level captured, in time."""
     vdd = bench.corner.vdd
     rc = slew / RAMP_SHARE
     far = max(PULSE_RANGE[1] * NS, 2 * rc) + 1.0 * NS
@@ -383,18 +384,19 @@ def pulse_run(session: Session, bench: FlopBench, flop: Flop, high: bool, slew: 
         if len(widths) > bench.copies:
             raise CharacterisationError(f"{len(values)} probes for {bench.copies - 1} copies")
         t0 = LEAD + rc / 2
-        data = Wave(vdd)
+        data = Wave(vdd, start_high=not captured)
         if high:
-            # an opening pulse leaves Q low; D rises; the clock rises and falls after width
+            # an opening pulse leaves Q opposite to captured; D moves; the clock rises and falls after width
             t_open_fall = t0 + rc + QUIET
             t_d = t_open_fall + rc / 2 + QUIET
             t1 = t_d + rc + QUIET
-            data.edge(t_d, rc, True)
+            data.edge(t_d, rc, captured)
         else:
-            # the clock rises with D low and stays high; D rises; the clock falls width before its next rise
+            # the clock rises with D opposite to captured and stays high; D moves; the clock falls width
+            # before its next rise
             t_d = t0 + rc + QUIET
             t1 = t_d + rc + QUIET + far + rc
-            data.edge(t_d, rc, True)
+            data.edge(t_d, rc, captured)
         stop = t1 + rc / 2 + (far + rc if high else 0.0) + QUIET + NS
         alters = [bench.pwl(flop.data, data.points)]
         widths += [far] * (bench.copies - len(widths))
@@ -415,15 +417,22 @@ def pulse_run(session: Session, bench: FlopBench, flop: Flop, high: bool, slew: 
         outputs = [result[:, col[f"v({bench.output(k, flop.output)})"]] for k in range(bench.copies)]
         clocks = [result[:, col[f"v({bench.node(flop.clock, k)})"]] for k in range(bench.copies)]
         for k, q in enumerate(outputs):
-            if not settled(time, q, t1 - rc / 2 - (0.0 if high else far), False, vdd):
-                raise CharacterisationError(f"{label}: copy {k}'s Q is not low before the pulse")
-        _, passed = verdicts(time, clocks, outputs, vdd, t1 - rc / 2, stop, True)
+            if not settled(time, q, t1 - rc / 2 - (0.0 if high else far), not captured, vdd):
+                raise CharacterisationError(f"{label}: copy {k}'s Q is not {'low' if captured else 'high'} "
+                                            "before the pulse")
+        _, passed = verdicts(time, clocks, outputs, vdd, t1 - rc / 2, stop, captured)
         return passed[1:len(values) + 1]
 
     # a pulse narrower than its own ramp never reaches the rail: a picosecond over the ramp is the
     # least one asked for, so that the edges keep apart
     low = max(PULSE_RANGE[0] * NS, rc + PULSE_GAP)
     return k_ary(run, low, max(PULSE_RANGE[1] * NS, 2 * low), bench.copies - 1, SEARCH_STEPS, floor=True)
+
+
+def pulse_width(session: Session, bench: FlopBench, flop: Flop, high: bool, slew: float, label: str) -> float:
+    """The least clock pulse (s) that serves Q rising and Q falling alike: the wider of the two."""
+    return max(pulse_run(session, bench, flop, high, slew, f"{label}-{'rise' if captured else 'fall'}", captured)
+               for captured in (True, False))
 
 
 def leakage_states(cell: Cell, corner: Corner, run_dir: Path, flop: Flop) -> tuple[list, int]:
@@ -558,7 +567,7 @@ def characterise_flop(cell: Cell, corner: Corner, run_dir: Path, flop: Flop,
     with Session(run_dir / "pulses", pulsed.deck(), name=f"{cell.name}.{corner.name}") as session:
         for high in (True, False):
             seq.pulse["high" if high else "low"] = np.array(
-                [pulse_run(session, pulsed, flop, high, slew, f"pulse-{'high' if high else 'low'}-{i}")
+                [pulse_width(session, pulsed, flop, high, slew, f"pulse-{'high' if high else 'low'}-{i}")
                  for i, slew in enumerate(seq.constraint_slews)])
         model.transients += session.transients
         model.sessions += 1
