@@ -164,3 +164,24 @@ def test_the_leakage_refuses_a_state_held_too_short_to_settle(tmp_path, monkeypa
     view, flop = flop_view()
     with pytest.raises(CharacterisationError, match="has not settled"):
         seq.leakage_states(view, CORNERS["tt_025C_1v80"], tmp_path, flop)
+
+
+def test_a_hold_probe_sees_d_set_long_before_the_clock(tmp_path, monkeypatch):
+    """dff_ppc_1 at ss with 10 ps slews keeps the 1 it captured when D falls 100 ps after the clock, in a
+    bench whose clock stays low for ns before its edge. A bench that set D only 0.2 ns before the clock
+    saw it fail there, and wrote a hold of 141 ps."""
+    from ebrix.char import sequential as seq
+
+    view, flop = flop_view()
+    corner = CORNERS["ss_100C_1v60"]
+    verdicts = []
+
+    def probe(run, lo, hi, probes, steps, floor=False):
+        verdicts.extend(run([100e-12]))
+        return 0.0
+
+    monkeypatch.setattr(seq, "k_ary", probe)
+    bench = seq.FlopBench(view, corner, seq.SEARCH_COPIES, own=(flop.data,))
+    with Session(tmp_path / "hold", bench.deck(), name="hold") as session:
+        seq.constraint_run(session, bench, flop, "hold", False, 10e-12, 10e-12, "hold")
+    assert verdicts == [True]

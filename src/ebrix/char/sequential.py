@@ -318,6 +318,7 @@ def constraint_run(session: Session, bench: FlopBench, flop: Flop, kind: str, d_
     vdd = bench.corner.vdd
     rc, rd = clock_slew / RAMP_SHARE, data_slew / RAMP_SHARE
     far = ((SETUP_RANGE if kind == "setup" else HOLD_RANGE)[1] + 1.0) * NS
+    set_before = (SETUP_RANGE[1] + 1.0) * NS
     # setup: Q starts opposite to the captured D; hold: D is captured, then moves after the clock
     captured = d_rising if kind == "setup" else not d_rising
     q_before = not captured
@@ -338,8 +339,10 @@ def constraint_run(session: Session, bench: FlopBench, flop: Flop, kind: str, d_
         if kind == "setup":
             t1 = max(free + max(offsets) + rd, quiet + rc / 2)
         else:
-            # room for the earliest move after the clock, which may come before it
-            t1 = max(free + 2 * rd + max(0.0, -min(offsets)) + QUIET / 10, quiet + rc / 2)
+            # D is set as long before the clock as setup's reference copy moves, with room for the earliest
+            # move, which may come before the clock. A clock low for only a few tenths of a ns before its
+            # edge leaves a slow corner's master half settled and its hold far too long.
+            t1 = free + rd + set_before + max(0.0, -min(offsets))
         clock.edge(t1, rc, True)
         stop = t1 + rc / 2 + QUIET + far
         alters = [bench.pwl(flop.clock, clock.points)]
