@@ -124,15 +124,17 @@ characterise: draw
 liberty: characterise
 	cp build/lib/ebrix_sc7t__*.lib lib/lib/
 
-# the kit's counterparts of inv_1, buf_2 and tie_1 through our characteriser, on our cells' table
-# index from lib/lib, beside ours and the kit's Liberty (doc/library.md); not part of make test
-KIT_CELLS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
-KIT_COMPARED := inv_1 buf_2 tie_1
+# the kit's counterparts of inv_1, buf_2, tie_1 and dff_ppc_1 through our characteriser, on our cells'
+# table index from KIT_OURS, beside ours and the kit's Liberty (doc/library.md); not part of make test.
+# The flip-flop takes about 13 minutes a corner on one core; JOBS=2 runs the corners side by side.
+KIT_CELLS := sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__conb_1
+KIT_COMPARED := inv_1 buf_2 tie_1 dff_ppc_1
+KIT_OURS ?= lib/lib
 kit-compare: $(BIN)/ebrix
 	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 	rm -rf build/kit
-	$(BIN)/python -m ebrix.char.kit $(if $(JOBS),--jobs $(JOBS)) --out build/kit $(KIT_CELLS)
+	$(BIN)/python -m ebrix.char.kit $(if $(JOBS),--jobs $(JOBS)) --ours $(KIT_OURS) --out build/kit $(KIT_CELLS)
 	for cell in $(KIT_COMPARED); do \
-	  $(BIN)/python -m ebrix.char.compare --characterised build/kit --cell $$cell \
+	  $(BIN)/python -m ebrix.char.compare --ours $(KIT_OURS) --characterised build/kit --cell $$cell \
 	    $$($(BIN)/python -c '$(BLOCK_CORNERS)' $(BLOCK_LIMITS)) || exit 1; echo; \
 	done | tee build/kit/compare.md

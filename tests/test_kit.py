@@ -9,9 +9,12 @@ from ebrix.char import characterise as char
 from ebrix.char import grid
 from ebrix.char.characterise import CellModel, CharacterisationError, characterise
 from ebrix.char.compare import KIT_LIBERTY
-from ebrix.char.kit import KIT_LEF, counterpart, kit_loads, kit_view, lef_ports
+from ebrix.char.kit import KIT_LEF, counterpart, kit_flop, kit_loads, kit_view, lef_ports
 from ebrix.char.liberty import LibertyError, liberty_text, read_library
+from ebrix.char.logic import FunctionError
+from ebrix.char.sequential import Flop
 from ebrix.char.views import Cell, ViewError, cell_view, corners
+from fixtures.flop_liberty import flop_liberty
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -163,3 +166,34 @@ def test_characterise_with_given_loads_skips_the_probe(tmp_path, monkeypatch):
         committed = np.array(timing.get_group(kind).get_array("values")) * 1e-9
         (tables,) = model.tables
         assert np.all(np.abs(tables.delay[key] - committed) <= np.maximum(0.5e-12, 0.01 * np.abs(committed))), kind
+
+
+def test_view_of_the_kit_flop(tmp_path):
+    dff = kit_cell(tmp_path, "sky130_fd_sc_hd__dfxtp_1", "CLK D VGND VNB VPB VPWR Q")
+    # the LEF's USE CLOCK is a signal to the characteriser
+    assert dff.inputs == ["CLK", "D"] and dff.outputs == ["Q"] and dff.functions == (("Q", "IQ"),)
+    assert dff.area == pytest.approx(7.36 * 2.72)
+    for corner in CORNERS:
+        assert kit_flop(KIT / KIT_LIBERTY.format(corner=corner), "sky130_fd_sc_hd__dfxtp_1") == Flop("CLK", "D", "Q")
+    assert kit_flop(KIT / KIT_LIBERTY.format(corner=TT.name), "sky130_fd_sc_hd__inv_1") is None
+    assert counterpart("sky130_fd_sc_hd__dfxtp_1") == "ebrix_sc7t__dff_ppc_1"
+
+
+def test_kit_loads_of_a_flop_come_from_our_clock_to_q_tables(tmp_path):
+    dff = kit_cell(tmp_path, "sky130_fd_sc_hd__dfxtp_1", "CLK D VGND VNB VPB VPWR Q")
+    loads = (0.0005, 0.0012, 0.003, 0.008, 0.02, 0.05, 0.12)
+    ours = flop_liberty(tmp_path / "ours.lib", "ebrix_sc7t__dff_ppc_1", slews=grid.KIT_SLEWS, loads=loads)
+    # the constraint tables on D and the clock's energy vectors lie on their own index, which is no load
+    assert kit_loads(dff, ours, Flop("CLK", "D", "Q")) == pytest.approx([c * 1e-12 for c in loads], rel=1e-9)
+    with pytest.raises(FunctionError):
+        kit_loads(dff, ours)
+    other = flop_liberty(tmp_path / "other.lib", "ebrix_sc7t__dff_ppc_1", loads=loads)
+    with pytest.raises(ViewError, match="input slews .* are not the characteriser's"):
+        kit_loads(dff, other, Flop("CLK", "D", "Q"))
+    unequal = tmp_path / "unequal.lib"
+    text = ours.read_text()
+    row = 'index_2 ("0.0005, 0.0012, 0.003, 0.008, 0.02, 0.05, 0.12");'
+    assert text.count(row) == 6
+    unequal.write_text(text.replace(row, row.replace("0.12", "0.13"), 1))
+    with pytest.raises(LibertyError, match="do not share one index"):
+        kit_loads(dff, unequal, Flop("CLK", "D", "Q"))

@@ -9,12 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from ebrix.char.liberty import LibertyError, read_library
+from ebrix.char.sequential import Flop
 
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 OUR_PREFIX = "ebrix_sc7t__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 # our cells, by the name after the prefix, and their counterparts in sky130_fd_sc_hd
-COUNTERPARTS = {"inv_1": "inv_1", "buf_2": "buf_2", "tie_1": "conb_1"}
+COUNTERPARTS = {"inv_1": "inv_1", "buf_2": "buf_2", "tie_1": "conb_1", "dff_ppc_1": "dfxtp_1"}
 # the kit's cells as our characteriser writes them (make kit-compare), a library per corner
 CHARACTERISED = "sky130_fd_sc_hd_characterised"
 UNITS = (("time_unit", r'time_unit\s*:\s*"([^"]+)"'), ("voltage_unit", r'voltage_unit\s*:\s*"([^"]+)"'),
@@ -22,6 +23,11 @@ UNITS = (("time_unit", r'time_unit\s*:\s*"([^"]+)"'), ("voltage_unit", r'voltage
          ("capacitive_load_unit", r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)'))
 # two table points of ours per corner: input slew (ns) and load (pF), by index
 POINTS = ((2, 2), (4, 4))
+# a flip-flop's constraints at the centre of the 3 x 3 tables and at their corner: CLK and D slew (ns)
+CONSTRAINT_POINTS = ((0.5, 0.5), (0.01, 0.01))
+# clock-to-Q plus setup takes both slews at the least of the constraint index, which the clock-to-Q index shares
+LEAST_SLEW = 0.01
+# a flip-flop's energies at the first of POINTS
 FIGURES = (("delay, output rising (ps)", "cell_rise", 1e3), ("delay, output falling (ps)", "cell_fall", 1e3),
            ("output slew, rising (ps)", "rise_transition", 1e3), ("output slew, falling (ps)", "fall_transition", 1e3))
 
@@ -180,6 +186,218 @@ def like_rows(ours_path: Path, characterised_path: Path, kit_path: Path, corner:
     return out
 
 
+def text(value) -> str | None:
+    return None if value is None else str(value).strip('"').strip()
+
+
+def flop_pins(cell) -> Flop | None:
+    """The clock, data and output pins of a positive-edge flip-flop with one output, from the cell's ff
+    group and its output's function; None for a cell without an ff group."""
+    name = text(cell.args[0])
+    groups = cell.get_groups("ff")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise LibertyError(f"the cell {name} has {len(groups)} ff groups; the characteriser takes one")
+    ff = groups[0]
+    for attribute in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if ff[attribute] is not None:
+            raise LibertyError(f"the cell {name} has a {attribute}; the characteriser takes a plain D flip-flop")
+    directions = {text(p.args[0]): text(p["direction"]) for p in cell.get_groups("pin")}
+    clock, data = text(ff["clocked_on"]), text(ff["next_state"])
+    for role, pin_name in (("clocked_on", clock), ("next_state", data)):
+        if pin_name is None or directions.get(pin_name) != "input":
+            raise LibertyError(f"the cell {name}: {role} is {pin_name!r}, not an input pin; the characteriser "
+                               "takes a flip-flop that stores one input at each rise of another")
+    state = text(ff.args[0])
+    outputs = [(text(p.args[0]), text(p["function"])) for p in cell.get_groups("pin") if text(p["direction"]) == "output"]
+    stored = [pin_name for pin_name, function in outputs if function == state]
+    if len(outputs) != 1 or len(stored) != 1:
+        raise LibertyError(f"the cell {name} has outputs {outputs}; the characteriser takes one, the state {state}")
+    return Flop(clock, data, stored[0])
+
+
+def arc(cell, pin_name: str, related: str, kind: str):
+    """The one timing group of kind on pin_name related to related."""
+    found = [t for t in pin(cell, pin_name).get_groups("timing")
+             if text(t["related_pin"]) == related and text(t["timing_type"]) == kind]
+    if len(found) != 1:
+        raise LibertyError(f"the cell {text(cell.args[0])} has {len(found)} {kind} groups on {pin_name} "
+                           f"related to {related}, not one")
+    return found[0]
+
+
+def lookup_vector(table, slew: float) -> tuple[float, bool]:
+    """Linear value at slew of a table on one index, and whether it lies on a grid point."""
+    slews = table.get_array("index_1")[0]
+    values = table.get_array("values")[0]
+    i = int(np.clip(np.searchsorted(slews, slew) - 1, 0, len(slews) - 2))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    return float((1 - u) * values[i] + u * values[i + 1]), bool(np.isclose(slews, slew, rtol=1e-5).any())
+
+
+def when(group) -> str | None:
+    value = text(group["when"])
+    if value is None:
+        return None
+    value = value.replace(" ", "")
+    while value.startswith("(") and value.endswith(")"):
+        value = value[1:-1]
+    return value
+
+
+def clock_power(cell, flop: Flop, level: bool) -> tuple[object, bool]:
+    """CLK's internal power group with D held at level, and whether it is the cell's one group without a when."""
+    groups = pin(cell, flop.clock).get_groups("internal_power")
+    want = flop.data if level else f"!{flop.data}"
+    found = [g for g in groups if when(g) == want]
+    if len(found) == 1:
+        return found[0], False
+    if not found and len(groups) == 1 and when(groups[0]) is None:
+        return groups[0], True
+    raise LibertyError(f"the cell {text(cell.args[0])}: pin {flop.clock} has internal power when "
+                       f"{[when(g) for g in groups]}, neither one group when {want} nor one group without a when")
+
+
+def only_power(cell, pin_name: str, related: str | None):
+    """The one internal power group on pin_name, related to related where given, that has no when."""
+    groups = [g for g in pin(cell, pin_name).get_groups("internal_power")
+              if related is None or text(g["related_pin"]) == related]
+    if len(groups) != 1 or when(groups[0]) is not None:
+        raise LibertyError(f"the cell {text(cell.args[0])}: pin {pin_name} has {len(groups)} internal power "
+                           f"groups{f' related to {related}' if related else ''}; the datasheet takes one without a when")
+    return groups[0]
+
+
+def flop_figures(ours, flop: Flop) -> list[tuple]:
+    """(point, figure, reader) for each row of a flip-flop; reader(cell, flop) gives (value, on the cell's
+    grid, from a group without a when). Table points are ours: POINTS of the clock-to-Q index."""
+    edge = arc(ours, flop.output, flop.clock, "rising_edge")
+    slews = edge.get_group("cell_rise").get_array("index_1")[0]
+    loads = edge.get_group("cell_rise").get_array("index_2")[0]
+    out = [("", "area (um2)", lambda c, f: (float(c["area"]), True, False))]
+    for role in ("clock", "data"):
+        for kind in ("rise_capacitance", "fall_capacitance"):
+            out.append(("", f"{getattr(flop, role)} capacitance, "
+                        f"{'rising' if kind.startswith('rise') else 'falling'} (fF)",
+                        lambda c, f, role=role, kind=kind: (float(pin(c, getattr(f, role))[kind]) * 1e3, True, False)))
+    for i, j in POINTS:
+        slew, load = float(slews[i]), float(loads[j])
+        for label, kind, _ in FIGURES:
+            label = label.replace("delay", "clock-to-Q").replace("output", "Q")
+
+            def read(c, f, kind=kind, slew=slew, load=load):
+                value, on_grid = lookup(arc(c, f.output, f.clock, "rising_edge").get_group(kind), slew, load)
+                return value * 1e3, on_grid, False
+            out.append((f"CLK {slew:.4g} ns, {load:.4g} pF", label, read))
+    for kind in ("setup", "hold"):
+        for clock_slew, data_slew in CONSTRAINT_POINTS:
+            for edge_kind in ("rise", "fall"):
+                def read(c, f, kind=kind, edge_kind=edge_kind, clock_slew=clock_slew, data_slew=data_slew):
+                    table = arc(c, f.data, f.clock, f"{kind}_rising").get_group(f"{edge_kind}_constraint")
+                    value, on_grid = lookup(table, clock_slew, data_slew)
+                    return value * 1e3, on_grid, False
+                out.append((f"CLK {clock_slew:.4g} ns, D {data_slew:.4g} ns",
+                            f"{kind}, D {'rising' if edge_kind == 'rise' else 'falling'} (ps)", read))
+    for _, j in POINTS:
+        load = float(loads[j])
+        for edge_kind in ("rise", "fall"):
+            def read(c, f, edge_kind=edge_kind, load=load):
+                setup, setup_on = lookup(arc(c, f.data, f.clock, "setup_rising").get_group(f"{edge_kind}_constraint"),
+                                         LEAST_SLEW, LEAST_SLEW)
+                delay, delay_on = lookup(arc(c, f.output, f.clock, "rising_edge").get_group(f"cell_{edge_kind}"),
+                                         LEAST_SLEW, load)
+                return (setup + delay) * 1e3, setup_on and delay_on, False
+            out.append((f"CLK and D {LEAST_SLEW:g} ns, {load:.4g} pF",
+                        f"setup plus clock-to-Q, Q {'rising' if edge_kind == 'rise' else 'falling'} (ps)", read))
+    for key, kind in (("high", "rise_constraint"), ("low", "fall_constraint")):
+        def read(c, f, kind=kind):
+            value, on_grid = lookup_vector(arc(c, f.clock, f.clock, "min_pulse_width").get_group(kind), LEAST_SLEW)
+            return value * 1e3, on_grid, False
+        out.append((f"CLK {LEAST_SLEW:g} ns", f"min pulse width, {key} (ps)", read))
+    i, j = POINTS[0]
+    slew, load = float(slews[i]), float(loads[j])
+    for level in (False, True):
+        def read(c, f, level=level):
+            group, bare = clock_power(c, f, level)
+            parts = [lookup_vector(group.get_group(k), slew) for k in ("rise_power", "fall_power")]
+            return sum(v for v, _ in parts) * 1e3, all(g for _, g in parts), bare
+        out.append((f"CLK {slew:.4g} ns", f"CLK energy, D held at {int(level)}, rise plus fall (fJ)", read))
+
+    def toggle(c, f):
+        group = only_power(c, f.output, f.clock)
+        parts = [lookup(group.get_group(k), slew, load) for k in ("rise_power", "fall_power")]
+        bare = False
+        for level in (True, False):
+            clock, no_when = clock_power(c, f, level)
+            parts.append(lookup_vector(clock.get_group("rise_power"), slew))
+            bare = bare or no_when
+        return sum(v for v, _ in parts) * 1e3, all(g for _, g in parts), bare
+    out.append((f"CLK {slew:.4g} ns, {load:.4g} pF", "D toggling: Q rise plus fall, each with its CLK rise (fJ)", toggle))
+
+    def data_energy(c, f):
+        group = only_power(c, f.data, None)
+        parts = [lookup_vector(group.get_group(k), slew) for k in ("rise_power", "fall_power")]
+        return sum(v for v, _ in parts) * 1e3, all(g for _, g in parts), False
+    out.append((f"D {slew:.4g} ns", "D energy, rise plus fall (fJ)", data_energy))
+
+    def leak(c, f):
+        if c["cell_leakage_power"] is None:
+            raise LibertyError(f"the cell {text(c.args[0])} has no cell_leakage_power")
+        return float(c["cell_leakage_power"]) * 1e3, True, False
+    out.append(("", "leakage, mean of the states (pW)", leak))
+    return out
+
+
+def flop_cells(paths: list[Path], names: list[str]) -> list[tuple]:
+    """(cell, Flop) of each library's flip-flop; the libraries must share their units."""
+    found = {path: units(path) for path in paths}
+    if len({tuple(sorted(u.items())) for u in found.values()}) != 1:
+        raise LibertyError("the libraries differ in their units: " +
+                           "; ".join(f"{path}: {u}" for path, u in found.items()))
+    out = []
+    for path, name in zip(paths, names):
+        cell = the_cell(path, name, cut=True)
+        flop = flop_pins(cell)
+        if flop is None:
+            raise LibertyError(f"{path}: the cell {name} has no ff group, so it is no flip-flop")
+        out.append((cell, flop))
+    return out
+
+
+def flop_value(figure: tuple, cell, flop: Flop, path: Path, name: str, exact: bool) -> tuple[float, str]:
+    point, label, read = figure
+    value, on_grid, bare = read(cell, flop)
+    if exact and not on_grid:
+        raise LibertyError(f"{path}: {name} has no table point at {point}, where ours has one")
+    marks = ([] if on_grid else ["(i)"]) + (["(no when)"] if bare else [])
+    return value, "".join(" " + mark for mark in marks)
+
+
+def flop_rows(ours_path: Path, kit_path: Path, corner: str, name: str = "dff_ppc_1",
+              characterised_path: Path | None = None) -> list[str]:
+    """Datasheet rows of the flip-flop ebrix_sc7t__NAME beside its kit counterpart: characterised here on
+    our table index where characterised_path is given, and as the kit's Liberty has it."""
+    kit_name = KIT_PREFIX + COUNTERPARTS.get(name, name)
+    paths = [ours_path] + ([characterised_path] if characterised_path else []) + [kit_path]
+    names = [OUR_PREFIX + name] + [kit_name] * (len(paths) - 1)
+    cells = flop_cells(paths, names)
+    if len({flop for _, flop in cells}) != 1:
+        raise LibertyError(f"the flip-flops differ in their pins: {[flop for _, flop in cells]}")
+    out = []
+    for figure in flop_figures(cells[0][0], cells[0][1]):
+        point, label, _ = figure
+        value, _ = flop_value(figure, *cells[0], ours_path, names[0], exact=True)
+        where = f"| {point} " if point else "| "
+        text_row = f"| {corner} {where}| {label} | {value:.4g} "
+        for k, ((cell, flop), path) in enumerate(zip(cells[1:], paths[1:])):
+            exact = characterised_path is not None and k == 0
+            other, mark = flop_value(figure, cell, flop, path, kit_name, exact=exact)
+            text_row += f"| {other:.4g}{mark} | {ratio(value, other)} "
+        out.append(text_row + "|")
+    return out
+
+
 def ratio(value: float, other: float) -> str:
     """Three decimals; three digits under 0.1, where three decimals would lose the figure."""
     if other == 0:
@@ -200,6 +418,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--cell", default="inv_1", help="the name after the library prefix, e.g. buf_2")
     parser.add_argument("--root", default=".")
+    parser.add_argument("--ours", type=Path, default=Path("lib/lib"),
+                        help="the folder with ebrix_sc7t__CORNER.lib, under the root unless absolute")
     parser.add_argument("--characterised", type=Path, default=None,
                         help=f"a folder with {CHARACTERISED}__CORNER.lib, the kit's cells through our characteriser; "
                              "its figures come first")
@@ -209,28 +429,34 @@ def main(argv: list[str] | None = None) -> int:
         print("compare: PDK_ROOT is not set", file=sys.stderr)
         return 2
     kit_cell = KIT_PREFIX + COUNTERPARTS.get(args.cell, args.cell)
-    if args.characterised:
-        print(f"| corner | input slew (ns) | load (pF) | figure | {OUR_PREFIX}{args.cell} | {kit_cell}, characterised here "
-              f"| ours / characterised | {kit_cell}, kit's Liberty | ours / kit's Liberty |")
-        print("| --- | --- | --- | --- | --- | --- | --- | --- | --- |")
-    else:
-        print(f"| corner | input slew (ns) | load (pF) | figure | {OUR_PREFIX}{args.cell} | {kit_cell} | ours / kit |")
-        print("| --- | --- | --- | --- | --- | --- | --- |")
+    ours_cell = OUR_PREFIX + args.cell
+    found = []
     try:
         for corner in args.corners:
-            ours = Path(args.root) / f"lib/lib/ebrix_sc7t__{corner}.lib"
+            ours = Path(args.root) / args.ours / f"ebrix_sc7t__{corner}.lib"
             kit = Path(kit_root) / KIT_LIBERTY.format(corner=corner)
-            if args.characterised:
-                found = like_rows(ours, args.characterised / f"{CHARACTERISED}__{corner}.lib", kit, corner, args.cell)
+            characterised = args.characterised / f"{CHARACTERISED}__{corner}.lib" if args.characterised else None
+            flop = flop_pins(the_cell(ours, ours_cell, cut=True)) is not None
+            if flop:
+                found += flop_rows(ours, kit, corner, args.cell, characterised)
+            elif characterised:
+                found += like_rows(ours, characterised, kit, corner, args.cell)
             else:
-                found = rows(ours, kit, corner, args.cell)
-            for text in found:
-                print(text)
+                found += rows(ours, kit, corner, args.cell)
     except (LibertyError, OSError) as exc:
         print(f"compare: {exc}", file=sys.stderr)
         return 2
+    where = "| point " if flop else "| input slew (ns) | load (pF) "
+    if args.characterised:
+        head = (f"| corner {where}| figure | {ours_cell} | {kit_cell}, characterised here | ours / characterised "
+                f"| {kit_cell}, kit's Liberty | ours / kit's Liberty |")
+    else:
+        head = f"| corner {where}| figure | {ours_cell} | {kit_cell} | ours / kit |"
+    print(head)
+    print("|" + " --- |" * (head.count("|") - 1))
+    for line in found:
+        print(line)
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -12,10 +12,11 @@ import numpy as np
 
 from ebrix.char import grid
 from ebrix.char.characterise import CharacterisationError, CellModel, characterise
-from ebrix.char.compare import CHARACTERISED, COUNTERPARTS, KIT_LIBERTY, KIT_PREFIX, OUR_PREFIX, the_cell
+from ebrix.char.compare import CHARACTERISED, COUNTERPARTS, KIT_LIBERTY, KIT_PREFIX, OUR_PREFIX, flop_pins, the_cell
 from ebrix.char.liberty import LibertyError, library_name, liberty_text
 from ebrix.char.logic import FunctionError, arcs
 from ebrix.char.reduce import ReductionError
+from ebrix.char.sequential import Flop, characterise_flop
 from ebrix.char.views import Cell, ViewError, corners, lef_area, subckt_ports
 from ebrix.spice.ngspice import NgspiceError
 
@@ -54,6 +55,8 @@ def kit_view(name: str, lef: Path, liberty: Path, netlist: Path) -> Cell:
     cell = the_cell(liberty, name, cut=True)
     supplies = {str(g.args[0]).strip('"'): str(g["pg_type"]).strip('"') for g in cell.get_groups("pg_pin")}
     pins = {str(g.args[0]).strip('"'): g for g in cell.get_groups("pin")}
+    # a clock pin is a signal to the characteriser
+    ports = [(pin, direction, "SIGNAL" if use == "CLOCK" else use) for pin, direction, use in ports]
     signals = [(pin, direction) for pin, direction, use in ports if use == "SIGNAL"]
     rails = [pin for pin, _, use in ports if use in ("POWER", "GROUND")]
     if sorted(supplies) != sorted(rails):
@@ -81,11 +84,19 @@ def kit_view(name: str, lef: Path, liberty: Path, netlist: Path) -> Cell:
                 area=lef_area(lef, name), netlist=Path(netlist), order=tuple(order))
 
 
+def kit_flop(liberty: Path, name: str) -> Flop | None:
+    """A kit cell's flip-flop pins from its ff group and output function; None for a cell without one."""
+    return flop_pins(the_cell(liberty, name, cut=True))
+
+
 def table_index(path: Path, name: str) -> tuple[list[float], list[float]] | None:
-    """Input slews (s) and loads (F) that every table of the cell in our Liberty shares; None without tables."""
+    """Input slews (s) and loads (F) that every table of the cell's outputs in our Liberty shares; None
+    without tables. A flip-flop's constraint and input energy tables lie on its inputs, on their own index."""
     cell = the_cell(path, name, cut=False)
     found = set()
     for pin in cell.get_groups("pin"):
+        if str(pin["direction"]).strip('"') != "output":
+            continue
         for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
             for table in group.groups:
                 found.add((tuple(table.get_array("index_1")[0]), tuple(table.get_array("index_2")[0])))
@@ -105,28 +116,33 @@ def counterpart(name: str) -> str:
     raise ViewError(f"{name} is the counterpart of none of our cells")
 
 
-def kit_loads(cell: Cell, liberty: Path) -> list[float] | None:
-    """The loads (F) of our counterpart's tables in our Liberty, for a kit cell with arcs; None for one without."""
-    if not arcs(cell.inputs, dict(cell.functions)):
+def kit_loads(cell: Cell, liberty: Path, flop: Flop | None = None) -> list[float] | None:
+    """The loads (F) of our counterpart's tables in our Liberty, for a kit cell with arcs or a flip-flop;
+    None for one without."""
+    if flop is None and not arcs(cell.inputs, dict(cell.functions)):
         return None
     ours = counterpart(cell.name)
     index = table_index(liberty, ours)
     if index is None:
         raise ViewError(f"{cell.name} has arcs, but {ours} has no table in {liberty} to take its index from")
     slews, loads = index
-    # characterise() sweeps grid.KIT_SLEWS, so ours must be those for the points to coincide
+    # characterise() and characterise_flop() sweep grid.KIT_SLEWS, so ours must be those for the points to coincide
     if not np.allclose(slews, [s * NS for s in grid.KIT_SLEWS], rtol=1e-6, atol=0):
         raise ViewError(f"{ours}'s input slews in {liberty} are not the characteriser's")
     return loads
 
 
-def job(name: str, corner_name: str, root: str, limits: str, kit_root: str, out: str) -> CellModel:
+def job(name: str, corner_name: str, root: str, limits: str, kit_root: str, out: str, ours: str) -> CellModel:
     root, kit_root = Path(root), Path(kit_root)
     corner = corners(Path(limits))[corner_name]
-    cell = kit_view(name, kit_root / KIT_LEF, kit_root / KIT_LIBERTY.format(corner=corner_name),
-                    root / "build" / "extracted" / f"{name}.spice")
-    loads = kit_loads(cell, root / "lib" / "lib" / f"{OUR_PREFIX}{corner_name}.lib")
-    return characterise(cell, corner, Path(out) / "char" / f"{name}.{corner_name}", loads=loads)
+    liberty = kit_root / KIT_LIBERTY.format(corner=corner_name)
+    cell = kit_view(name, kit_root / KIT_LEF, liberty, root / "build" / "extracted" / f"{name}.spice")
+    flop = kit_flop(liberty, name)
+    loads = kit_loads(cell, Path(ours) / f"{OUR_PREFIX}{corner_name}.lib", flop)
+    run_dir = Path(out) / "char" / f"{name}.{corner_name}"
+    if flop is not None:
+        return characterise_flop(cell, corner, run_dir, flop, loads=loads)
+    return characterise(cell, corner, run_dir, loads=loads)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -135,6 +151,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("cells", nargs="+", help="kit cells by full name, extracted into build/extracted")
     parser.add_argument("--root", default=".", help="the project's root")
     parser.add_argument("--limits", default="signoff/ebrix_sc7t.limits.toml", help="the locked file with the corners")
+    parser.add_argument("--ours", default="lib/lib",
+                        help="the folder with our ebrix_sc7t__CORNER.lib, under the root unless absolute")
     parser.add_argument("--out", default="build/kit", help=f"folder for {CHARACTERISED}__CORNER.lib and the runs")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: JOBS, else the core count)")
     args = parser.parse_args(argv)
@@ -143,15 +161,21 @@ def main(argv: list[str] | None = None) -> int:
     if not kit_root:
         print("kit: PDK_ROOT is not set", file=sys.stderr)
         return 2
-    jobs = args.jobs or int(os.environ.get("JOBS") or 0) or os.cpu_count() or 1
+    # the cores this process may run on, which taskset narrows and os.cpu_count() does not
+    jobs = args.jobs or int(os.environ.get("JOBS") or 0) or len(os.sched_getaffinity(0))
     out = root / args.out
     started = time.monotonic()
     try:
         known = corners(root / args.limits)
-        tasks = [(name, corner) for corner in known for name in args.cells]
+        # the flip-flops first: they take longest
+        first = next(iter(known))
+        flops = {name for name in args.cells
+                 if kit_flop(Path(kit_root) / KIT_LIBERTY.format(corner=first), name) is not None}
+        tasks = [(name, corner) for name in sorted(args.cells, key=lambda n: n not in flops)
+                 for corner in known]
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = {task: pool.submit(job, *task, str(root), str(root / args.limits), kit_root, str(out))
-                       for task in tasks}
+            futures = {task: pool.submit(job, *task, str(root), str(root / args.limits), kit_root, str(out),
+                                         str(root / args.ours)) for task in tasks}
             models = {task: future.result() for task, future in futures.items()}
         out.mkdir(parents=True, exist_ok=True)
         for corner in known:
