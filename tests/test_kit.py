@@ -10,6 +10,7 @@ from ebrix.char import grid
 from ebrix.char.characterise import CellModel, CharacterisationError, characterise
 from ebrix.char.compare import KIT_LIBERTY
 from ebrix.char.kit import KIT_LEF, counterpart, kit_flop, kit_loads, kit_view, lef_ports
+from ebrix.char.kit import main as kit_main
 from ebrix.char.liberty import LibertyError, liberty_text, read_library
 from ebrix.char.logic import FunctionError
 from ebrix.char.sequential import Flop
@@ -197,3 +198,8 @@ def test_kit_loads_of_a_flop_come_from_our_clock_to_q_tables(tmp_path):
     unequal.write_text(text.replace(row, row.replace("0.12", "0.13"), 1))
     with pytest.raises(LibertyError, match="do not share one index"):
         kit_loads(dff, unequal, Flop("CLK", "D", "Q"))
+
+
+def test_kit_run_refuses_an_unknown_corner(capsys):
+    assert kit_main(["--root", str(ROOT), "--corner", "nocorner", "sky130_fd_sc_hd__inv_1"]) == 2
+    assert "no corner nocorner" in capsys.readouterr().err

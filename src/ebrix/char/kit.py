@@ -154,7 +154,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--ours", default="lib/lib",
                         help="the folder with our ebrix_sc7t__CORNER.lib, under the root unless absolute")
     parser.add_argument("--out", default="build/kit", help=f"folder for {CHARACTERISED}__CORNER.lib and the runs")
-    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: JOBS, else the core count)")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: JOBS, else the cores it may use)")
+    parser.add_argument("--corner", action="append", help="a corner by full name (default: every corner)")
     args = parser.parse_args(argv)
     root = Path(args.root).resolve()
     kit_root = os.environ.get("PDK_ROOT")
@@ -167,18 +168,22 @@ def main(argv: list[str] | None = None) -> int:
     started = time.monotonic()
     try:
         known = corners(root / args.limits)
+        chosen = args.corner or list(known)
+        unknown = [name for name in chosen if name not in known]
+        if unknown:
+            raise ViewError(f"no corner {', '.join(unknown)} in {args.limits}")
         # the flip-flops first: they take longest
-        first = next(iter(known))
+        first = chosen[0]
         flops = {name for name in args.cells
                  if kit_flop(Path(kit_root) / KIT_LIBERTY.format(corner=first), name) is not None}
         tasks = [(name, corner) for name in sorted(args.cells, key=lambda n: n not in flops)
-                 for corner in known]
+                 for corner in chosen]
         with ProcessPoolExecutor(max_workers=jobs) as pool:
             futures = {task: pool.submit(job, *task, str(root), str(root / args.limits), kit_root, str(out),
                                          str(root / args.ours)) for task in tasks}
             models = {task: future.result() for task, future in futures.items()}
         out.mkdir(parents=True, exist_ok=True)
-        for corner in known:
+        for corner in chosen:
             path = out / f"{library_name(CHARACTERISED, known[corner])}.lib"
             path.write_text(liberty_text(CHARACTERISED, known[corner], [models[(name, corner)] for name in args.cells]))
             print(f"wrote {path}")
@@ -187,7 +192,8 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     transients = sum(m.transients for m in models.values())
     points = sum(m.operating_points for m in models.values())
-    print(f"{transients} transients and {points} operating points in {len(models)} ngspice sessions, "
+    sessions = sum(m.sessions for m in models.values())
+    print(f"{transients} transients and {points} operating points in {sessions} ngspice sessions, "
           f"{jobs} workers, {time.monotonic() - started:.0f} s")
     return 0
 
