@@ -219,7 +219,7 @@ def flop_header() -> list[str]:
         f"/* A flip-flop's setup and hold are the arrival of D, 50% to 50% of CLK, at which clock-to-Q at "
         f"{sequential.CONSTRAINT_LOAD:g} pF has grown {sequential.PUSH_OUT:.0%} over its value with D far from the "
         f"clock, bisected {sequential.SEARCH_STEPS} times. Its min_pulse_width is the least CLK pulse, 50% to 50%, "
-        "that meets the same limit, and no less than the CLK ramp. */",
+        "after which Q rises and falls alike within the same limit, and no less than the CLK ramp. */",
         "/* CLK's internal power is a clock edge with D held at the level its `when` names and Q still; Q's "
         "internal power is what a clock edge that moves Q takes beyond that edge with D held. */",
     ]
