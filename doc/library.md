@@ -108,7 +108,7 @@ With the master inverter's pull-up at 0.47 um, as the rest of its chain, Q fell 
 252 ps at tt and 404 ps at ss, 23% and 25% over dfxtp_1. On the extracted netlist the
 clock path is slower than on the schematic: clkp settles 213 ps after CLK at tt
 (92 ps on the schematic), for it carries 3.3 fF of wiring across the cell. The
-characterised tables, on the extracted netlist, come with the next step of the plan.
+characterised figures are in section Timing and power.
 
 ### Layout
 
@@ -128,8 +128,8 @@ its met1 landing on tracks 0.85 and 1.19 um, which the router's wires keep their
 spacing from, so that the block's detailed router can reach every pin in N and FS
 rows. Those two tracks then carry no wire of the cell.
 
-Run: `ebrix draw` and `signoff run signoff/ebrix_sc7t.toml --only drc,lvs,pex,lef,abutment,original,rebuilt,logic`
-at commit 70ac337.
+Run: `ebrix draw` and `signoff run signoff/ebrix_sc7t.toml --only drc,lvs,pex,lef,abutment,original`
+at commit fe187b6, then `--only liberty,arcs,logic,rebuilt` at commit 177b117.
 
 | figure | ebrix_sc7t__dff_ppc_1 | sky130_fd_sc_hd__dfxtp_1 |
 | --- | --- | --- |
@@ -141,9 +141,8 @@ at commit 70ac337.
 | strip of the output inverter (um) | 0.60 (0.755 to 1.355) | |
 | met1 wires inside the cell (y, um) | five: clkp 1.53, clkn 0.51 and 1.87, m1 0.51, s1 0.51 | two |
 
-signoff's drc, lvs, pex, lef, abutment, original, rebuilt and logic checks pass it,
-logic at tt and ss against the Verilog model (48 steps each). Its Liberty comes with
-the next step of the plan.
+signoff's drc, lvs, pex, lef, abutment, original, rebuilt, logic, liberty and arcs
+checks pass it, logic at tt and ss against the Verilog model.
 
 The plan's goal is 16 sites, dfxtp_1's width. What binds is li.3 in the strip: a
 signal node's li1 column must stand 0.34 um from an upright gate contact's li1 and
@@ -253,6 +252,12 @@ them at the same corner, without a probe of their own.
 | inv_1 | ss_100C_1v60 | 0.0005, 0.001166, 0.00272, 0.006344, 0.0148, 0.03451, 0.0805 |
 | buf_2 | tt_025C_1v80 | 0.0005, 0.001384, 0.003832, 0.01061, 0.02936, 0.08128, 0.225 |
 | buf_2 | ss_100C_1v60 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.161 |
+| dff_ppc_1 | tt_025C_1v80 | 0.0005, 0.001335, 0.003565, 0.009521, 0.02542, 0.06789, 0.112 |
+| dff_ppc_1 | ss_100C_1v60 | 0.0005, 0.001165, 0.002716, 0.006329, 0.01475, 0.03437, 0.0801 |
+
+For dff_ppc_1 the input slew is CLK's and the probe is a clock-to-Q transient. Its setup,
+hold and minimum pulse tables take the kit's three-point index, 0.01, 0.5 and 1.5 ns,
+for the slews of CLK and of D.
 
 ### inv_1 beside sky130_fd_sc_hd__inv_1
 
@@ -364,6 +369,124 @@ the supply (1.8 fW at tt, 1.6 fW at ss), and are written as 0, so the like-for-l
 leakage has no ratio. conb_1's extracted netlist holds two poly resistors, VPWR to
 HI and LO to VGND, and no transistor. The kit's Liberty lists about 3 pW for it.
 
+### dff_ppc_1 beside sky130_fd_sc_hd__dfxtp_1
+
+The flip-flop goes through the same characteriser and the same models, with
+benches of its own (src/ebrix/char/sequential.py). Clock-to-Q, Q's slew and Q's
+energy come from one transient per CLK slew that holds seven copies, one per load.
+In it an opening clock pulse with D low leaves Q low, the clock pulses with D held
+at 0 and then at 1, D rises while the clock is low, and the next clock rise
+moves Q. The same sequence follows with D falling. CLK's energy with D held, under
+`when` !D and D, is the supplies' energy over those pulses less leakage, and D's
+energy is theirs over D's edges while the clock is low. The capacitance of CLK and
+of D is its charge over the swing.
+
+Setup and hold are searched by bisection, one transient per step with two copies.
+The reference copy's D moves 2.5 ns before the clock for setup and 2 ns after it
+for hold, and the other copy's D moves at the trial time. A trial passes when Q
+makes its edge no more than 10% later than the reference's, at 0.001335 pF, and
+ends at its rail (architecture section 6). The brackets are -0.5 to 1.5 ns for
+setup and -1 to 1 ns for hold, halved 13 times to 0.24 ps. For hold, D is set to
+the captured level 2.5 ns before the clock. The minimum pulse width, high and
+low, is the wider of the least pulses after which Q rises and after which Q
+falls, by the same limit and the same 13 halvings. Leakage is the mean over the
+eight states of CLK, D and Q. One transient holds each state for 10 ms and reads
+it over its last millisecond, which must agree with the millisecond before within
+1%, and Q must stay at its state's rail throughout.
+
+Run: the kit's dfxtp_1 by `make kit-compare JOBS=2` at commit f9cea29 (1200
+transients in 14 ngspice sessions, 966 s on 2 workers, beside 3 kit cells), on
+dff_ppc_1's table index. Ours is lib/lib at commit 177b117, from `make liberty
+JOBS=4` (1283 transients in 20 ngspice sessions, 942 s on 4 workers, with the
+other 6 cells). The rows come from `python -m ebrix.char.compare --characterised
+build/kit --cell dff_ppc_1 tt_025C_1v80 ss_100C_1v60`. A clock-to-Q table point is
+a CLK slew and a load, a constraint point a CLK slew and a D slew. The kit's
+Liberty marks (i) where its index differs from ours and the figure is
+interpolated, and (no when) where it gives CLK one internal power group for both
+levels of D. Setup plus clock-to-Q takes both at the 10 ps slews.
+
+| corner | point | figure | ebrix_sc7t__dff_ppc_1 | sky130_fd_sc_hd__dfxtp_1, characterised here | ours / characterised | sky130_fd_sc_hd__dfxtp_1, kit's Liberty | ours / kit's Liberty |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | | area (um2) | 21.9 | 20.02 | 1.094 | 20.02 | 1.094 |
+| tt_025C_1v80 | | CLK capacitance, rising (fF) | 1.655 | 2.037 | 0.812 | 1.877 | 0.882 |
+| tt_025C_1v80 | | CLK capacitance, falling (fF) | 1.655 | 2.037 | 0.812 | 1.712 | 0.967 |
+| tt_025C_1v80 | | D capacitance, rising (fF) | 5.35 | 1.829 | 2.925 | 1.674 | 3.196 |
+| tt_025C_1v80 | | D capacitance, falling (fF) | 5.344 | 1.829 | 2.922 | 1.681 | 3.179 |
+| tt_025C_1v80 | CLK 0.05313 ns, 0.003565 pF | clock-to-Q, Q rising (ps) | 356.3 | 313.2 | 1.138 | 307.9 (i) | 1.157 |
+| tt_025C_1v80 | CLK 0.05313 ns, 0.003565 pF | clock-to-Q, Q falling (ps) | 304.2 | 319.6 | 0.952 | 297.7 (i) | 1.022 |
+| tt_025C_1v80 | CLK 0.05313 ns, 0.003565 pF | Q slew, rising (ps) | 74.11 | 55.14 | 1.344 | 48.63 (i) | 1.524 |
+| tt_025C_1v80 | CLK 0.05313 ns, 0.003565 pF | Q slew, falling (ps) | 68.48 | 31.25 | 2.191 | 30.98 (i) | 2.210 |
+| tt_025C_1v80 | CLK 0.2823 ns, 0.02542 pF | clock-to-Q, Q rising (ps) | 636 | 547.6 | 1.161 | 523.3 (i) | 1.216 |
+| tt_025C_1v80 | CLK 0.2823 ns, 0.02542 pF | clock-to-Q, Q falling (ps) | 509.9 | 466.2 | 1.094 | 449.7 (i) | 1.134 |
+| tt_025C_1v80 | CLK 0.2823 ns, 0.02542 pF | Q slew, rising (ps) | 355.5 | 282.6 | 1.258 | 244.8 (i) | 1.452 |
+| tt_025C_1v80 | CLK 0.2823 ns, 0.02542 pF | Q slew, falling (ps) | 179.4 | 117.7 | 1.524 | 122.2 (i) | 1.468 |
+| tt_025C_1v80 | CLK 0.5 ns, D 0.5 ns | setup, D rising (ps) | -2.686 | 98.14 | -0.0274 | 83.79 | -0.0321 |
+| tt_025C_1v80 | CLK 0.5 ns, D 0.5 ns | setup, D falling (ps) | 164.6 | 224.9 | 0.732 | 199.8 | 0.824 |
+| tt_025C_1v80 | CLK 0.01 ns, D 0.01 ns | setup, D rising (ps) | -35.89 | 72.75 | -0.493 | 50.83 | -0.706 |
+| tt_025C_1v80 | CLK 0.01 ns, D 0.01 ns | setup, D falling (ps) | 27.83 | 114 | 0.244 | 103.3 | 0.269 |
+| tt_025C_1v80 | CLK 0.5 ns, D 0.5 ns | hold, D rising (ps) | 237.8 | -64.45 | -3.689 | -60.26 | -3.946 |
+| tt_025C_1v80 | CLK 0.5 ns, D 0.5 ns | hold, D falling (ps) | -98.63 | -141.4 | 0.698 | -140.8 | 0.700 |
+| tt_025C_1v80 | CLK 0.01 ns, D 0.01 ns | hold, D rising (ps) | 82.76 | -31.49 | -2.628 | -28.52 | -2.902 |
+| tt_025C_1v80 | CLK 0.01 ns, D 0.01 ns | hold, D falling (ps) | -1.465 | -34.18 | 0.0429 | -46.83 | 0.0313 |
+| tt_025C_1v80 | CLK and D 0.01 ns, 0.003565 pF | setup plus clock-to-Q, Q rising (ps) | 304.6 | 370.2 | 0.823 | 343 (i) | 0.888 |
+| tt_025C_1v80 | CLK and D 0.01 ns, 0.003565 pF | setup plus clock-to-Q, Q falling (ps) | 316.1 | 418 | 0.756 | 385.3 (i) | 0.820 |
+| tt_025C_1v80 | CLK and D 0.01 ns, 0.02542 pF | setup plus clock-to-Q, Q rising (ps) | 513.7 | 533.8 | 0.962 | 484.3 (i) | 1.061 |
+| tt_025C_1v80 | CLK and D 0.01 ns, 0.02542 pF | setup plus clock-to-Q, Q falling (ps) | 450.3 | 495.6 | 0.909 | 464.3 (i) | 0.970 |
+| tt_025C_1v80 | CLK 0.01 ns | min pulse width, high (ps) | 166.5 | 163.1 | 1.021 | 168.7 | 0.987 |
+| tt_025C_1v80 | CLK 0.01 ns | min pulse width, low (ps) | 248.6 | 234.6 | 1.060 | 208.2 | 1.194 |
+| tt_025C_1v80 | CLK 0.05313 ns | CLK energy, D held at 0, rise plus fall (fJ) | 43.59 | 41.89 | 1.041 | 39.75 (no when) | 1.097 |
+| tt_025C_1v80 | CLK 0.05313 ns | CLK energy, D held at 1, rise plus fall (fJ) | 42.08 | 41.87 | 1.005 | 39.75 (no when) | 1.059 |
+| tt_025C_1v80 | CLK 0.05313 ns, 0.003565 pF | D toggling: Q rise plus fall, each with its CLK rise (fJ) | 75.32 | 78.57 | 0.959 | 73.61 (i) (no when) | 1.023 |
+| tt_025C_1v80 | D 0.05313 ns | D energy, rise plus fall (fJ) | 10.89 | 30.58 | 0.356 | 4.644 | 2.345 |
+| tt_025C_1v80 | | leakage, mean of the states (pW) | 13.99 | 15.27 | 0.917 | 8.439 | 1.658 |
+| ss_100C_1v60 | | area (um2) | 21.9 | 20.02 | 1.094 | 20.02 | 1.094 |
+| ss_100C_1v60 | | CLK capacitance, rising (fF) | 1.609 | 1.993 | 0.807 | 1.718 | 0.936 |
+| ss_100C_1v60 | | CLK capacitance, falling (fF) | 1.609 | 1.993 | 0.807 | 1.596 | 1.008 |
+| ss_100C_1v60 | | D capacitance, rising (fF) | 5.4 | 1.783 | 3.029 | 1.536 | 3.516 |
+| ss_100C_1v60 | | D capacitance, falling (fF) | 5.394 | 1.783 | 3.025 | 1.62 | 3.330 |
+| ss_100C_1v60 | CLK 0.05313 ns, 0.002716 pF | clock-to-Q, Q rising (ps) | 623.6 | 500.1 | 1.247 | 614.6 (i) | 1.015 |
+| ss_100C_1v60 | CLK 0.05313 ns, 0.002716 pF | clock-to-Q, Q falling (ps) | 478.2 | 523.8 | 0.913 | 564.8 (i) | 0.847 |
+| ss_100C_1v60 | CLK 0.05313 ns, 0.002716 pF | Q slew, rising (ps) | 103.5 | 66.98 | 1.545 | 70.66 (i) | 1.465 |
+| ss_100C_1v60 | CLK 0.05313 ns, 0.002716 pF | Q slew, falling (ps) | 91.97 | 41.88 | 2.196 | 49.5 (i) | 1.858 |
+| ss_100C_1v60 | CLK 0.2823 ns, 0.01475 pF | clock-to-Q, Q rising (ps) | 897.7 | 724 | 1.240 | 847.2 (i) | 1.060 |
+| ss_100C_1v60 | CLK 0.2823 ns, 0.01475 pF | clock-to-Q, Q falling (ps) | 713.1 | 688.6 | 1.036 | 753.2 (i) | 0.947 |
+| ss_100C_1v60 | CLK 0.2823 ns, 0.01475 pF | Q slew, rising (ps) | 313.7 | 235.5 | 1.332 | 236.3 (i) | 1.327 |
+| ss_100C_1v60 | CLK 0.2823 ns, 0.01475 pF | Q slew, falling (ps) | 201.8 | 114.7 | 1.759 | 145.5 (i) | 1.387 |
+| ss_100C_1v60 | CLK 0.5 ns, D 0.5 ns | setup, D rising (ps) | -44.68 | 179.9 | -0.248 | 165.4 (i) | -0.270 |
+| ss_100C_1v60 | CLK 0.5 ns, D 0.5 ns | setup, D falling (ps) | 177.5 | 278.1 | 0.638 | 330.7 (i) | 0.537 |
+| ss_100C_1v60 | CLK 0.01 ns, D 0.01 ns | setup, D rising (ps) | -50.54 | 142.8 | -0.354 | 122.8 | -0.411 |
+| ss_100C_1v60 | CLK 0.01 ns, D 0.01 ns | setup, D falling (ps) | 62.74 | 217 | 0.289 | 260.2 | 0.241 |
+| ss_100C_1v60 | CLK 0.5 ns, D 0.5 ns | hold, D rising (ps) | 328.6 | -122.1 | -2.692 | -102.9 (i) | -3.193 |
+| ss_100C_1v60 | CLK 0.5 ns, D 0.5 ns | hold, D falling (ps) | -112.1 | -135 | 0.830 | -164.8 (i) | 0.680 |
+| ss_100C_1v60 | CLK 0.01 ns, D 0.01 ns | hold, D rising (ps) | 152.1 | -68.36 | -2.225 | -67.58 | -2.251 |
+| ss_100C_1v60 | CLK 0.01 ns, D 0.01 ns | hold, D falling (ps) | -11.72 | -49.8 | 0.235 | -96.88 | 0.121 |
+| ss_100C_1v60 | CLK and D 0.01 ns, 0.002716 pF | setup plus clock-to-Q, Q rising (ps) | 554.5 | 624.7 | 0.888 | 717.3 (i) | 0.773 |
+| ss_100C_1v60 | CLK and D 0.01 ns, 0.002716 pF | setup plus clock-to-Q, Q falling (ps) | 522.2 | 722.7 | 0.723 | 805.5 (i) | 0.648 |
+| ss_100C_1v60 | CLK and D 0.01 ns, 0.01475 pF | setup plus clock-to-Q, Q rising (ps) | 732.8 | 751.3 | 0.975 | 846 (i) | 0.866 |
+| ss_100C_1v60 | CLK and D 0.01 ns, 0.01475 pF | setup plus clock-to-Q, Q falling (ps) | 659.1 | 791.9 | 0.832 | 891.3 (i) | 0.740 |
+| ss_100C_1v60 | CLK 0.01 ns | min pulse width, high (ps) | 302.8 | 286.6 | 1.057 | 375.2 | 0.807 |
+| ss_100C_1v60 | CLK 0.01 ns | min pulse width, low (ps) | 455.1 | 403.3 | 1.128 | 454.3 | 1.002 |
+| ss_100C_1v60 | CLK 0.05313 ns | CLK energy, D held at 0, rise plus fall (fJ) | 34.71 | 33.27 | 1.043 | 31.4 (i) (no when) | 1.105 |
+| ss_100C_1v60 | CLK 0.05313 ns | CLK energy, D held at 1, rise plus fall (fJ) | 33.53 | 33.32 | 1.006 | 31.4 (i) (no when) | 1.068 |
+| ss_100C_1v60 | CLK 0.05313 ns, 0.002716 pF | D toggling: Q rise plus fall, each with its CLK rise (fJ) | 60.33 | 62.64 | 0.963 | 59.61 (i) (no when) | 1.012 |
+| ss_100C_1v60 | D 0.05313 ns | D energy, rise plus fall (fJ) | 8.795 | 24.3 | 0.362 | 3.6 (i) | 2.443 |
+| ss_100C_1v60 | | leakage, mean of the states (pW) | 27.55 | 28.07 | 0.982 | 1.465e+04 | 0.00188 |
+
+dff_ppc_1 is 9% larger than dfxtp_1 and carries 19% less CLK capacitance. Its
+clock-to-Q is 14 to 25% slower for Q rising and within 10% for Q falling, and its
+Q slews are 1.3 to 2.2 times dfxtp_1's, since its output inverter (N 0.52, P 0.79
+um) is the template's widest and dfxtp_1's is N 0.65, P 1.00 um. Setup is shorter on every point: D
+rising may even arrive after the clock (setup -2.7 to -51 ps). Hold is the price
+of that. D rising must stay 83 to 238 ps after the clock at tt and 152 to 329 ps
+at ss, where dfxtp_1 needs none, because D passes the master's transmission gate
+directly and the gate closes only when clkn and clkp have switched, about 320 ps
+after CLK at ss. The sum of setup and clock-to-Q is 3 to 28% better than
+dfxtp_1's. The minimum pulses are 2 to 13% wider than dfxtp_1's. CLK energy with D
+held is within 5% of dfxtp_1's, and the energy of a D toggle with its two clock
+rises within 4%. D's capacitance is about 3 times dfxtp_1's, for D drives the
+master node and its inverter directly where dfxtp_1 buffers D. The extracted
+leakage is within 9% of dfxtp_1's.
+
 ### The kit's Liberty beside its cells
 
 Each entry is the kit's Liberty over the kit's cell characterised here: the quotient
@@ -417,44 +540,52 @@ buffers and builds clock trees with buf_2 and ties constants to tie_1. It takes
 its layer and via RC figures from ORFS's sky130hd platform by path, as the metal
 stack is the same.
 
-block/sampler holds every row cell. It is combinational until the library has a
-flip-flop: q is d inverted in reversed bit order, e echoes d, and id is the
-constant 1010. Its SDC times the ports against a virtual clock of 2.0 ns with
-0.5 ns of input and of output delay. Synthesis maps it to ebrix_sc7t's cells
-only; the resizer then replaces synthesis's 20 buffers by 48 buf_2 at the ports.
-repair_design and CTS run, but repair_design finds nothing to mend and CTS finds
-no clock net.
+block/sampler is a clocked block that uses every row cell by design. Eight
+dff_ppc_1 registers sample the input d on the rise of clk. Eight instantiated
+inv_1 drive q in reversed bit order, so that the wires cross; one instantiated
+buf_2 drives four inv_1 for e, a net of fanout four; and a tie_1 drives the two
+registers of id with its HI and LO. Fourteen more dff_ppc_1 register q, e and id,
+22 in all. block/sampler/keep.tcl marks the instantiated inv_1, buf_2 and tie_1
+dont_touch before the flow's repair steps, and stops when synthesis has left
+none of one of them. The SDC sets a 3.0 ns clock with 0.75 ns of input and of
+output delay, a buf_2 driving each input and 0.005 pF on each output. CTS builds
+the clock tree of buf_2 alone: the platform passes -dont_use_dummy_load, as a
+dummy load would be an inv_1 on the clock.
 
 `make block` runs the flow from a clean build/block/sampler, then times the final
 design at each locked corner in OpenSTA (block/timing.tcl: the final netlist and
 SDC, that corner's Liberty from lib/lib and the final design's OpenRCX SPEF), runs
 OpenROAD's check_antennas on the final database (block/antennas.tcl), and reads
 every report in block/result.py. It stops with a message when FLOW_HOME or
-PDK_ROOT is missing or when a cell's LEF, GDS or Liberty is absent. It fails when
-the detailed router leaves a violation, when check_antennas finds one, when setup
-or hold slack is negative at either corner, and when a point of a row lies
-farther from a tap that ties its well than LU.2 and LU.3 allow (15 um, read from
-the kit's Magic tech file). A well strip is shared by two rows, so a tap in the
+PDK_ROOT is missing or when a cell's LEF, GDS or Liberty is absent. It reports
+the clock skew at each corner (the latest less the earliest clock arrival at a
+register), the cells that CTS inserted and the count of each library cell. It
+fails when the detailed router leaves a violation, when check_antennas finds one,
+when setup or hold slack is negative at either corner, when CTS inserted a cell
+other than buf_2 or none, when a cell of lib/lef is missing from the final
+design, and when a point of a row lies farther from a tap that ties its well than
+LU.2 and LU.3 allow (15 um, read from the kit's Magic tech file). A well strip is shared by two rows, so a tap in the
 neighbouring row counts, one row height away. A report that is missing, garbled
 or lacks a corner fails the block too. signoff's routed check is the block's LVS:
 ORFS's own `make lvs` fails as installed.
 
-Run: `taskset -c 0,1 make test` (`make block` with NUM_CORES=2, then `make
-characterise`, pytest and signoff), commit 91bdd72. Tools: OpenROAD 26Q2, OpenSTA
-3.1.0, Yosys 0.69, KLayout 0.30.8.
+Run: `taskset -c 2,3 make block NUM_CORES=2`, commit f9bb945. Tools: OpenROAD
+26Q2, OpenSTA 3.1.0, Yosys 0.69, KLayout 0.30.8.
 
 | figure | value |
 | --- | --- |
-| flow wall time, 2 cores (s) | 59 |
-| die area (um2) | 853.9 (27.60 x 30.94 um) |
-| core area (um2) | 394.1 (18.40 x 21.42 um, 40 sites by 9 rows) |
-| utilisation of the core | 71.4% |
-| cells | 48 buf_2, 16 inv_1, 4 tie_1, 5 tap_1, 23 fill_1, 40 fill_2 |
-| wire length after detailed routing (um) | 581 |
+| flow wall time, 2 cores (s) | 60 |
+| die area (um2) | 1813.0 (42.32 x 42.84 um) |
+| core area (um2) | 1103.6 (33.12 x 33.32 um, 72 sites by 14 rows) |
+| utilisation of the core | 59.4% |
+| cells | 22 dff_ppc_1, 26 buf_2, 12 inv_1, 1 tie_1, 16 tap_1, 29 fill_1, 190 fill_2 |
+| buf_2 by role | 1 of the design, 22 port buffers, 3 inserted by CTS |
+| wire length after detailed routing (um) | 584 |
 | detailed router violations | 0 |
 | check_antennas violations | 0 |
-| worst setup slack at tt_025C_1v80, ss_100C_1v60 (ns) | 0.691, 0.524 |
-| worst hold slack at tt_025C_1v80, ss_100C_1v60 (ns) | 1.208, 1.331 |
+| clock skew at tt_025C_1v80, ss_100C_1v60 (ns) | 0.020, 0.027 |
+| worst setup slack at tt_025C_1v80, ss_100C_1v60 (ns) | 1.380, 0.798 |
+| worst hold slack at tt_025C_1v80, ss_100C_1v60 (ns) | 0.264, 0.120 |
 | farthest point of a row from a tap of its well (um) | 14.004 |
 
 In the same run signoff's routed check found every row cell as now drawn, no
@@ -463,8 +594,8 @@ signoff's last line was SIGNOFF PASS. The whole `make test` took 355 s.
 
 The farthest point from a tap is a row end, one tap distance along from a tap in
 the neighbouring row and one row height across. Between the first and the last
-row tapcell puts a tap every two tap distances, so in this 18.4 um core the odd
-rows hold no tap of their own.
+row tapcell puts one tap in each row, at 18.4 um in the even rows and at 32.2 um in
+the odd ones.
 
 The LEF of inv_1 and buf_2 gives the gate area on A and every output's diffusion
 area (section Antenna areas), so check_antennas judges each net's wire against them. The
