@@ -125,8 +125,9 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        committed Liberty to it within 1% or 0.5 ps, so a table can no longer
        stand for a layout that changed. This replaces the sha256 stamps of each
        cell's GDS and schematic that the Liberty headers carried, and with them
-       the reason to pin gdstk. Staggered copies for setup and hold come with
-       dff_ppc_1.
+       the reason to pin gdstk. A flip-flop's setup, hold and pulse widths are
+       bisected with two copies per transient, a reference and a trial, which
+       is cheaper than seven staggered copies (TR1's timings).
      - ``make characterise`` in ``taskset -c 0,1 make test`` on all six cells at
        two corners: 32 transients and 16 operating points in 12 ngspice
        sessions. signoff's rebuilt items for both Liberty files, and its arcs

@@ -526,6 +526,34 @@ point of each delay and slew table, for the energy at one point and for the inpu
 capacitance, at both corners. Every delay, slew and energy of inv_1 it compared lay
 within 0.5% of the tables, and the input capacitance within 0.1%.
 
+dff_ppc_1's setup and hold have a second bench, bench/flop_second_method.py (`make
+flop-check`). One transient holds a reference copy, whose D arrives 3 ns before the clock for
+setup and does not move after it for hold, and 49 copies whose D arrives in steps
+of 2.5 ps around the characteriser's value, after more than 4 ns of clock low. The arrival at which clock-to-Q crosses 110% of the far copy's
+is interpolated between the two steps that bracket it. The tolerance is a step
+plus the bisection's resolution, 2.74 ps. At the centre of the grid (CLK and D
+0.5 ns) and at its 10 ps corner, at both corners, all 16 figures agree within
+0.43 ps. Two of them lie too near 0 for the tolerance to tell a factor of 2 or a
+sign: setup of D rising at the centre at tt (-2.7 ps) and hold of D falling at the
+corner at tt (-1.5 ps). The other 14 would fail by either.
+
+For CLK's energy with D held, the same bench sums the capacitance of the clock
+nets CLK, clkn and clkp in the extracted netlist: the wiring capacitors, and the
+channel, overlap and junction capacitance of each device on them from the kit's
+BSIM4 parameters. At tt the sum is 13.64 fF, 5.08 fF of it wiring. The energy per
+cycle at the 10 ps CLK slew lies between 0.96 and 1.00 of C V^2 at both corners.
+Counting the charge that VPWR itself supplies, where a capacitor between two nets
+that swing apart costs twice, C is 16.20 fF at tt and the energy lies between
+0.81 and 0.84 of it. The bench accepts 0.8 to 1.5, under a factor of 2 wide, so a
+halved or doubled energy would fall outside.
+
+| corner | CLK energy, D held at 0 (fJ) | held at 1 (fJ) | C V^2 of the clock nets (fJ) |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | 44.06 | 42.59 | 44.20 |
+| ss_100C_1v60 | 34.92 | 33.75 | 35.02 |
+
+Run: `make flop-check` at commit ef303b1, corners tt_025C_1v80 and ss_100C_1v60.
+
 ## Routed block
 
 block/platform/ebrix_sc7t is an OpenROAD-flow-scripts platform that holds only
