@@ -60,6 +60,8 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     # allfetsstd,allfetsspecial 130; not allfetscore (SRAM core, 110).
     "poly.8": ("poly.8", "overhang", "l2", ("allfetsstd,allfetsspecial",)),
     # LV contacts ndc, nsc, pdc, psc, pc; not the diode or mv contacts.
+    # poly that is no gate to N and P taps, four statements of one value; not the poly.9 resistor rule.
+    "poly.5": ("poly.5", "spacing", "l1", ("allpolynonfet,polyfill",)),
     "licon.1": ("licon.1", "width", "l1", ("ndc/li", "nsc/li", "pdc/li", "psc/li", "pc/li")),
     # the four LV statements: pdiff/ndiff contacts to each other and pc to pc.
     "licon.2": ("licon.2", "spacing", "l1", ("allpdiffcont", "allndiffcont", "pc")),
@@ -89,6 +91,11 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     "met1.4": ("met1.4", "surround", "l1", ("mcon/m1",)),
     "met1.5": ("met1.5", "surround", "l1", ("mcon/m1",)),
     "met1.6": ("met1.6", "area", "l1", ("allm1,*obsm1",)),
+    # drawn metal to metal, obstruction and fill; not the wide-metal rules.
+    "met2.2": ("met2.2", "spacing", "l1", ("allm2",)),
+    "met3.2": ("met3.2", "spacing", "l1", ("allm3",)),
+    "met4.2": ("met4.2", "spacing", "l1", ("allm4",)),
+    "met5.2": ("met5.2", "spacing", "l1", ("allm5",)),
     # one statement each, LV and MV taps together.
     "nsd.10b": ("nsd.10b", "area", "l1", ("*nsd,*mvnsd",)),
     "psd.10b": ("psd.10b", "area", "l1", ("*psd,*mvpsd",)),
@@ -114,6 +121,12 @@ _CIF: dict[str, tuple[str, str | None, str, str, tuple[int, ...]]] = {
     "licon.15": ("NPC", "pc", "grow", "first", (0,)),
     "npc.1": ("NPC", "pc", "bridge", "all", (0,)),
     "npc.2": ("NPC", "pc", "bridge", "all", (1,)),
+    # the drc section checks Magic's via areas (via.2 - 2 * via.4a, ...); the drawn cut's
+    # spacing is the separation of the squares-grid that writes it (border, size, separation).
+    "via.2": ("VIA1", "via1", "squares-grid", "first", (2,)),
+    "via2.2": ("VIA2", "via2", "squares-grid", "first", (2,)),
+    "via3.2": ("VIA3", "via3", "squares-grid", "first", (2,)),
+    "via4.2": ("VIA4", "via4", "squares-grid", "first", (2,)),
 }
 
 KNOWN_RULES = tuple(_DRC) + tuple(_CIF)
