@@ -66,6 +66,30 @@ def cmd_grid(args: argparse.Namespace) -> int:
     return report(findings, args.json)
 
 
+def cmd_abut(args: argparse.Namespace) -> int:
+    from ebrix.checks import abut
+    from ebrix.library import LibraryError, read_library
+
+    def progress(text: str) -> None:
+        print(text, file=sys.stderr, flush=True)
+
+    try:
+        library = read_library(args.library, check=abut.CHECK, profile=args.profile)
+        findings, stats = abut.run(library, args.rows, progress)
+    except LibraryError as exc:
+        print(f"ebrix abut: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix abut: internal error", file=sys.stderr)
+        return 2
+    print(f"abut: {library.profile.name} in {library.root}, {args.rows} rows: {stats.line()}:"
+          f" {len(findings)} findings", file=sys.stderr)
+    return report(findings, args.json)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -87,6 +111,15 @@ def main(argv: list[str] | None = None) -> int:
                                     " in the library folder or above it)")
     g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
     g.set_defaults(func=cmd_grid)
+    from ebrix.checks.abut import HELP as ABUT_HELP
+    a = sub.add_parser("abut", help="every ordered cell pair side by side and across flipped rows",
+                       description=ABUT_HELP)
+    a.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    a.add_argument("--rows", type=int, choices=(1, 2, 3), default=3,
+                   help="1: side by side; 2: and across the VPWR rail; 3: and across the VGND rail (default)")
+    a.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    a.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    a.set_defaults(func=cmd_abut)
     args = p.parse_args(argv)
     return args.func(args)
 

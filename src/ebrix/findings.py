@@ -41,6 +41,41 @@ class Finding:
         return json.dumps(self.record())
 
 
+@dataclass(frozen=True)
+class SeamFinding(Finding):
+    """A finding of abut: the pair as "A|B" (left and right, or lower and upper), their
+    orientations, the rows each takes and the site offset of the upper cell."""
+    orientations: str | None = None
+    rows: str | None = None
+    offset: int | None = None
+
+    def line(self) -> str:
+        seam = ""
+        if self.orientations:
+            seam += f" {self.orientations}"
+        if self.rows:
+            seam += f" rows {self.rows}"
+        if self.offset is not None:
+            seam += f" offset {self.offset}"
+        place = f" at {um(self.at[0])},{um(self.at[1])} um" if self.at else ""
+        return f"{self.check} {self.cell}{seam} {self.rule}: {self.message}{place}"
+
+    def record(self) -> dict:
+        return {
+            "check": self.check,
+            "cell": self.cell,
+            "orientations": self.orientations,
+            "rows": self.rows,
+            "offset": self.offset,
+            "rule": self.rule,
+            "message": self.message,
+            "x_um": round(self.at[0], 4) if self.at else None,
+            "y_um": round(self.at[1], 4) if self.at else None,
+        }
+
+
 def sort_key(finding: Finding) -> tuple:
     at = finding.at or (float("-inf"), float("-inf"))
-    return (finding.cell, finding.rule, finding.pin or "", at, finding.message)
+    seam = (getattr(finding, "orientations", None) or "", getattr(finding, "rows", None) or "",
+            -(1 << 40) if getattr(finding, "offset", None) is None else finding.offset)
+    return (finding.cell, *seam, finding.rule, finding.pin or "", at, finding.message)

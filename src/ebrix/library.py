@@ -44,6 +44,7 @@ class LefMacro:
     layout: db.Layout
     cell: db.Cell
     site: str | None
+    symmetry: frozenset[str] = frozenset()   # of X, Y and R90; none stated allows N alone
 
     @property
     def outline(self) -> db.Box:
@@ -126,11 +127,12 @@ def _lef_text(path: Path) -> str:
     return re.sub(r"#[^\n]*", "", text)
 
 
-# KLayout's LEF reader keeps neither the SITE definitions nor a MACRO's SITE, so
-# these two statements, and the MACRO names for a count, are taken by a scan.
+# KLayout's LEF reader keeps neither the SITE definitions nor a MACRO's SITE and
+# SYMMETRY, so these statements, and the MACRO names for a count, are taken by a scan.
 _SITE_DEFINITION = re.compile(r"^[ \t]*SITE[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 _MACRO = re.compile(r"^[ \t]*MACRO[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 _SITE_USE = re.compile(r"^[ \t]*SITE[ \t]+(\S+)[ \t]*;", re.M)
+_SYMMETRY = re.compile(r"^[ \t]*SYMMETRY\b([^;]*);", re.M)
 _SIZE = re.compile(r"\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
 _TECH_STATEMENT = re.compile(r"^[ \t]*(VERSION|UNITS|LAYER|SITE|VIA|MANUFACTURINGGRID)\b", re.M)
 
@@ -163,10 +165,15 @@ def _lef_options() -> db.LoadLayoutOptions:
     return options
 
 
-def read_lef(path: Path) -> tuple[db.Layout, dict[str, str | None], list[LefSite]]:
-    """KLayout's reading of one LEF file, each MACRO's SITE, and the SITEs it defines."""
+def _symmetry(body: str) -> frozenset[str]:
+    return frozenset(word for match in _SYMMETRY.findall(body) for word in match.split())
+
+
+def read_lef(path: Path) -> tuple[db.Layout, dict[str, tuple[str | None, frozenset[str]]], list[LefSite]]:
+    """KLayout's reading of one LEF file, each MACRO's SITE and SYMMETRY, and the SITEs it defines."""
     text = _lef_text(path)
-    macros = {m.group(1): (_SITE_USE.findall(m.group(2)) or [None])[0] for m in _MACRO.finditer(text)}
+    macros = {m.group(1): ((_SITE_USE.findall(m.group(2)) or [None])[0], _symmetry(m.group(2)))
+              for m in _MACRO.finditer(text)}
     sites = _scan_sites(text, path)
     if not macros and not sites:
         raise LibraryError(f"{path}: not a LEF file (no MACRO or SITE read)")
@@ -238,11 +245,11 @@ def read_library(root: Path | str, *, check: str, profile: str | None = None) ->
         layout, found, defined = read_lef(path)
         lef_layouts.append((path, layout))
         sites += defined
-        for name, site in found.items():
+        for name, (site, symmetry) in found.items():
             if name in macros:
                 raise LibraryError(f"MACRO {name} is in both {macros[name].path} and {path}")
             macro_sites[name] = site
-            macros[name] = LefMacro(name, path, layout, layout.cell(name), site)
+            macros[name] = LefMacro(name, path, layout, layout.cell(name), site, symmetry)
     for path in views["techlef"]:
         sites += read_techlef(path)
 

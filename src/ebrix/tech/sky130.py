@@ -260,6 +260,8 @@ class Profile:
     li1: tuple[int, int] = LAYERS["li1"]
     li1_pin: tuple[int, int] = LAYERS["li1.pin"]
     li1_label: tuple[int, int] = LAYERS["li1.label"]
+    # the power rails on each row boundary: layer and height, centred on the boundary
+    rails: tuple[tuple[str, float], ...] = (("li1", SC7T.li_rail_width), ("met1", SC7T.rail_width))
 
     @property
     def row(self) -> Site:
@@ -289,5 +291,6 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         boundary=(236, 0),
         li1_x_pitch=0.46,
         li1_x_offset=0.23,
+        rails=(("li1", 0.17), ("met1", 0.48)),
     ),
 )}
