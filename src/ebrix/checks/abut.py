@@ -220,7 +220,10 @@ def build_seats(library: Library, dbu: float, row_height: int) -> tuple[list[Sea
             half = round(height / dbu) // 2
             band = db.Region()
             for j in range(rows + 1):
-                band.insert(db.Box(-10**7, j * row_height - half, 10**7, j * row_height + half))
+                line = db.Region(db.Box(-10**7, j * row_height - half, 10**7, j * row_height + half))
+                band += line
+                # the shapes on this row line's rail and those joined to it
+                regions[f"{layer}.line{j}"] = regions[layer].interacting(line)
             regions[f"{layer}.rail"] = regions[layer]
             regions[layer] = regions[layer] - band
         regions["difftap"] = regions["diff"] + regions["tap"]
@@ -344,6 +347,8 @@ class Abut:
         self._rail_cores: dict = {}
         self._depths: dict = {}
         self._span_hits: dict = {}
+        self._mirrors: dict = {}
+        self._mirrored_lines: dict = {}
 
     def _units(self, value_um: float, what: str) -> int:
         count = value_um / self.dbu
@@ -691,15 +696,42 @@ class Abut:
                     box = polygon.bbox()
                     out.append(("overlap", job, 0, (box.center().x, box.center().y)))
                 continue
+            rails = self.rail_lines(fa, fb, shift, job.a[0]) if job.mode == "same" else []
             for polygon in a.interacting(b).each():
-                touch = (b.interacting(db.Region(polygon)) & db.Region(polygon.bbox().enlarged(1, 1))).bbox()
+                piece = db.Region(polygon)
+                others = b.interacting(piece)
+                if any(not piece.interacting(line_a).is_empty() and others.not_interacting(line_b).is_empty()
+                       for line_a, line_b in rails):
+                    continue
+                touch = (others & db.Region(polygon.bbox().enlarged(1, 1))).bbox()
                 box = touch if not touch.empty() else polygon.bbox()
                 out.append(("touch", job, 0, (box.center().x, box.center().y)))
             for pair in a.separation_check(b, s).each():
-                if self._on_border(pair.first, window) or self._on_border(pair.second, window):
+                # shapes that touch are met above, each pair of them once
+                if not pair.distance() or self._on_border(pair.first, window) or self._on_border(pair.second, window):
                     continue
                 centre = pair.bbox().center()
                 out.append(("spacing", job, pair.distance(), (centre.x, centre.y)))
+        return out
+
+    def rail_lines(self, fa: Face, fb: Face, shift: int, layer: str) -> list[tuple[db.Region, db.Region]]:
+        """For a rail layer, each rail line the two cells share: the shapes of each cell joined to it.
+
+        Two cells' shapes that touch are one shape where both are joined to the same rail line,
+        as rails and the straps off them are; elsewhere the touch is a short."""
+        if layer not in self.rail_height:
+            return []
+        half = self.rail_height[layer] // 2
+        out = []
+        for j in range(fa.seat.rows + 1):
+            band_a = db.Region(db.Box(-10**7, j * self.row_height - half, 10**7, j * self.row_height + half))
+            band_a = band_a.transformed(self.seam_trans(fa, "A"))
+            for k in range(fb.seat.rows + 1):
+                band_b = db.Region(db.Box(-10**7, k * self.row_height - half, 10**7, k * self.row_height + half))
+                band_b = band_b.transformed(self.seam_trans(fb, "B", shift))
+                if not (band_a & band_b).is_empty():
+                    out.append((self.seam_region(fa, f"{layer}.line{j}", "A"),
+                                self.seam_region(fb, f"{layer}.line{k}", "B", shift)))
         return out
 
     def judge_span(self, layer: str, fa: Face, fb: Face, shift: int, lo: int, hi: int) -> list[tuple]:
@@ -773,6 +805,18 @@ class Abut:
                     if tag == "A":
                         self.add_internal(face, "A", 0, layer, rule, value, (at * self.g, v),
                                           "gap" if rule == sname else "width")
+
+    def rail_internal(self, face: Face) -> None:
+        """A rail that does not run the whole top or bottom side: the cell's own fault."""
+        if face.side not in ("top", "bottom"):
+            return
+        for layer in self.rail_height:
+            core, gaps = self.rail_core(face, layer)
+            if gaps.any():
+                key = (face.seat.index, layer, "rail", face.side)
+                first = int(np.nonzero(gaps)[0][0]) * self.g
+                at = self.cell_point(face, "A", 0, first, 0)
+                self.internal.setdefault(key, [int(gaps.sum()) * self.g, at, face.seat.name])
 
     def event_depth(self, layer: str, before: int, after: int) -> int:
         """How near the line the shapes that change between two steps come."""
@@ -1058,46 +1102,63 @@ class Abut:
         if mine != core_b:
             return (f"spans y {_spans([mine] if mine else [], self.dbu, base)} below and"
                     f" {_spans([core_b] if core_b else [], self.dbu, base)} above", (lo * g, 0))
-        both = np.nonzero(gaps_a[lo:hi] & gaps_b[lo - shift:hi - shift])[0]
-        if len(both):
-            return f"open in both cells over {len(both) * g * self.dbu:.3f} um", ((lo + int(both[0])) * g, 0)
         return None
 
+    def mirrored(self, layer: str, codes: np.ndarray) -> np.ndarray:
+        """The codes of the shapes as the other cell sees them: n taken the other way across the line."""
+        intern = self.line_codes[layer]
+        table = self._mirrors.setdefault(layer, {})
+        out = np.empty_like(codes)
+        for code in np.unique(codes).tolist():
+            if code not in table:
+                table[code] = intern(tuple(sorted((-b, -a) for a, b in intern.items[code])))
+            out[codes == code] = table[code]
+        return out
+
     def judge_lines(self, context) -> None:
+        """Shapes that cross the seam line: where those of the two cells are not one and the same, KLayout."""
         number, family, faces_a, faces_b = context
         same = {job.a[0]: job for job in self.jobs if job.mode == "same"}
         vertical = family[0] == "vertical"
         for layer, _ in SAME:
-            def key(face):
+            def codes_of(face, role):
                 codes = face.line.get(layer)
                 if codes is None or not codes.any():
                     return None
-                pattern = _periodic(codes, self.site_steps) if vertical else None
-                return ("pattern", pattern.tobytes()) if pattern is not None else ("sig", face.line_sig[layer])
-            groups_a, groups_b = self._groups(faces_a, key), self._groups(faces_b, key)
+                if role == "A":
+                    key = (face.id, layer)
+                    if key not in self._mirrored_lines:
+                        self._mirrored_lines[key] = self.mirrored(layer, codes)
+                    return self._mirrored_lines[key]
+                return codes
+
+            def key(role):
+                def of(face):
+                    codes = codes_of(face, role)
+                    if codes is None:
+                        return None
+                    pattern = _periodic(codes, self.site_steps) if vertical else None
+                    return ("pattern", pattern.tobytes()) if pattern is not None else ("sig", face.id)
+                return of
+            groups_a, groups_b = self._groups(faces_a, key("A")), self._groups(faces_b, key("B"))
             for key_a, group_a in groups_a.items():
                 for key_b, group_b in groups_b.items():
                     if key_a == key_b and key_a[0] == "pattern":
                         continue
-                    if key_a[0] == key_b[0] == "sig":
-                        members, shared = [(group_a[0], group_b[0])], True
-                    else:
-                        members, shared = [(fa, fb) for fa in group_a for fb in group_b], False
-                    for fa0, fb0 in members:
-                        ca, cb = fa0.line[layer], fb0.line[layer]
-                        for shift in self.shifts(family, fa0, fb0):
-                            lo, hi = max(0, shift), min(fa0.steps, shift + fb0.steps)
-                            if hi <= lo:
-                                continue
-                            differ = np.nonzero(ca[lo:hi] != cb[lo - shift:hi - shift])[0]
-                            if not len(differ):
-                                continue
-                            self.stats.candidates += 1
-                            items = [(same[layer], lo + int(differ[0]), lo + int(differ[-1]))]
-                            for tag, job, value, point in self.judge(fa0, fb0, shift * self.g, items):
-                                for fa in (group_a if shared else [fa0]):
-                                    for fb in (group_b if shared else [fb0]):
-                                        self.add_job(context, fa, fb, shift, tag, job, value, point)
+                    for fa in group_a:
+                        for fb in group_b:
+                            ca, cb = codes_of(fa, "A"), codes_of(fb, "B")
+                            for shift in self.shifts(family, fa, fb):
+                                lo, hi = max(0, shift), min(fa.steps, shift + fb.steps)
+                                if hi <= lo:
+                                    continue
+                                differ = np.nonzero(ca[lo:hi] != cb[lo - shift:hi - shift])[0]
+                                if not len(differ):
+                                    continue
+                                self.stats.candidates += 1
+                                items = [(same[layer], lo + int(differ[0]), lo + int(differ[-1]))]
+                                for tag, job, value, point in self.judge(fa, fb, shift * self.g, items):
+                                    self.add_job(context, fa, fb, shift, tag, job, value, point)
 
     # findings
 
@@ -1139,13 +1200,15 @@ class Abut:
             else:
                 at = (t * dbu, ((ra + fa.seat.rows) * self.row_height + v) * dbu)
             message = self.message(what, rule, value, roles)
-            if count > 1:
-                message += f" ({count} places)"
             rows = f"{_rows(ra, fa.seat.rows)}|{_rows(rb, fb.seat.rows)}"
             offset = shift * g // self.site if side == "vertical" else None
             out.append(SeamFinding(CHECK, f"{fa.seat.name}|{fb.seat.name}", kind, message, at=at,
                                    orientations=f"{oa}|{ob}", rows=rows, offset=offset))
         for (_, layer, rule, what), (value, at, name) in self.internal.items():
+            if rule == "rail":
+                out.append(SeamFinding(CHECK, name, "cell-internal", f"no {layer} rail over {um(value * dbu)} um of its"
+                                       f" {what} side, where the rows' rail runs", at=at))
+                continue
             limit = um(RULES[rule].value)
             out.append(SeamFinding(CHECK, name, "cell-internal",
                                    f"{layer} {what} of {um(value * dbu)} um under {rule} ({limit} um) in the cell"
@@ -1183,6 +1246,7 @@ class Abut:
         for face in self.faces.values():
             if not face.reverse:
                 self.span_internal(face)
+                self.rail_internal(face)
         for number, family in enumerate(self.families(seats)):
             kind, rail, lower, upper, ra, rb = family
             self.progress(f"abut: {kind} {rail or ''} rows {ra} and {rb}: {len(lower)} by {len(upper)} placements")
