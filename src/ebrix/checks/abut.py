@@ -104,6 +104,7 @@ class Face:
     profiles: dict[tuple[str, str], tuple[int, np.ndarray]] = field(default_factory=dict)
     span: dict[str, np.ndarray] = field(default_factory=dict)
     span_sig: dict[str, int] = field(default_factory=dict)
+    span_key: dict[str, tuple] = field(default_factory=dict)
     line: dict[str, np.ndarray] = field(default_factory=dict)
     line_sig: dict[str, int] = field(default_factory=dict)
     rail: dict[str, tuple] = field(default_factory=dict)
@@ -491,6 +492,8 @@ class Abut:
     def _signatures(self, face: Face) -> None:
         for layer, codes in face.span.items():
             face.span_sig[layer] = self.sigs(("span", layer, codes.tobytes()))
+            uniform = not len(codes) or bool((codes == codes[0]).all())
+            face.span_key[layer] = ("code", int(codes[0]) if len(codes) else 0) if uniform else ("sig", face.span_sig[layer])
         for layer, codes in face.line.items():
             face.line_sig[layer] = self.sigs(("line", layer, codes.tobytes()))
         for layer, (kind, data) in face.rail.items():
@@ -970,8 +973,7 @@ class Abut:
         number, family, faces_a, faces_b = context
         for layer, wname, sname, kind in SPAN:
             def key(face):
-                codes = face.span[layer]
-                return ("code", int(codes[0])) if (codes == codes[0]).all() else ("sig", face.span_sig[layer])
+                return face.span_key[layer]
             groups_a, groups_b = self._groups(faces_a, key), self._groups(faces_b, key)
             for key_a, group_a in groups_a.items():
                 for key_b, group_b in groups_b.items():

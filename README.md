@@ -10,7 +10,7 @@ answered in doc/design_review.rst.
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
-                  # draws ebrix_sc7t and runs `ebrix grid lib/` on it
+                  # draws ebrix_sc7t and runs `ebrix grid lib/` and `ebrix abut lib/ --rows 3` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
                   # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
@@ -77,7 +77,38 @@ GDS is drawn into lib/gds by `make` and never committed.
 `ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
 whole sites and rows, and each li1 pin's vertical bar to an li1 track of
 tracks.toml. It prints one line per finding and exits 0 with none, 1 with any and
-2 on bad input. The other QA commands of the plan are not built yet.
+2 on bad input.
+
+`ebrix abut LIB --rows N` places every ordered pair of a library's cells side by
+side, each in N and, where its LEF SYMMETRY holds Y, in FN. With `--rows 2` it
+also places every cell above every other across the VPWR rail, the upper row
+flipped (FS, and S where the SYMMETRY holds X and Y), at every site offset where
+the two overlap; with `--rows 3` it does the same across the VGND rail. A cell two
+rows high takes both rows. A cell is placed by its LEF SIZE, or by its GDS outline
+where it has no LEF. Each finding line names the pair as LEFT|RIGHT or
+LOWER|UPPER, their orientations, the rows each takes, the upper cell's offset in
+sites, the finding and the kit rule, and gives the place in um from the left or
+lower cell's left side and the bottom of row 0:
+
+| finding | meaning |
+| --- | --- |
+| rail-break | the two cells' li1 or met1 rails do not meet at the same height |
+| nwell-break | the two cells' nwell, merged, has a gap under nwell.2a or a width under nwell.1 where they meet |
+| implant-break | the same for nsdm, psdm, hvtp and npc (nsd.1, nsd.2, psd.1, psd.2, hvtp.1, hvtp.2, npc.1, npc.2), or one cell's nsdm or psdm over the other's diffusion or tap of the other type |
+| spacing | a shape of one cell nearer a shape of the other than the kit's rule: diff and tap (diff/tap.3), poly, licon, li1, mcon, met1 to met5, via to via4, poly to diff and to tap (poly.4, poly.5), poly licon to diffusion (licon.14, licon.9+psdm.5a), N diffusion and P tap to nwell (diff/tap.9, diff/tap.11) |
+| cell-internal | a fault of one cell alone, met while judging its seams; reported once, never at a seam |
+
+Enclosures, areas and wide-metal spacing are not judged, since a neighbour cannot
+break them, nor cells that meet only at a corner. The check keeps, for each cell,
+side and layer, the least distance of any shape from the side at each 0.005 um
+step along it, the least within the rule either way along the side, so that
+corners offset along a seam are caught. numpy finds the pairs and offsets where
+two such distances add up to less than a rule, and KLayout judges only those.
+Wells, implants and rails are judged by their cross-sections at each step. stderr
+gives the counts of pairs, seams and offsets judged and of candidates and windows
+KLayout judged. On sky130_fd_sc_hd, 198,025 ordered pairs with 37.6 million
+placements across the rails, `--rows 3` takes about 20 s and 0.7 GB on two cores.
+The other QA commands of the plan are not built yet.
 
 ## Layout
 
