@@ -171,6 +171,17 @@ def test_kit_two_row_case(tmp_path, capsys, inset, found):
                for line in out if f"{TWO_ROWS}|{NO_OUTLINE}" in line)
 
 
+# the least distance of a seam is reported whichever of two shapes is drawn first
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_spacing_in_either_order(tmp_path, capsys, order):
+    near = [("li1", (1.38 - 0.02 - 0.17, 0.60, 1.38 - 0.02, 0.80)), ("li1", (1.38 - 0.05 - 0.17, 1.20, 1.38 - 0.05, 1.40))]
+    far = [("li1", (0.085, 0.50, 0.255, 1.50))]
+    write(tmp_path / "lib", [("a_3", 3, "", [near[i] for i in order]), ("b_3", 3, "", far)])
+    code, out, _ = run_abut(capsys, tmp_path / "lib", "--rows", "1")
+    assert seams(out) == [("a_3|b_3", "N|N", "0|0", None, "spacing")]
+    assert "li1 of the left cell is 0.105 um from li1 of the right cell" in out[0]
+
+
 def test_symmetry_limits_the_orientations(tmp_path, capsys):
     case("abut_diagonal.py", tmp_path / "lib", "--across", 0.100, "--along", 0.050)
     library = read_library(tmp_path / "lib", check="abut")
