@@ -353,3 +353,36 @@ def test_profile_filter_misses_nothing_on_random_cells(tmp_path, seed):
     expected = brute_force(library, 3)
     assert expected
     assert spacing_findings(found) == expected
+
+
+def brute_force_spans(library, rows: int) -> set[tuple]:
+    """KLayout's judgement of the merged wells and implants over each placement's whole common length."""
+    check = abut.Abut(library, rows)
+    seats, _ = abut.build_seats(library, check.dbu, check.row_height)
+    check.build_faces(seats)
+    found = set()
+    for family in check.families(seats):
+        faces_a, faces_b = check.family_faces(family)
+        for fa, oa in faces_a.values():
+            for fb, ob in faces_b.values():
+                for shift in check.shifts(family, fa, fb):
+                    lo, hi = max(0, shift) * check.g, min(fa.steps, shift + fb.steps) * check.g
+                    offset = shift * check.g // check.site if family[0] == "vertical" else None
+                    for layer, *_ in abut.SPAN:
+                        for tag, rule, _, _ in check.judge_span(layer, fa, fb, shift * check.g, lo, hi):
+                            if tag == "new":
+                                found.add((f"{fa.seat.name}|{fb.seat.name}", f"{oa}|{ob}", offset, rule))
+    return found
+
+
+# the spans of wells and implants, step by step and by their changes, against KLayout on the merged layers
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_span_judgement_misses_nothing_on_random_cells(tmp_path, seed):
+    library = read_library(random_library(tmp_path / "lib", seed), check="abut")
+    found, _ = abut.run(library, 3)
+    rules = {name for _, width, space, _ in abut.SPAN for name in (width, space)}
+    ours = {(f.cell, f.orientations, f.offset, f.message.split("under ")[1].split(" ")[0]) for f in found
+            if f.rule in ("nwell-break", "implant-break") and "under " in f.message}
+    expected = brute_force_spans(library, 3)
+    assert expected
+    assert {item for item in ours if item[3] in rules} == expected
