@@ -71,12 +71,13 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - Each case script takes the path of a built file and damages it in
        place. Its fault entry runs it on the copy's own file by a relative
        path, and runs ``ebrix`` from the copy's own src/ with one entry per
-       command. cell_wider and pin_off_track guard ``ebrix grid``. The cases of
-       wells, abut, lefgds and clockload come with those commands.
-     - signoff's faults check catches cell_wider and pin_off_track.
-       tests/test_grid.py runs both scripts on tmp_path copies, with a case
-       with no slack that must pass. Pending rows ``brief:fault:*`` for the
-       other entries.
+       command. cell_wider and pin_off_track guard ``ebrix grid``, nwell_notch
+       guards ``ebrix abut``. The cases of wells, lefgds and clockload come
+       with those commands.
+     - signoff's faults check catches cell_wider, pin_off_track and
+       nwell_notch_abut. tests/test_grid.py and tests/test_abut.py run the
+       scripts on tmp_path copies, with cases with no slack that must pass.
+       Pending rows ``brief:fault:*`` for the other entries.
    * - DR6
      - A 0.30 x 0.40 um nwell notch at a cell edge and a 0.005 um pin shift
        both pass the checks as first stated.
@@ -96,12 +97,16 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - The library reader finds the profile from the LEF SITE, pairs MACROs
        with GDS top cells by name (an unpaired one is a finding), reports a
        cell with no outline as ``no-boundary`` and takes its LEF SIZE, and
-       holds a cell's height to a whole number of rows. The corner choice
-       comes with ``ebrix clockload``.
+       holds a cell's height to a whole number of rows. ``ebrix abut`` places
+       a cell by its LEF SIZE, so that the 5.44 um cells, whose outline on
+       236/0 covers one row, take both rows. The corner choice comes with
+       ``ebrix clockload``.
      - tests/test_library.py and tests/test_grid.py on fixtures cut from the
        kit by a committed script (tap_1 with no outline, a 5.44 um lpflow
-       cell). ``make hd-report`` on the whole kit (doc/hd-findings.md).
-       Pending rows ``brief:case:kit_two_row_cell`` (abut) and
+       cell). tests/test_abut.py places the two-row cell with tap_1 in either
+       of its rows and across the VGND rail only, and finds an li1 bar planted
+       in its upper row 0.165 um from tap_1's li1, not one at 0.170 um.
+       ``make hd-report`` on the whole kit (doc/hd-findings.md). Pending row
        ``brief:case:kit_corner_1v40_1v60``.
    * - DR8
      - An nfet_01v8 of 0.36 um has no model in ngspice, and Magic extracts it as
@@ -136,10 +141,17 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        profiles, and skipping offsets misses two P diffusions 0.20 um apart at
        a four-site offset.
      - medium
-     - Not built yet. abut is to keep, per cell, side and layer, the least
-       distance to the edge per 0.005 um step, and check only candidate pairs.
-     - None yet. Pending rows ``brief:command:abut`` and
-       ``brief:case:abut_offset_4site``.
+     - ``ebrix abut`` keeps, per cell, side and layer, the least distance of
+       any shape from the side at each 0.005 um step. numpy finds the pairs
+       and offsets whose distances add up to less than a rule, KLayout judges
+       only those, and wells, implants and rails are judged by their
+       cross-sections. No pair, flip, row or offset is skipped.
+     - tests/test_abut.py with tests/cases/abut_offset.py: the diffusions are
+       found at the 4-site offset alone at 0.20 and 0.265 um apart, and pass
+       at 0.27 and 0.275 um. The same tests compare abut with KLayout on every
+       whole placement of random cells. ``taskset -c 0,1 ebrix abut --rows 3``
+       on sky130_fd_sc_hd: 21.9 s (median of three) and 0.68 GB, with 1,871
+       candidate placements judged by KLayout.
    * - DR11
      - The 2.38 um strip between the rows holds no li1-only channel at the
        smallest devices.
@@ -194,11 +206,12 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        0.112 um apart, under li.3's 0.17 um, yet no 0.005 um step holds both
        shapes, so a per-step sum never falls under the rule.
      - medium
-     - Not built yet. abut is to replace each step's distance on one side by
-       the least within plus or minus the rule's spacing along the edge before
-       summing.
-     - None yet. Pending row ``brief:case:abut_diagonal``, a pair just under
-       li.3 and one just over.
+     - ``ebrix abut`` replaces each step's distance on one side by the least
+       within the rule's spacing either way along the side before the sums.
+     - tests/test_abut.py with tests/cases/abut_diagonal.py: the li1 corners
+       side by side are found at 0.112 um, corners 0.135 um apart along the
+       seam at 0.168 um, and 0.140 um apart pass; met2 corners across the rail
+       likewise under met2.2.
    * - TR1
      - The characteriser forced a time step of a fiftieth of the input ramp
        over the whole window, so a seven-copy transient of a dfxtp_1-size
