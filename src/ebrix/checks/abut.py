@@ -1172,11 +1172,9 @@ class Abut:
         key = (number, fa.id, fb.id, shift, kind, rule, what)
         found = self.findings.get(key)
         if found is None:
-            self.findings[key] = [value, point, 1, context]
-        else:
-            found[2] += 1
-            if (value, point) < (found[0], found[1]):
-                found[0], found[1] = value, point
+            self.findings[key] = [value, point, context]
+        elif (value, point) < (found[0], found[1]):
+            found[0], found[1] = value, point
 
     def add_internal(self, face: Face, role: str, shift: int, layer: str, rule: str, value, point, what: str) -> None:
         key = (face.seat.index, layer, rule, what)
@@ -1190,7 +1188,7 @@ class Abut:
     def report(self) -> list[Finding]:
         out = []
         dbu, g = self.dbu, self.g
-        for (number, ia, ib, shift, kind, rule, what), (value, point, count, context) in self.findings.items():
+        for (number, ia, ib, shift, kind, rule, what), (value, point, context) in self.findings.items():
             _, family, faces_a, faces_b = context
             side, _, lower, upper, ra, rb = family
             (fa, oa), (fb, ob) = faces_a[ia], faces_b[ib]
@@ -1250,7 +1248,8 @@ class Abut:
                 self.rail_internal(face)
         for number, family in enumerate(self.families(seats)):
             kind, rail, lower, upper, ra, rb = family
-            self.progress(f"abut: {kind} {rail or ''} rows {ra} and {rb}: {len(lower)} by {len(upper)} placements")
+            seam = f"across {rail}" if rail else "side by side"
+            self.progress(f"abut: {seam}, rows from {ra} and {rb}: {len(lower)} by {len(upper)} cell orientations")
             self.judge_family(number, family)
         return findings + self.report()
 
