@@ -73,6 +73,7 @@ _RULES = [
     Rule("poly.1a", 0.15, "poly width"),
     Rule("poly.2", 0.21, "poly spacing"),
     Rule("poly.4", 0.075, "poly spacing to diffusion, a gate's own diffusion aside"),
+    Rule("poly.5", 0.055, "poly spacing to tap"),
     Rule("poly.7", 0.25, "diffusion extension past a gate"),
     Rule("poly.8", 0.13, "poly extension past a gate (endcap)"),
     Rule("licon.1", 0.17, "licon width (square)"),
@@ -97,6 +98,14 @@ _RULES = [
     Rule("met1.4", 0.03, "met1 enclosure of mcon"),
     Rule("met1.5", 0.06, "met1 enclosure of mcon, one direction"),
     Rule("met1.6", 0.083, "met1 area (um2)"),
+    Rule("via.2", 0.17, "via spacing"),
+    Rule("met2.2", 0.14, "met2 spacing"),
+    Rule("via2.2", 0.20, "via2 spacing"),
+    Rule("met3.2", 0.30, "met3 spacing"),
+    Rule("via3.2", 0.20, "via3 spacing"),
+    Rule("met4.2", 0.30, "met4 spacing"),
+    Rule("via4.2", 0.80, "via4 spacing"),
+    Rule("met5.2", 1.60, "met5 spacing"),
     Rule("nsd.10b", 0.07011, "N tap area (um2)"),
     Rule("psd.10b", 0.07011, "P tap area (um2)"),
     Rule("nsd.5a", 0.125, "nsdm enclosure of N diffusion"),
@@ -251,6 +260,8 @@ class Profile:
     li1: tuple[int, int] = LAYERS["li1"]
     li1_pin: tuple[int, int] = LAYERS["li1.pin"]
     li1_label: tuple[int, int] = LAYERS["li1.label"]
+    # the power rails on each row boundary: layer and height, centred on the boundary
+    rails: tuple[tuple[str, float], ...] = (("li1", SC7T.li_rail_width), ("met1", SC7T.rail_width))
 
     @property
     def row(self) -> Site:
@@ -280,5 +291,6 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         boundary=(236, 0),
         li1_x_pitch=0.46,
         li1_x_offset=0.23,
+        rails=(("li1", 0.17), ("met1", 0.48)),
     ),
 )}
