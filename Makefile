@@ -7,7 +7,7 @@ CONFIG := signoff/ebrix_sc7t.toml
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 
-.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty kit-compare block block-inputs flop-check
+.PHONY: all draw lef lyt test pytest signoff clean drive hd-report characterise liberty kit-compare block block-inputs flop-check abut-crosscheck
 
 all: draw
 
@@ -144,3 +144,12 @@ flop-check: draw
 	$(SIGNOFF) extract $(CONFIG) $(FLOP_CELL)
 	rm -rf build/flop_check
 	$(BIN)/python bench/flop_second_method.py --run build/flop_check | tee build/flop_check.txt
+
+# the kit's KLayout deck on every pair of ebrix_sc7t and a drawn sample of sky130_fd_sc_hd, tiled,
+# beside ebrix abut's findings; about five minutes on 2 cores, so not part of make test. Exit 1 (a seam
+# that one tool flags alone) leaves the table standing; exit 2 is a run that failed.
+abut-crosscheck: draw
+	mkdir -p build
+	status=0; $(BIN)/python bench/abut_crosscheck.py --library lib --library $(HD) --jobs $(NUM_CORES) \
+	  --run build/abut_crosscheck > build/abut_crosscheck.txt || status=$$?; \
+	cat build/abut_crosscheck.txt; test $$status -le 1

@@ -67,6 +67,7 @@ class Cells:
     row: float
     dbu: float
     cells: dict[str, CellView]
+    unpaired: list[str] = field(default_factory=list)
 
     def sites(self) -> dict[str, int]:
         return {name: view.sites for name, view in self.cells.items()}
@@ -109,8 +110,10 @@ def read_cells(root: Path) -> Cells:
     site, row = library.profile.row.width, library.profile.row.height
     macros: dict[Path, dict] = {}
     cells, dbus = {}, set()
+    unpaired = []
     for name, cell in sorted(library.cells.items()):
         if cell.gds is None or cell.lef is None:
+            unpaired.append(name)
             continue
         if cell.lef.path not in macros:
             macros[cell.lef.path] = macro_geometry(cell.lef.path.read_text(), cell.lef.path)
@@ -124,7 +127,7 @@ def read_cells(root: Path) -> Cells:
         raise CrossCheckError(f"{root}: no cell with both a GDS cell and a LEF MACRO")
     if len(dbus) != 1:
         raise CrossCheckError(f"{root}: GDS files with database units {sorted(dbus)}; one is needed")
-    return Cells(library.profile.name, Path(root), site, row, dbus.pop(), cells)
+    return Cells(library.profile.name, Path(root), site, row, dbus.pop(), cells, unpaired)
 
 
 @dataclass(frozen=True)
@@ -687,10 +690,15 @@ def deck_table(side: DeckSide, seed: int, offsets: int) -> list[str]:
     pairs = len({tuple(m.name for m in p.members) for p in side.placements if p.kind != "alone"})
     drawn = "" if side.whole else f" drawn with seed {seed} from {len(cells.cells) ** 2}"
     folder = side.tiling.gds.parent
+    used = {m.name for p in side.placements for m in p.members}
+    tall = sorted(n for n in used if cells.cells[n].rows > 1)
     lines = [f"## {cells.library}", "",
-             f"The sample is {'every one of the' if side.whole else ''} {pairs} ordered pairs{drawn} of "
+             f"The sample is {'every one of the ' if side.whole else ''}{pairs} ordered pairs{drawn} of "
              f"{len(cells.cells)} cells, at {'every site offset' if side.whole else f'{offsets} site offsets'} "
              f"across each rail. The tiled GDS is {side.tiling.gds} and the seam table {folder / 'seams.tsv'}.",
+             "", f"Left out: {', '.join(cells.unpaired) or 'no cell'} for want of a GDS cell or a LEF MACRO; "
+             f"{', '.join(tall) or 'no cell'} across a rail, as {'it takes' if len(tall) == 1 else 'they take'} "
+             f"more than one row.",
              "", "| placements | count | deck s | less start-up s | ms a placement |", "| --- | --- | --- | --- | --- |"]
     for kind in KINDS:
         count = counts.get(kind, 0)
@@ -770,7 +778,7 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--klayout", default="klayout")
     parser.add_argument("--no-abut", action="store_true", help="the deck's side only, which is no comparison")
     args = parser.parse_args(argv)
-    disagreements = 0
+    disagreements, failed = 0, []
     try:
         deck = kit_deck()
         program = shutil.which(args.klayout)
@@ -787,15 +795,21 @@ def main(argv: list[str]) -> int:
             print("\n".join(deck_table(side, args.seed, args.offsets)) + "\n", flush=True)
             if args.no_abut:
                 continue
-            records, seconds = run_abut(root)
+            # a library that abut cannot run on is listed, and the deck's side of the next still runs
+            try:
+                records, seconds = run_abut(root)
+            except CrossCheckError as exc:
+                print(f"abut was not compared: {exc}\n", flush=True)
+                failed.append(cells.library)
+                continue
             lines, count = abut_table(side, records, seconds)
             print("\n".join(lines) + "\n", flush=True)
             disagreements += count
     except CrossCheckError as exc:
         print(f"abut cross-check: {exc}", file=sys.stderr)
         return 2
-    if args.no_abut:
-        print("abut cross-check: the deck's side only; abut was not compared")
+    if args.no_abut or failed:
+        print(f"abut cross-check: abut was not compared on {'any library' if args.no_abut else ' '.join(failed)}")
         return 2
     print(f"abut cross-check: {disagreements} seams flagged by one tool only")
     return 1 if disagreements else 0
