@@ -110,6 +110,45 @@ def test_a_marker_between_placements_raises(row_tiling):
         check.assign(tiling, {"made_row": [gap], "made_alone": []})
 
 
+def test_placements_lie_at_least_the_gap_apart_and_each_is_found_in_its_slot(tmp_path):
+    cells = made_cells({"a": 3, "b": 2, "c": 1})
+    placements, _ = check.sample(cells, 16, 9, 2)
+    tiling = check.tile(cells, placements, tmp_path / "made.gds")
+    for top, group in tiling.tops.items():
+        boxes = []
+        for p in group:
+            e = tiling.extents[id(p)]
+            boxes.append((e[0] + p.origin[0], e[1] + p.origin[1], e[2] + p.origin[0], e[3] + p.origin[1]))
+            assert tiling.find(top, (boxes[-1][0] + boxes[-1][2]) / 2, (boxes[-1][1] + boxes[-1][3]) / 2) is p
+        for i, first in enumerate(boxes):
+            for second in boxes[i + 1:]:
+                gap = max(second[0] - first[2], first[0] - second[2], second[1] - first[3], first[1] - second[3])
+                assert gap >= check.GAP_UM - 1e-9
+
+
+@pytest.mark.parametrize("kind, oa, ob, offset", [
+    ("row", "N", "FN", None), ("row", "FN", "N", None),
+    ("stack", "N", "S", -1), ("stack", "FS", "FN", 2),
+])
+def test_each_cell_is_drawn_where_its_orientation_puts_it(tmp_path, kind, oa, ob, offset):
+    cells = made_cells({"a": 3, "b": 2})
+    placement = check.pair(kind, cells.cells["a"], oa, cells.cells["b"], ob, offset, SITE)
+    check.tile(cells, [placement], tmp_path / "made.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "made.gds"))
+    top = layout.cell(f"made_{kind}")
+    found = sorted(tuple(round(v, 3) for v in (b.left, b.bottom, b.right, b.top))
+                   for b in (p.to_dtype(layout.dbu).bbox() for p in db.Region(top.begin_shapes_rec(layout.layer(68, 20)))))
+    expected = []
+    for m in placement.members:
+        # the square at 0.2..0.4 by 1.0..1.2 of the upright cell, mirrored with it
+        x0, x1 = (0.2, 0.4) if m.orientation in ("N", "FS") else (m.width - 0.4, m.width - 0.2)
+        y0, y1 = (1.0, 1.2) if m.orientation in ("N", "FN") else (m.height - 1.2, m.height - 1.0)
+        ox, oy = placement.origin[0] + m.x, placement.origin[1] + m.y
+        expected.append(tuple(round(v, 3) for v in (ox + x0, oy + y0, ox + x1, oy + y1)))
+    assert found == sorted(expected)
+
+
 def test_the_seam_across_a_rail_spans_both_cells():
     cells = made_cells({"a": 3, "b": 2})
     placement = check.pair("stack", cells.cells["a"], "N", cells.cells["b"], "FS", -1, SITE)
