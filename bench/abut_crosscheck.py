@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter, defaultdict
 from concurrent.futures import ThreadPoolExecutor
@@ -359,12 +360,23 @@ def kit_deck() -> Path:
     return deck
 
 
+def timed(command: list[str], out, err) -> tuple[int, float, float]:
+    """A command's exit status, wall time and CPU time (user and system, its waited children too); the
+    CPU time holds when other work shares the cores."""
+    start = time.monotonic()
+    process = subprocess.Popen(command, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, time.monotonic() - start, usage.ru_utime + usage.ru_stime
+
+
 @dataclass(frozen=True)
 class DeckRun:
     top: str
     report: Path
     log: Path
     seconds: float
+    cpu: float
 
 
 def run_deck(deck: Path, klayout: str, gds: Path, top: str, folder: Path) -> DeckRun:
@@ -376,20 +388,18 @@ def run_deck(deck: Path, klayout: str, gds: Path, top: str, folder: Path) -> Dec
     report.unlink(missing_ok=True)
     command = [program, "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
                "-rd", f"report={report}"] + [a for s in DECK_SWITCHES for a in ("-rd", s)]
-    start = time.monotonic()
     with log.open("w") as out:
-        done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    if done.returncode != 0:
+        status, seconds, cpu = timed(command, out, subprocess.STDOUT)
+    if status != 0:
         tail = log.read_text(errors="replace").strip().splitlines()[-3:]
-        raise CrossCheckError(f"the kit's deck on {top} exited {done.returncode}: {' / '.join(tail)} (log {log})")
+        raise CrossCheckError(f"the kit's deck on {top} exited {status}: {' / '.join(tail)} (log {log})")
     # klayout exits 0 when the deck fails to save its report, so its log is read as well
     errors = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("ERROR")]
     if errors:
         raise CrossCheckError(f"the kit's deck on {top}: {errors[0]} (log {log})")
     if not report.is_file():
         raise CrossCheckError(f"the kit's deck on {top} wrote no report {report} (log {log})")
-    return DeckRun(top, report, log, seconds)
+    return DeckRun(top, report, log, seconds, cpu)
 
 
 @dataclass(frozen=True)
@@ -591,21 +601,23 @@ def read_abut(lines: list[str], where: str) -> list[AbutRecord]:
     return out
 
 
-def run_abut(root: Path, ebrix: list[str] | None = None) -> tuple[list[AbutRecord], float]:
+def run_abut(root: Path, ebrix: list[str] | None = None) -> tuple[list[AbutRecord], float, float]:
     """`ebrix abut LIB --rows 3 --json`: exit 0 or 1 with its records, anything else raises."""
     command = (ebrix or [sys.executable, "-m", "ebrix"]) + ["abut", str(root), "--rows", "3", "--json"]
-    start = time.monotonic()
-    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    if done.returncode not in (0, 1):
-        tail = " / ".join(done.stderr.strip().splitlines()[-3:])
-        raise CrossCheckError(f"ebrix abut on {root} exited {done.returncode}: {tail}")
-    records = read_abut(done.stdout.splitlines(), f"ebrix abut {root}")
-    if done.returncode == 1 and not records:
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        status, seconds, cpu = timed(command, out, err)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    if status not in (0, 1):
+        tail = " / ".join(stderr.strip().splitlines()[-3:])
+        raise CrossCheckError(f"ebrix abut on {root} exited {status}: {tail}")
+    records = read_abut(stdout.splitlines(), f"ebrix abut {root}")
+    if status == 1 and not records:
         raise CrossCheckError(f"ebrix abut on {root} exited 1 with no record")
-    if done.returncode == 0 and records:
+    if status == 0 and records:
         raise CrossCheckError(f"ebrix abut on {root} exited 0 with {len(records)} records")
-    return records, seconds
+    return records, seconds, cpu
 
 
 @dataclass
@@ -658,6 +670,7 @@ class DeckSide:
     whole: bool
     tiling: Tiling
     seconds: dict[str, float]
+    cpu: dict[str, float]
     assigned: Assigned
     sampled: set[tuple]
     flagged: dict[tuple, set]
@@ -678,7 +691,8 @@ def deck_side(cells: Cells, placements: list[Placement], whole: bool, run: Path,
     sites = cells.sites()
     sampled = {placement_key(p, sites) for p in placements if p.kind in ("row", "stack")}
     seconds = {r.top.rsplit("_", 1)[1]: r.seconds for r in runs}
-    return DeckSide(cells, placements, whole, tiling, seconds, assigned, sampled, deck_seams(assigned, sites))
+    cpu = {r.top.rsplit("_", 1)[1]: r.cpu for r in runs}
+    return DeckSide(cells, placements, whole, tiling, seconds, cpu, assigned, sampled, deck_seams(assigned, sites))
 
 
 NAMES = {"row": "side by side", "stack": "across a rail", "alone": "cells alone", "empty": "none (start-up)"}
@@ -699,12 +713,14 @@ def deck_table(side: DeckSide, seed: int, offsets: int) -> list[str]:
              "", f"Left out: {', '.join(cells.unpaired) or 'no cell'} for want of a GDS cell or a LEF MACRO; "
              f"{', '.join(tall) or 'no cell'} across a rail, as {'it takes' if len(tall) == 1 else 'they take'} "
              f"more than one row.",
-             "", "| placements | count | deck s | less start-up s | ms a placement |", "| --- | --- | --- | --- | --- |"]
+             "", "| placements | count | deck s | deck CPU s | CPU less start-up s | CPU ms a placement |",
+             "| --- | --- | --- | --- | --- | --- |"]
     for kind in KINDS:
         count = counts.get(kind, 0)
-        net = side.seconds[kind] - side.seconds["empty"]
+        net = side.cpu[kind] - side.cpu["empty"]
         each = f"{1000 * net / count:.1f}" if count else "-"
-        lines.append(f"| {NAMES[kind]} | {count} | {side.seconds[kind]:.2f} | {net:.2f} | {each} |")
+        lines.append(f"| {NAMES[kind]} | {count} | {side.seconds[kind]:.2f} | {side.cpu[kind]:.2f} | {net:.2f} "
+                     f"| {each} |")
     at_seams = Counter(m.rule for found in assigned.seam.values() for m in found)
     seams = Counter(r for found in assigned.seam.values() for r in {m.rule for m in found})
     own = Counter(m.rule for found in assigned.own_at_seam.values() for m in found)
@@ -734,15 +750,15 @@ def deck_table(side: DeckSide, seed: int, offsets: int) -> list[str]:
     return lines
 
 
-def abut_table(side: DeckSide, records: list[AbutRecord], seconds: float) -> tuple[list[str], int]:
+def abut_table(side: DeckSide, records: list[AbutRecord], seconds: float, cpu: float) -> tuple[list[str], int]:
     """Seams both tools flag, seams one flags, with the rule names; and the count that one tool flags."""
     sites = side.cells.sites()
     result = compare(side.sampled, side.flagged, abut_seams(records, sites))
     placed = sum(1 for p in side.placements if p.kind in ("row", "stack"))
-    deck_net = sum(side.seconds[k] - side.seconds["empty"] for k in ("row", "stack"))
-    lines = [f"abut took {seconds:.2f} s over the whole library (`ebrix abut {side.cells.root} --rows 3 --json`, "
-             f"{len(records)} records, {result.outside} flagged seams outside the sample); the deck took "
-             f"{deck_net:.2f} s past its start-up over the {placed} placed pairs.", "",
+    deck_net = sum(side.cpu[k] - side.cpu["empty"] for k in ("row", "stack"))
+    lines = [f"abut took {seconds:.2f} s ({cpu:.2f} s CPU) over the whole library (`ebrix abut {side.cells.root} "
+             f"--rows 3 --json`, {len(records)} records, {result.outside} flagged seams outside the sample); the deck "
+             f"took {deck_net:.2f} s CPU past its start-up over the {placed} placed pairs.", "",
              "| seams | count |", "| --- | --- |",
              f"| both flag | {len(result.both)} |", f"| only the deck flags | {len(result.only_deck)} |",
              f"| only abut flags | {len(result.only_abut)} |", f"| neither flags | {result.neither} |"]
@@ -797,12 +813,12 @@ def main(argv: list[str]) -> int:
                 continue
             # a library that abut cannot run on is listed, and the deck's side of the next still runs
             try:
-                records, seconds = run_abut(root)
+                records, seconds, cpu = run_abut(root)
             except CrossCheckError as exc:
                 print(f"abut was not compared: {exc}\n", flush=True)
                 failed.append(cells.library)
                 continue
-            lines, count = abut_table(side, records, seconds)
+            lines, count = abut_table(side, records, seconds, cpu)
             print("\n".join(lines) + "\n", flush=True)
             disagreements += count
     except CrossCheckError as exc:

@@ -235,6 +235,13 @@ def test_a_deck_run_that_fails_or_writes_no_report_raises(tmp_path, body, match)
         check.run_deck(tmp_path / "deck.drc", fake_program(tmp_path, body), tmp_path / "x.gds", "TOP", tmp_path)
 
 
+def test_a_run_is_timed_by_wall_clock_and_cpu_and_keeps_its_exit_status(tmp_path):
+    burn = "import sys, time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nsys.exit(3)"
+    status, wall, cpu = check.timed([sys.executable, "-c", burn], subprocess.DEVNULL, subprocess.DEVNULL)
+    assert status == 3
+    assert 0.3 <= cpu <= wall + 0.05
+
+
 def test_a_deck_run_without_klayout_raises(tmp_path):
     with pytest.raises(check.CrossCheckError, match="no nokit_klayout on PATH"):
         check.run_deck(tmp_path / "deck.drc", "nokit_klayout", tmp_path / "x.gds", "TOP", tmp_path)
@@ -461,7 +468,7 @@ def test_the_planted_seam_fault_is_compared_with_abut(planted):
     if importlib.util.find_spec("ebrix.checks.abut") is None:
         pytest.skip("ebrix abut is not on this branch yet")
     folder, cells, side = planted
-    records, _ = check.run_abut(folder / "lib")
+    records, _, _ = check.run_abut(folder / "lib")
     result = check.compare(side.sampled, side.flagged, check.abut_seams(records, cells.sites()))
     seam = check.seam_key("row", (INV, INV), ("N", "FN"), None, cells.sites())
     assert seam in result.both
