@@ -30,7 +30,10 @@ from the final design, and on a missing report.
 own characteriser on their extracted netlists and prints the datasheet's comparison
 rows. `make flop-check` measures dff_ppc_1's setup and hold a second way, by a
 sweep of D's arrival, and its CLK energy against C V^2 of its clock nets, beside
-the characteriser's figures.
+the characteriser's figures. `make abut-crosscheck` runs the kit's KLayout deck on
+every pair of ebrix_sc7t and 300 drawn pairs of sky130_fd_sc_hd, tiled side by side
+and across a flipped row, and sets its markers at the seams beside the findings of
+`ebrix abut` in build/abut_crosscheck.txt.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
 `make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
 from its findings and the readings in doc/hd-readings.toml.
