@@ -29,6 +29,7 @@ KIT_DECK = Path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
 DECK_VARIABLES = ("$input", "$top_cell", "$report", "$feol", "$beol", "$offgrid", "$thr")
 DECK_SWITCHES = ("feol=1", "beol=1", "offgrid=1", "thr=1")
 ABUT_FIELDS = ("check", "cell", "orientations", "rows", "offset", "rule", "message", "x", "y")
+INTERNAL = "cell-internal"
 
 # orientations as LEF and DEF name them; upright ones have VGND at the bottom
 ORIENTATIONS = ("N", "FN", "FS", "S")
@@ -652,11 +653,16 @@ def deck_seams(assigned: Assigned, sites: dict[str, int]) -> dict[tuple, set]:
 
 
 def abut_seams(records: list[AbutRecord], sites: dict[str, int]) -> dict[tuple, set]:
+    """The seams abut flags with its rules; a cell-internal record flags no seam, whatever it names."""
     out: dict[tuple, set] = defaultdict(set)
     for record in records:
-        if record.is_seam:
+        if record.is_seam and record.rule != INTERNAL:
             out[record.key(sites)].add(record.rule)
     return dict(out)
+
+
+def abut_internal(records: list[AbutRecord]) -> set[str]:
+    return {name for r in records if r.rule == INTERNAL for name in r.cell.split("|")}
 
 
 def _rules(rules: set) -> str:
@@ -772,7 +778,7 @@ def abut_table(side: DeckSide, records: list[AbutRecord], seconds: float, cpu: f
     for (name, _), found in side.assigned.alone.items():
         internal_deck[name] |= {m.rule for m in found}
     used = {m.name for p in side.placements for m in p.members}
-    internal_abut = {r.cell for r in records if not r.is_seam and r.rule == "cell-internal" and r.cell in used}
+    internal_abut = abut_internal(records) & used
     lines += ["", f"Cells of the sample with markers of their own: the deck finds {len(internal_deck)}, abut's "
               f"cell-internal {len(internal_abut)}, both {len(set(internal_deck) & internal_abut)}."]
     for name in sorted(set(internal_deck) | internal_abut):

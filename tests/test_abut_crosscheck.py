@@ -398,6 +398,16 @@ def test_seams_are_compared_by_key_with_mirror_images_matched():
     assert (result.neither, result.outside) == (1, 1)
 
 
+def test_a_cell_internal_record_flags_no_seam():
+    lines = [record(cell="a", orientations=None, rule="cell-internal"),
+             record(cell="b|a", orientations="N|N", rule="cell-internal"),
+             record(cell="a|b", orientations="N|N", rule="spacing")]
+    found = check.read_abut(lines, "made")
+    sites = {"a": 3, "b": 2}
+    assert check.abut_seams(found, sites) == {check.seam_key("row", ("a", "b"), ("N", "N"), None, sites): {"spacing"}}
+    assert check.abut_internal(found) == {"a", "b"}
+
+
 def test_a_deck_seam_outside_the_sample_raises():
     with pytest.raises(check.CrossCheckError, match="not in the sample"):
         check.compare(set(), {("row", "a", "N", "b", "N", 0): {"li.3"}}, {})
