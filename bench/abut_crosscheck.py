@@ -716,9 +716,8 @@ def deck_table(side: DeckSide, seed: int, offsets: int) -> list[str]:
              f"The sample is {'every one of the ' if side.whole else ''}{pairs} ordered pairs{drawn} of "
              f"{len(cells.cells)} cells, at {'every site offset' if side.whole else f'{offsets} site offsets'} "
              f"across each rail. The tiled GDS is {side.tiling.gds} and the seam table {folder / 'seams.tsv'}.",
-             "", f"Left out: {', '.join(cells.unpaired) or 'no cell'} for want of a GDS cell or a LEF MACRO; "
-             f"{', '.join(tall) or 'no cell'} across a rail, as {'it takes' if len(tall) == 1 else 'they take'} "
-             f"more than one row.",
+             "", f"Left out for want of a GDS cell or a LEF MACRO: {', '.join(cells.unpaired) or 'none'}. "
+             f"Side by side only, as they take more than one row: {', '.join(tall) or 'none'}.",
              "", "| placements | count | deck s | deck CPU s | CPU less start-up s | CPU ms a placement |",
              "| --- | --- | --- | --- | --- | --- |"]
     for kind in KINDS:
