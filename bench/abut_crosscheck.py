@@ -28,7 +28,7 @@ MARGIN_UM = 1.0
 KIT_DECK = Path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
 DECK_VARIABLES = ("$input", "$top_cell", "$report", "$feol", "$beol", "$offgrid", "$thr")
 DECK_SWITCHES = ("feol=1", "beol=1", "offgrid=1", "thr=1")
-ABUT_FIELDS = ("check", "cell", "orientations", "rows", "offset", "rule", "message", "x", "y")
+ABUT_FIELDS = ("check", "cell", "orientations", "rows", "offset", "rule", "message", "x_um", "y_um")
 INTERNAL = "cell-internal"
 
 # orientations as LEF and DEF name them; upright ones have VGND at the bottom
@@ -571,7 +571,7 @@ def read_abut(lines: list[str], where: str) -> list[AbutRecord]:
         cell, rule, message = record["cell"], record["rule"], record["message"]
         if not all(isinstance(v, str) and v for v in (cell, rule)) or not isinstance(message, str):
             raise CrossCheckError(f"{at}: cell, rule and message must be text")
-        for axis in ("x", "y"):
+        for axis in ("x_um", "y_um"):
             if record[axis] is not None and (isinstance(record[axis], bool)
                                              or not isinstance(record[axis], (int, float))):
                 raise CrossCheckError(f"{at}: {axis} is no number")
@@ -598,7 +598,7 @@ def read_abut(lines: list[str], where: str) -> list[AbutRecord]:
         else:
             orientations = None
         out.append(AbutRecord(cell, orientations, record["rows"], offset, rule, message,
-                              record["x"], record["y"]))
+                              record["x_um"], record["y_um"]))
     return out
 
 

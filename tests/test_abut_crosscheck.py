@@ -335,14 +335,14 @@ def test_a_macros_size_and_symmetry_are_read():
 
 def record(**fields):
     out = {"check": "abut", "cell": "a|b", "orientations": "N|FN", "rows": 1, "offset": None,
-           "rule": "spacing", "message": "li.3: 0.100 um under 0.17 um", "x": 1.38, "y": 1.0}
+           "rule": "spacing", "message": "li.3: 0.100 um under 0.17 um", "x_um": 1.38, "y_um": 1.0}
     out.update(fields)
     return json.dumps(out)
 
 
 def test_abut_records_are_read():
     lines = [record(), record(cell="a|b", orientations="N|FS", rows=2, offset=-1, rule="nwell-break"),
-             record(cell="a", orientations=None, rule="cell-internal", x=None, y=None)]
+             record(cell="a", orientations=None, rule="cell-internal", x_um=None, y_um=None)]
     found = check.read_abut(lines, "made")
     assert [(r.cell, r.orientations, r.offset, r.rule, r.is_seam) for r in found] == [
         ("a|b", ("N", "FN"), None, "spacing", True), ("a|b", ("N", "FS"), -1, "nwell-break", True),
@@ -354,7 +354,7 @@ def test_abut_records_are_read():
     ("not json", "not JSON"),
     ("", "not JSON"),
     ("[1, 2]", "not a JSON object"),
-    (json.dumps({"check": "abut", "cell": "a|b"}), "no field orientations rows offset rule message x y"),
+    (json.dumps({"check": "abut", "cell": "a|b"}), "no field orientations rows offset rule message x_um y_um"),
     (record(check="grid"), "not abut"),
     (record(cell="a|b|c"), "not a pair"),
     (record(orientations="N|R90"), "are not two of"),
@@ -362,7 +362,7 @@ def test_abut_records_are_read():
     (record(orientations="N|FS", offset=None), "without an offset"),
     (record(orientations="N|FS", offset=1.5), "no whole number"),
     (record(orientations="N|FN", offset=2), "side by side with offset 2"),
-    (record(x="here"), "x is no number"),
+    (record(x_um="here"), "x_um is no number"),
     (record(rule=""), "must be text"),
 ])
 def test_a_garbled_abut_record_raises(line, match):
