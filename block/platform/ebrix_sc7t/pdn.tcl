@@ -1,7 +1,19 @@
 # supply nets carry the cells' own pin names
 add_global_connection -net {VPWR} -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net {VGND} -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+# global_connect passes over dont_touch instances, which would leave the cells that keep.tcl marks
+# off the supply nets and fail LVS; lift the mark for the connection and set it again
+set kept {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if { [$inst isDoNotTouch] } {
+    lappend kept $inst
+    $inst setDoNotTouch 0
+  }
+}
 global_connect
+foreach inst $kept {
+  $inst setDoNotTouch 1
+}
 
 set_voltage_domain -name {CORE} -power {VPWR} -ground {VGND}
 
