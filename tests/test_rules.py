@@ -80,3 +80,34 @@ def test_a_value_just_past_ours_is_reported(tmp_path):
     kit = read_kit_rules(_copy(tmp_path, LICON_14, LICON_14.replace(" 190 ", " 195 ")))
     assert kit["licon.14"] == 0.195
     assert compare_rules(OURS, kit) == ["licon.14: ours 0.19 um, kit 0.195 um"]
+
+
+WIRING_MCON = " contact mcon 170 li 0  0 m1 30 60\n"
+VIA_CUTS = "squares-grid 55 150 170"
+VIA_5A = "surround v1/m1 *m1,rm1 30 directional"
+KLAYOUT_DECK = TECH.parents[1] / "klayout" / "drc" / "sky130A.lydrc"
+
+
+@pytest.mark.parametrize("old, new, said", [
+    (WIRING_MCON, WIRING_MCON.replace(" li 0  0 ", " li 5  5 "), "ct.4: ours 0.0 um, kit 0.005 um"),
+    (VIA_CUTS, "squares-grid 55 155 170", "via.1a: ours 0.15 um, kit 0.155 um"),
+    (VIA_CUTS, "squares-grid 55 150 175", "via.2: ours 0.17 um, kit 0.175 um"),
+    (VIA_5A, VIA_5A.replace(" 30 ", " 35 "), "via.5a: ours 0.085 um, kit 0.09 um"),
+])
+def test_a_via_or_contact_value_just_past_ours_is_reported(tmp_path, old, new, said):
+    assert compare_rules(OURS, read_kit_rules(_copy(tmp_path, old, new))) == [said]
+
+
+def test_a_border_past_ours_moves_both_enclosures_of_the_via(tmp_path):
+    kit = read_kit_rules(_copy(tmp_path, VIA_CUTS, "squares-grid 60 150 170"))
+    assert compare_rules(OURS, kit) == ["via.4a: ours 0.055 um, kit 0.06 um", "via.5a: ours 0.085 um, kit 0.09 um",
+                                        "met2.4: ours 0.055 um, kit 0.06 um", "met2.5: ours 0.085 um, kit 0.09 um"]
+
+
+def test_absent_wiring_contact_raises(tmp_path):
+    with pytest.raises(KitRuleError, match=r"ct\.4 not found"):
+        read_kit_rules(_copy(tmp_path, WIRING_MCON, ""))
+
+
+def test_ct4_is_the_kit_decks_name_for_mcon_inside_li1():
+    assert 'mcon.not(li).output("ct.4"' in KLAYOUT_DECK.read_text()

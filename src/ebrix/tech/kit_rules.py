@@ -89,6 +89,7 @@ _DRC: dict[str, tuple[str, str, str, tuple[str, ...]]] = {
     "met1.4": ("met1.4", "surround", "l1", ("mcon/m1",)),
     "met1.5": ("met1.5", "surround", "l1", ("mcon/m1",)),
     "met1.6": ("met1.6", "area", "l1", ("allm1,*obsm1",)),
+    "met2.2": ("met2.2", "spacing", "l1", ("allm2",)),
     # one statement each, LV and MV taps together.
     "nsd.10b": ("nsd.10b", "area", "l1", ("*nsd,*mvnsd",)),
     "psd.10b": ("psd.10b", "area", "l1", ("*psd,*mvpsd",)),
@@ -114,9 +115,30 @@ _CIF: dict[str, tuple[str, str | None, str, str, tuple[int, ...]]] = {
     "licon.15": ("NPC", "pc", "grow", "first", (0,)),
     "npc.1": ("NPC", "pc", "bridge", "all", (0,)),
     "npc.2": ("NPC", "pc", "bridge", "all", (1,)),
+
+    # layer VIA1: squares-grid border, size, spacing. The border is the contact area past the cut,
+    # and the via1 contact area is drawn on met1 and met2 alike.
+    "via.1a": ("VIA1", None, "squares-grid", "all", (1,)),
+    "via.2": ("VIA1", None, "squares-grid", "all", (2,)),
+    "via.4a": ("VIA1", None, "squares-grid", "all", (0,)),
+    "met2.4": ("VIA1", None, "squares-grid", "all", (0,)),
 }
 
-KNOWN_RULES = tuple(_DRC) + tuple(_CIF)
+# our rule name: (kit name in the message, statement kind, field, accepted values, rule added).
+# Magic checks the longer enclosure of a via past the contact area, as the difference of two rules.
+_DRC_PLUS: dict[str, tuple[str, str, str, tuple[str, ...], str]] = {
+    "via.5a": ("via.5a-via.4a", "surround", "l1", ("v1/m1",), "via.4a"),
+    "met2.5": ("met2.5-met2.4", "surround", "l1", ("v1/m2",), "met2.4"),
+}
+
+# our rule name: (contact type, layer, field) of a `contact` line of the wiring section,
+# "contact mcon 170 li 0 0 m1 30 60": the type, its size, then each layer with its surround
+# and, where given, its longer surround in one direction. Values in nm.
+_WIRING: dict[str, tuple[str, str, str]] = {
+    "ct.4": ("mcon", "li", "surround"),
+}
+
+KNOWN_RULES = tuple(_DRC) + tuple(_CIF) + tuple(_DRC_PLUS) + tuple(_WIRING)
 
 
 def _lines(path: str | Path) -> list[str]:
@@ -236,6 +258,38 @@ def read_kit_rules(path: str | Path) -> dict[str, float]:
                 except (IndexError, ValueError) as e:
                     raise KitRuleError(f"rule {ours}: cannot read {' '.join(o)} on {layer}") from e
         out[ours] = _one(ours, found)
+    for ours, (kit, kind, field, accepted, added) in _DRC_PLUS.items():
+        found = [(_drc_value(s), f"line {s.line}") for s in statements
+                 if s.name == kit and s.kind == kind and _picked(s, field, accepted)]
+        out[ours] = round(_one(ours, found) + out[added], 6)
+    contacts = _wiring_contacts(lines)
+    for ours, (contact, layer, field) in _WIRING.items():
+        found = [(values[field], f"wiring contact {contact}") for values in contacts.get((contact, layer), [])]
+        out[ours] = _one(ours, found)
+    return out
+
+
+def _wiring_contacts(lines: list[str]) -> dict[tuple[str, str], list[dict[str, float]]]:
+    """Each layer of each `contact` line of the wiring section, with its surround in um."""
+    out: dict[tuple[str, str], list[dict[str, float]]] = {}
+    for n, text in _sections(lines).get("wiring", []):
+        words = text.split()
+        if words[0] != "contact":
+            continue
+        if len(words) < 4:
+            raise KitRuleError(f"line {n}: cannot read the wiring statement {text!r}")
+        layer = None
+        for word in words[3:]:
+            try:
+                value = round(float(word) / 1000, 6)
+            except ValueError:
+                layer = word
+                out.setdefault((words[1], layer), []).append({})
+                continue
+            if layer is None:
+                raise KitRuleError(f"line {n}: a number before any layer in {text!r}")
+            values = out[(words[1], layer)][-1]
+            values["directional" if "surround" in values else "surround"] = value
     return out
 
 

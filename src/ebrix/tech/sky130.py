@@ -58,7 +58,10 @@ class Rule:
 # carry the rule name that Magic prints with their drc statement. Magic draws the
 # implant and marker layers itself on GDS output and prints no rule for them, so
 # the implant and marker values at the end of the list come from its cifoutput
-# section instead, under the names of the kit's rule table.
+# section instead, under the names of the kit's rule table. Magic draws vias from a
+# contact area too: via.1a, via.2, via.4a and met2.4 come from the cut array of its
+# cifoutput, via.5a and met2.5 from the drc statement that adds to that border, and
+# ct.4 (mcon inside li1) from its wiring section, under the kit's KLayout deck's name.
 _RULES = [
     Rule("nwell.1", 0.84, "nwell width"),
     Rule("nwell.2a", 1.27, "nwell spacing"),
@@ -97,6 +100,14 @@ _RULES = [
     Rule("met1.4", 0.03, "met1 enclosure of mcon"),
     Rule("met1.5", 0.06, "met1 enclosure of mcon, one direction"),
     Rule("met1.6", 0.083, "met1 area (um2)"),
+    Rule("ct.4", 0.0, "li1 enclosure of mcon"),
+    Rule("via.1a", 0.15, "via width (square)"),
+    Rule("via.2", 0.17, "via spacing"),
+    Rule("via.4a", 0.055, "met1 enclosure of via"),
+    Rule("via.5a", 0.085, "met1 enclosure of via, one direction"),
+    Rule("met2.2", 0.14, "met2 spacing"),
+    Rule("met2.4", 0.055, "met2 enclosure of via"),
+    Rule("met2.5", 0.085, "met2 enclosure of via, one direction"),
     Rule("nsd.10b", 0.07011, "N tap area (um2)"),
     Rule("psd.10b", 0.07011, "P tap area (um2)"),
     Rule("nsd.5a", 0.125, "nsdm enclosure of N diffusion"),
