@@ -2,7 +2,8 @@
 import os
 from pathlib import Path
 
-from ebrix.library import read_tracks
+from ebrix.library import TRACK_KEYS, TRACK_LAYERS, read_tracks
+from ebrix.tech.sky130 import PROFILES
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_TRACKS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "openlane"
@@ -23,3 +24,10 @@ def test_tracks_file_is_the_kits_grid():
     kit = kit_tracks(KIT_TRACKS.read_text())
     assert read_tracks(ROOT / "tracks.toml").layers == kit
     assert set(kit) == {"li1", "met1", "met2", "met3", "met4", "met5"}
+
+
+def test_kit_profile_tracks_are_the_kits_grid():
+    kit = kit_tracks(KIT_TRACKS.read_text())
+    profile = PROFILES["sky130_fd_sc_hd"]
+    assert {name: dict(zip(TRACK_KEYS, values)) for name, *values in profile.tracks} == \
+        {name: kit[name] for name in TRACK_LAYERS}

@@ -10,7 +10,7 @@ import pytest
 
 from ebrix.cells import GENERATORS
 from ebrix.cli import main
-from ebrix.library import (LibraryError, find_views, library_tracks, read_library, read_tracks)
+from ebrix.library import (LefPin, LibraryError, find_views, library_tracks, read_library, read_tracks)
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -262,3 +262,18 @@ def test_tracks_reader_keeps_every_layer():
 def test_library_error_is_no_finding(tmp_path):
     with pytest.raises(LibraryError):
         read_library(tmp_path / "nokit", check="grid")
+
+
+def test_lef_pins_keep_their_use_and_port_layers(ours, kit):
+    inv = read_library(ours, check="pins").cells["ebrix_sc7t__inv_1"].lef.pins
+    assert inv == {"A": LefPin("A", "SIGNAL", ("li1",)), "Y": LefPin("Y", "SIGNAL", ("li1",)),
+                   "VPWR": LefPin("VPWR", "POWER", ("met1",)), "VGND": LefPin("VGND", "GROUND", ("met1",))}
+    tap = read_library(kit, check="pins").cells[NO_OUTLINE].lef.pins
+    assert tap["VPB"] == LefPin("VPB", "POWER", ("nwell", "li1")) and tap["VPB"].supply
+
+
+def test_lef_pin_with_no_use_is_no_supply(ours):
+    lef = ours / "lef" / "ebrix_sc7t__inv_1.lef"
+    lef.write_text(lef.read_text().replace("    USE GROUND ;\n", ""))
+    pins = read_library(ours, check="pins").cells["ebrix_sc7t__inv_1"].lef.pins
+    assert pins["VGND"] == LefPin("VGND", None, ("met1",)) and not pins["VGND"].supply

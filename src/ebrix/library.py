@@ -37,6 +37,17 @@ class LefSite:
     path: Path
 
 
+@dataclass(frozen=True)
+class LefPin:
+    name: str
+    use: str | None              # SIGNAL, CLOCK, POWER, GROUND, ...; None where the PIN gives none
+    layers: tuple[str, ...]      # the layers of its PORT shapes, in the file's order
+
+    @property
+    def supply(self) -> bool:
+        return self.use in ("POWER", "GROUND")
+
+
 @dataclass
 class LefMacro:
     name: str
@@ -44,6 +55,7 @@ class LefMacro:
     layout: db.Layout
     cell: db.Cell
     site: str | None
+    pins: dict[str, LefPin] = field(default_factory=dict)
 
     @property
     def outline(self) -> db.Box:
@@ -132,6 +144,9 @@ _SITE_DEFINITION = re.compile(r"^[ \t]*SITE[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \
 _MACRO = re.compile(r"^[ \t]*MACRO[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
 _SITE_USE = re.compile(r"^[ \t]*SITE[ \t]+(\S+)[ \t]*;", re.M)
 _SIZE = re.compile(r"\bSIZE\s+(\S+)\s+BY\s+(\S+)\s*;")
+_PIN = re.compile(r"^[ \t]*PIN[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1\b", re.M | re.S)
+_USE = re.compile(r"^[ \t]*USE[ \t]+(\w+)[ \t]*;", re.M)
+_PORT_LAYER = re.compile(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*;", re.M)
 _TECH_STATEMENT = re.compile(r"^[ \t]*(VERSION|UNITS|LAYER|SITE|VIA|MANUFACTURINGGRID)\b", re.M)
 
 
@@ -163,10 +178,21 @@ def _lef_options() -> db.LoadLayoutOptions:
     return options
 
 
-def read_lef(path: Path) -> tuple[db.Layout, dict[str, str | None], list[LefSite]]:
-    """KLayout's reading of one LEF file, each MACRO's SITE, and the SITEs it defines."""
+def _scan_pins(body: str) -> dict[str, LefPin]:
+    pins = {}
+    for match in _PIN.finditer(body):
+        use = _USE.search(match.group(2))
+        layers = tuple(dict.fromkeys(_PORT_LAYER.findall(match.group(2))))
+        pins[match.group(1)] = LefPin(match.group(1), use.group(1).upper() if use else None, layers)
+    return pins
+
+
+def read_lef(path: Path) -> tuple[db.Layout, dict[str, str | None], list[LefSite], dict[str, dict[str, LefPin]]]:
+    """KLayout's reading of one LEF file, each MACRO's SITE, the SITEs it defines and each MACRO's PINs."""
     text = _lef_text(path)
-    macros = {m.group(1): (_SITE_USE.findall(m.group(2)) or [None])[0] for m in _MACRO.finditer(text)}
+    found = list(_MACRO.finditer(text))
+    macros = {m.group(1): (_SITE_USE.findall(m.group(2)) or [None])[0] for m in found}
+    pins = {m.group(1): _scan_pins(m.group(2)) for m in found}
     sites = _scan_sites(text, path)
     if not macros and not sites:
         raise LibraryError(f"{path}: not a LEF file (no MACRO or SITE read)")
@@ -178,7 +204,7 @@ def read_lef(path: Path) -> tuple[db.Layout, dict[str, str | None], list[LefSite
     missing = [name for name in macros if layout.cell(name) is None]
     if missing:
         raise LibraryError(f"{path}: KLayout read no cell for MACRO {' '.join(missing[:5])}")
-    return layout, macros, sites
+    return layout, macros, sites, pins
 
 
 def read_techlef(path: Path) -> list[LefSite]:
@@ -235,14 +261,14 @@ def read_library(root: Path | str, *, check: str, profile: str | None = None) ->
 
     lef_layouts, macro_sites, sites, macros = [], {}, [], {}
     for path in views["lef"]:
-        layout, found, defined = read_lef(path)
+        layout, found, defined, pins = read_lef(path)
         lef_layouts.append((path, layout))
         sites += defined
         for name, site in found.items():
             if name in macros:
                 raise LibraryError(f"MACRO {name} is in both {macros[name].path} and {path}")
             macro_sites[name] = site
-            macros[name] = LefMacro(name, path, layout, layout.cell(name), site)
+            macros[name] = LefMacro(name, path, layout, layout.cell(name), site, pins[name])
     for path in views["techlef"]:
         sites += read_techlef(path)
 
@@ -302,11 +328,17 @@ class Tracks:
     path: Path | None = None
 
     def x(self, layer: str) -> tuple[float, float]:
-        """A layer's x pitch and offset."""
+        """A layer's x pitch and offset: its tracks that run in y, one at each x."""
         return self.layers[layer]["x_pitch"], self.layers[layer]["x_offset"]
+
+    def y(self, layer: str) -> tuple[float, float]:
+        """A layer's y pitch and offset: its tracks that run in x, one at each y."""
+        return self.layers[layer]["y_pitch"], self.layers[layer]["y_offset"]
 
 
 TRACK_KEYS = ("x_offset", "x_pitch", "y_offset", "y_pitch")
+# the layers whose tracks place a hit point: li1 and met1 for an mcon, met1 and met2 for a via
+TRACK_LAYERS = ("li1", "met1", "met2")
 
 
 def read_tracks(path: Path | str) -> Tracks:
@@ -349,9 +381,11 @@ def library_tracks(library: Library, path: Path | str | None = None) -> Tracks:
     """The routing grid a library's pins are held to: a given tracks file, else the profile's."""
     profile = library.profile
     if path is None and profile.tracks_file is None:
-        if profile.li1_x_pitch is None or profile.li1_x_offset is None:
-            raise LibraryError(f"profile {profile.name} names no li1 tracks")
-        return Tracks(profile.name, {"li1": {"x_pitch": profile.li1_x_pitch, "x_offset": profile.li1_x_offset}})
+        layers = {name: dict(zip(TRACK_KEYS, values)) for name, *values in profile.tracks}
+        missing = [name for name in TRACK_LAYERS if name not in layers]
+        if missing:
+            raise LibraryError(f"profile {profile.name} names no tracks on {' '.join(missing)}")
+        return Tracks(profile.name, layers)
     if path is None:
         path = find_tracks(library.root, profile.tracks_file)
         if path is None:
@@ -360,6 +394,7 @@ def library_tracks(library: Library, path: Path | str | None = None) -> Tracks:
     tracks = read_tracks(path)
     if tracks.library != profile.name:
         raise LibraryError(f"{path}: tracks of {tracks.library}, but the library's profile is {profile.name}")
-    if "li1" not in tracks.layers:
-        raise LibraryError(f"{path}: no layer.li1")
+    for name in TRACK_LAYERS:
+        if name not in tracks.layers:
+            raise LibraryError(f"{path}: no layer.{name}")
     return tracks

@@ -255,8 +255,8 @@ class Profile:
     name: str
     sites: tuple[Site, ...]          # the first is the row site
     boundary: tuple[int, int]        # gds layer of the cell outline
-    li1_x_pitch: float | None        # None: from the library's tracks.toml
-    li1_x_offset: float | None
+    # (layer, x_offset, x_pitch, y_offset, y_pitch) of li1, met1 and met2, where no tracks file is named
+    tracks: tuple[tuple[str, float, float, float, float], ...] = ()
     tracks_file: str | None = None
     grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
     li1: tuple[int, int] = LAYERS["li1"]
@@ -279,17 +279,15 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         name=SC7T.library,
         sites=(Site(SC7T.site, SC7T.site_width, SC7T.height),),
         boundary=LAYERS["prBoundary"],
-        li1_x_pitch=None,
-        li1_x_offset=None,
         tracks_file="tracks.toml",
     ),
     # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
-    # its li1 tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
+    # its tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
     Profile(
         name="sky130_fd_sc_hd",
         sites=(Site("unithd", 0.46, 2.72), Site("unithddbl", 0.46, 5.44)),
         boundary=(236, 0),
-        li1_x_pitch=0.46,
-        li1_x_offset=0.23,
+        tracks=(("li1", 0.23, 0.46, 0.17, 0.34), ("met1", 0.17, 0.34, 0.17, 0.34),
+                ("met2", 0.23, 0.46, 0.23, 0.46)),
     ),
 )}
