@@ -35,11 +35,11 @@ def cmd_draw(args: argparse.Namespace) -> int:
     return 0
 
 
-def report(findings: list, as_json: bool) -> int:
-    """One line per finding on stdout; exit 1 with any, 0 with none."""
+def report(findings: list, as_json: bool, also: list | None = None) -> int:
+    """One line per finding on stdout, with `also` lines among them; exit 1 with any finding, 0 with none."""
     from ebrix.findings import sort_key
 
-    for finding in sorted(findings, key=sort_key):
+    for finding in sorted(findings + (also or []), key=sort_key):
         print(finding.json() if as_json else finding.line())
     return 1 if findings else 0
 
@@ -66,6 +66,31 @@ def cmd_grid(args: argparse.Namespace) -> int:
     return report(findings, args.json)
 
 
+def cmd_pins(args: argparse.Namespace) -> int:
+    from ebrix.checks import pins
+    from ebrix.library import LibraryError, library_tracks, read_library
+
+    try:
+        library = read_library(args.library, check=pins.CHECK, profile=args.profile)
+        tracks = library_tracks(library, args.tracks)
+        findings, judged = pins.run(library, tracks)
+    except LibraryError as exc:
+        print(f"ebrix pins: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix pins: internal error", file=sys.stderr)
+        return 2
+    few = sum(pin.legal < pins.ENOUGH for pin in judged)
+    print(f"pins: {len(judged)} pins judged in {len(library.cells)} cells of {library.profile.name} in"
+          f" {library.root}, tracks from {tracks.path or 'the profile'}: {few} with fewer than {pins.ENOUGH}"
+          f" legal hit points, {len(findings)} findings", file=sys.stderr)
+    also = [line for line, pin in zip(pins.counts(judged), judged) if pin.legal >= pins.ENOUGH] if args.all else []
+    return report(findings, args.json, also)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -87,6 +112,23 @@ def main(argv: list[str] | None = None) -> int:
                                     " in the library folder or above it)")
     g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
     g.set_defaults(func=cmd_grid)
+    n = sub.add_parser(
+        "pins", help="legal li1/mcon hit points per signal pin; pins with fewer than two",
+        description="Counts each signal pin's hit points: crossings of li1 x-tracks and met1 y-tracks where an"
+                    " mcon lies inside the pin's li1, legal when its met1 landing keeps met1 spacing to the cell's"
+                    " other met1 and the mcon keeps mcon spacing to the cell's mcons. A met1-only pin is judged"
+                    " one level up, by via on met2 x-tracks and met1 y-tracks. It reads from the LEF each PIN's"
+                    " USE (POWER and GROUND pins are not judged) and its PORT layers, and from the GDS the pin's"
+                    " label (li1 67/5, met1 68/5), its pin shapes under the label (67/16, 68/16), the drawn"
+                    " li1 or met1 (67/20, 68/20) that touches them, and the cell's mcon (67/44), met1, via"
+                    " (68/44) and met2 (69/20). LEF PORT rectangles and OBS are not read.")
+    n.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    n.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    n.add_argument("--tracks", help="a tracks.toml (default: the profile's tracks, or its tracks file"
+                                    " in the library folder or above it)")
+    n.add_argument("--all", action="store_true", help="a line with every judged pin's count, not only the findings")
+    n.add_argument("--json", action="store_true", help="one JSON record per line")
+    n.set_defaults(func=cmd_pins)
     args = p.parse_args(argv)
     return args.func(args)
 

@@ -4,20 +4,13 @@ from collections import defaultdict
 
 import klayout.db as db
 
+from ebrix.checks.hit_points import LI1, Pin, library_pins, steps
 from ebrix.findings import Finding, um
-from ebrix.library import LEF_DBU, LEF_OUTLINE, Library, LibraryCell, LibraryError, Tracks
-from ebrix.tech.sky130 import LAYERS, Profile
+from ebrix.library import LEF_DBU, LEF_OUTLINE, Library, Tracks
+from ebrix.tech.sky130 import LAYERS, rule
 
 CHECK = "grid"
 LAYER_NAMES = {number: name for name, number in LAYERS.items()}
-
-
-def steps(value_um: float, dbu: float, what: str) -> int:
-    """A length in whole database units; a length between two units is an error."""
-    count = value_um / dbu
-    if abs(count - round(count)) > 1e-6:
-        raise LibraryError(f"{what} of {value_um} um is not a whole number of database units of {dbu} um")
-    return round(count)
 
 
 def _layer_name(layout: db.Layout, layer: int) -> str:
@@ -190,15 +183,6 @@ def tallest_bars(bars: list[db.Box]) -> list[db.Box]:
     return [bar for bar in bars if bar.height() == height]
 
 
-def cell_x0(cell: LibraryCell, dbu: float) -> int:
-    """Where the cell's tracks start: its outline's left side, else the GDS origin."""
-    if cell.boundary is not None:
-        return cell.boundary.left
-    if cell.lef is not None:
-        return round(cell.lef.outline.left * LEF_DBU / dbu)
-    return 0
-
-
 def off_track(bar: db.Box, x0: int, pitch: int, offset: int) -> tuple[int, int]:
     """Twice the distance of the bar's centre from the nearest track, and that track's x."""
     twice = bar.left + bar.right - 2 * (x0 + offset)
@@ -206,81 +190,55 @@ def off_track(bar: db.Box, x0: int, pitch: int, offset: int) -> tuple[int, int]:
     return twice - 2 * pitch * k, x0 + offset + k * pitch
 
 
-def lef_li1_pins(cell: LibraryCell) -> set[str]:
-    if cell.lef is None:
-        return set()
-    layer = cell.lef.layout.find_layer(db.LayerInfo("li1.PIN"))
-    if layer is None:
-        return set()
-    names = set()
-    for shape in cell.lef.cell.shapes(layer).each():
-        name = shape.property(1)
-        if name is not None:
-            names.add(str(name))
-    return names
+def _no_hit_point(pin: Pin) -> str:
+    level = pin.level
+    return (f"no hit point: no {um(rule(level.cut_width))} um {level.cut} centred on a crossing of"
+            f" {level.x_tracks} x-tracks and {level.y_tracks} y-tracks lies inside its {level.pin}")
 
 
-# a pin's shapes are its label's shapes on li1's pin purpose (67/16): ebrix_sc7t
-# draws the whole bar there, sky130_fd_sc_hd a 0.17 um square at each access
-# point. The pin's vertical bar is the tallest of their maximal vertical
-# rectangles; where several are equally tall, each of them is held.
+# ebrix_sc7t draws each li1 pin as one bar on li1's pin purpose (67/16), one mcon
+# wide and centred on an li1 x-track. A wider li1 keeps its hit points after a
+# shift of one grid step, so the bar itself is held to the track. The pin's bar is
+# the tallest of the maximal vertical rectangles of its pin shapes; where several
+# are equally tall, each of them is held.
+def pin_off_centre(pin: Pin, tracks: Tracks) -> list[Finding]:
+    dbu = pin.dbu
+    bars = tallest_bars(vertical_bars(pin.shapes))
+    if not bars:
+        x, y = pin.centre()
+        return [Finding(CHECK, pin.cell, "pin-off-centre", "no vertical rectangle in its pin shapes",
+                        pin=pin.name, at=(x, y))]
+    width = steps(rule(LI1.cut_width), dbu, LI1.cut_width)
+    pitch, offset = (steps(v, dbu, "the li1 x-tracks") for v in tracks.x("li1"))
+    for bar in bars:
+        twice, track = off_track(bar, pin.origin[0], pitch, offset)
+        said = []
+        if bar.width() != width:
+            said.append(f"{um(bar.width() * dbu)} um wide, not one mcon ({um(width * dbu)} um)")
+        if twice:
+            said.append(f"{um(abs(twice) * dbu / 2)} um off the nearest li1 x-track, x {um(track * dbu)} um")
+        if said:
+            return [Finding(CHECK, pin.cell, "pin-off-centre",
+                            f"pin bar x {um(bar.left * dbu)} to {um(bar.right * dbu)} um is {', and '.join(said)}",
+                            pin=pin.name, at=((bar.left + bar.right) * dbu / 2, (bar.bottom + bar.top) * dbu / 2))]
+    return []
+
+
 def pin_tracks(library: Library, tracks: Tracks) -> list[Finding]:
-    profile: Profile = library.profile
-    pitch_um, offset_um = tracks.x("li1")
-    out = []
-    for cell in library.cells.values():
-        if cell.gds is None:
-            continue
-        layout, gds_cell = cell.gds.layout, cell.gds.cell
-        dbu = layout.dbu
-        label_layer = layout.find_layer(*profile.li1_label)
-        labels: dict[str, list[db.Text]] = defaultdict(list)
-        if label_layer is not None:
-            for shape in gds_cell.shapes(label_layer).each():
-                if shape.is_text():
-                    labels[shape.text.string].append(shape.text)
-        for name in sorted(lef_li1_pins(cell) - set(labels)):
-            out.append(Finding(CHECK, cell.name, "no-pin-label",
-                               "LEF PIN on li1 has no li1 label in the GDS, so its bar is not held", pin=name))
-        if not labels:
-            continue
-        pin_layer = layout.find_layer(*profile.li1_pin)
-        shapes = db.Region(gds_cell.begin_shapes_rec(pin_layer)) if pin_layer is not None else db.Region()
-        shapes.merge()
-        li1_layer = layout.find_layer(*profile.li1)
-        li1 = db.Region(gds_cell.begin_shapes_rec(li1_layer)) if li1_layer is not None else db.Region()
-        pitch = steps(pitch_um, dbu, "the li1 x pitch")
-        offset = steps(offset_um, dbu, "the li1 x offset")
-        x0 = cell_x0(cell, dbu)
-        for name in sorted(labels):
-            texts = labels[name]
-            hit = shapes.interacting(db.Texts(texts))
-            if hit.is_empty():
-                ln, dt = profile.li1_pin
-                first = min(texts, key=lambda t: (t.x, t.y))
-                out.append(Finding(CHECK, cell.name, "no-pin-shape", f"label on no li1 pin shape ({ln}/{dt})",
-                                   pin=name, at=(first.x * dbu, first.y * dbu)))
-                continue
-            bare = hit - li1
-            if not bare.is_empty():
-                box = bare.bbox()
-                out.append(Finding(CHECK, cell.name, "pin-off-li1",
-                                   f"pin shape reaches {um(min(box.width(), box.height()) * dbu)} um past its li1",
-                                   pin=name, at=(box.left * dbu, box.bottom * dbu)))
-            bars = tallest_bars(vertical_bars(hit))
-            if not bars:
-                box = hit.bbox()
-                out.append(Finding(CHECK, cell.name, "pin-off-track", "no vertical rectangle in its pin shapes",
-                                   pin=name, at=(box.center().x * dbu, box.center().y * dbu)))
-            for bar in bars:
-                twice, track = off_track(bar, x0, pitch, offset)
-                if twice:
-                    out.append(Finding(CHECK, cell.name, "pin-off-track",
-                                       f"vertical bar x {um(bar.left * dbu)} to {um(bar.right * dbu)} um is"
-                                       f" {um(abs(twice) * dbu / 2)} um off the nearest li1 x-track,"
-                                       f" x {um(track * dbu)} um",
-                                       pin=name, at=((bar.left + bar.right) * dbu / 2, (bar.bottom + bar.top) * dbu / 2)))
-                    break
+    """Each signal pin: its pin shapes on its drawn layer, at least one hit point, and the profile's convention."""
+    pins, out = library_pins(library, tracks, CHECK)
+    for pin in pins:
+        bare = pin.shapes - pin.conductor
+        if not bare.is_empty():
+            box = bare.bbox()
+            out.append(Finding(CHECK, pin.cell, "pin-off-li1" if pin.level is LI1 else "pin-off-met1",
+                               f"pin shape reaches {um(min(box.width(), box.height()) * pin.dbu)} um"
+                               f" past its {pin.level.pin}",
+                               pin=pin.name, at=(box.left * pin.dbu, box.bottom * pin.dbu)))
+        if not pin.points:
+            out.append(Finding(CHECK, pin.cell, "pin-off-track", _no_hit_point(pin), pin=pin.name, at=pin.centre()))
+        if library.profile.centred_pin_bars and pin.level is LI1:
+            out += pin_off_centre(pin, tracks)
     return out
 
 

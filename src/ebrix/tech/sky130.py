@@ -259,9 +259,8 @@ class Profile:
     tracks: tuple[tuple[str, float, float, float, float], ...] = ()
     tracks_file: str | None = None
     grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
-    li1: tuple[int, int] = LAYERS["li1"]
-    li1_pin: tuple[int, int] = LAYERS["li1.pin"]
-    li1_label: tuple[int, int] = LAYERS["li1.label"]
+    # a drawing convention: each li1 pin's bar on 67/16 one mcon wide and centred on an li1 x-track
+    centred_pin_bars: bool = False
 
     @property
     def row(self) -> Site:
@@ -280,6 +279,7 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         sites=(Site(SC7T.site, SC7T.site_width, SC7T.height),),
         boundary=LAYERS["prBoundary"],
         tracks_file="tracks.toml",
+        centred_pin_bars=True,
     ),
     # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
     # its tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
