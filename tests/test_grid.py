@@ -143,34 +143,58 @@ def test_lef_coordinate_on_the_grid(ours, capsys, left, finding):
         assert out == []
 
 
-# pin_off_track: DR6's 0.005 um shift either way, and a bar widened on both sides that stays centred
-@pytest.mark.parametrize("pin, dx, grow, off", [("A", 0.005, 0.0, "0.610 to 0.780"), ("A", -0.005, 0.0, "0.600 to 0.770"),
-                                                ("Y", 0.005, 0.0, "1.070 to 1.240"), ("Y", -0.005, 0.0, "1.060 to 1.230"),
-                                                ("A", 0.0, 0.0, None), ("A", 0.0, 0.005, None), ("Y", 0.0, 0.005, None)])
-def test_pin_off_track_case(ours, capsys, pin, dx, grow, off):
+# pin_off_track: DR6's 0.005 um shift of a pin bar either way, and a bar widened on both sides, which
+# stays centred but is wider than an mcon. inv_1/A's li1 is as wide as its bar, so it loses both hit
+# points; inv_1/Y's li1 reaches 0.030 um past its bar on the left, so it keeps them.
+CENTRE = "pin-off-centre: pin bar x"
+NO_HIT = "pin-off-track: no hit point: no 0.170 um mcon centred on a crossing of li1 x-tracks and met1 y-tracks" \
+         " lies inside its li1"
+
+
+@pytest.mark.parametrize("pin, dx, grow, said", [
+    ("A", 0.005, 0.0, [f"{CENTRE} 0.610 to 0.780 um is 0.005 um off the nearest li1 x-track, x 0.690 um", NO_HIT]),
+    ("A", -0.005, 0.0, [f"{CENTRE} 0.600 to 0.770 um is 0.005 um off the nearest li1 x-track, x 0.690 um", NO_HIT]),
+    ("Y", 0.005, 0.0, [f"{CENTRE} 1.070 to 1.240 um is 0.005 um off the nearest li1 x-track, x 1.150 um"]),
+    ("Y", -0.005, 0.0, [f"{CENTRE} 1.060 to 1.230 um is 0.005 um off the nearest li1 x-track, x 1.150 um"]),
+    ("A", 0.0, 0.0, []),
+    ("A", 0.0, 0.005, [f"{CENTRE} 0.600 to 0.780 um is 0.180 um wide, not one mcon (0.170 um)"]),
+    ("Y", 0.0, 0.005, [f"{CENTRE} 1.060 to 1.240 um is 0.180 um wide, not one mcon (0.170 um)"])])
+def test_pin_off_track_case(ours, capsys, pin, dx, grow, said):
     case("pin_off_track.py", ours / "gds" / f"{INV}.gds", "--pin", pin, "--dx", dx, "--grow", grow)
     code, out = grid(capsys, ours)
-    if off is None:
-        assert (code, out) == (0, [])
-    else:
-        assert code == 1 and len(out) == 1
-        assert out[0].startswith(f"grid {INV}/{pin} pin-off-track: vertical bar x {off} um is 0.005 um off")
+    assert code == (1 if said else 0)
+    assert len(out) == len(said)
+    for line, start in zip(out, said):
+        assert line.startswith(f"grid {INV}/{pin} {start}")
 
 
-# third review, TR3: tie_1's outputs shifted by one grid step either way
-@pytest.mark.parametrize("pin", ["HI", "LO"])
+# third review, TR3: an output moved whole (its li1, pin shape and label) by one grid step either
+# way is off its track. Moved right, inv_1/Y and tie_1's HI and LO keep every hit point, so only
+# the profile's centred bar catches them.
+@pytest.mark.parametrize("cell, pin, x", [("inv_1", "Y", 1.15), ("tie_1", "HI", 1.15), ("tie_1", "LO", 0.69)])
 @pytest.mark.parametrize("dx", [0.005, -0.005])
-def test_tie_output_off_track(ours, capsys, pin, dx):
-    tie = "ebrix_sc7t__tie_1"
-    case("pin_off_track.py", ours / "gds" / f"{tie}.gds", "--pin", pin, "--dx", dx)
+def test_output_moved_whole_is_off_centre(ours, capsys, cell, pin, x, dx):
+    name = f"ebrix_sc7t__{cell}"
+    case("pin_shift_whole.py", ours / "gds" / f"{name}.gds", "--pin", pin, "--dx", dx)
     code, out = grid(capsys, ours)
-    assert code == 1 and len(out) == 1
-    assert out[0].startswith(f"grid {tie}/{pin} pin-off-track: vertical bar x ") and " is 0.005 um off" in out[0]
+    assert code == 1
+    assert out[0].startswith(f"grid {name}/{pin} {CENTRE} {um(x - 0.085 + dx)} to {um(x + 0.085 + dx)} um is"
+                             f" 0.005 um off the nearest li1 x-track, x {um(x)} um")
+    assert rules(out) == (["pin-off-centre"] if dx > 0 else ["pin-off-centre", "pin-off-track"])
+    assert main(["pins", str(ours), "--all"]) == (0 if dx > 0 else 1)
+    count = [line for line in capsys.readouterr().out.splitlines() if f"{name}/{pin} " in line]
+    assert count == ([f"pins {name}/{pin} hit-points: {3 if cell == 'tie_1' else 5} legal of"
+                      f" {3 if cell == 'tie_1' else 5} on track"] if dx > 0
+                     else [f"pins {name}/{pin} few-hit-points: 0 legal of 0 on track"])
 
 
-# a bar widened by one grid step on one side has its centre half a step off its track
-@pytest.mark.parametrize("left, right, finding", [(0.005, 0.0, True), (0.0, 0.005, True), (0.005, 0.005, False)])
-def test_pin_widened_on_one_side(ours, capsys, left, right, finding):
+# a bar widened by one grid step on one side is wider than an mcon and has its centre half a step
+# off its track; widened on both sides it is centred but still wider than an mcon
+@pytest.mark.parametrize("left, right, said", [
+    (0.005, 0.0, "is 0.175 um wide, not one mcon (0.170 um), and 0.0025 um off the nearest li1 x-track, x 0.690 um"),
+    (0.0, 0.005, "is 0.175 um wide, not one mcon (0.170 um), and 0.0025 um off the nearest li1 x-track, x 0.690 um"),
+    (0.005, 0.005, "is 0.180 um wide, not one mcon (0.170 um)")])
+def test_pin_widened_on_one_side(ours, capsys, left, right, said):
     bar = db.Box(605, 750, 775, 1325)
 
     def change(layout, top):
@@ -181,14 +205,13 @@ def test_pin_widened_on_one_side(ours, capsys, left, right, finding):
                                          bar.right + round(right * 1000), bar.top))
     edit_gds(ours / "gds" / f"{INV}.gds", change)
     code, out = grid(capsys, ours)
-    assert rules(out) == (["pin-off-track"] if finding else [])
-    if finding:
-        assert " um is 0.0025 um off the nearest li1 x-track, x 0.690 um" in out[0]
+    assert rules(out) == ["pin-off-centre"]
+    assert f" um {said} at " in out[0]
 
 
 def pin_library(tmp_path: Path, pins: list[tuple[str, list[tuple[float, float]]]],
                 labels: list[tuple[str, float, float]]) -> Path:
-    """A three-site cell of ours with li1 pin shapes (as polygons) and labels."""
+    """A three-site cell of ours with li1 pin shapes (as polygons), labels and a LEF PIN on li1 for each label."""
     cell = gdstk.Cell("c_1")
     cell.add(gdstk.rectangle((0, 0), (1.38, 2.38), layer=235, datatype=4))
     for _, points in pins:
@@ -201,9 +224,12 @@ def pin_library(tmp_path: Path, pins: list[tuple[str, list[tuple[float, float]]]
     (tmp_path / "lib" / "gds").mkdir(parents=True)
     (tmp_path / "lib" / "lef").mkdir()
     library.write_gds(str(tmp_path / "lib" / "gds" / "c_1.gds"))
+    ports = "".join(f"  PIN {name}\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT {x - 0.085:.3f} {y - 0.085:.3f}"
+                    f" {x + 0.085:.3f} {y + 0.085:.3f} ;\n    END\n  END {name}\n"
+                    for name, x, y in {label[0]: label for label in labels}.values())
     (tmp_path / "lib" / "lef" / "c_1.lef").write_text(
         "VERSION 5.7 ;\nMACRO c_1\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  SIZE 1.380 BY 2.380 ;\n"
-        "  SITE ebrix_sc7t_site ;\nEND c_1\nEND LIBRARY\n")
+        f"  SITE ebrix_sc7t_site ;\n{ports}END c_1\nEND LIBRARY\n")
     shutil.copy(ROOT / "tracks.toml", tmp_path / "tracks.toml")
     return tmp_path / "lib"
 
@@ -213,6 +239,7 @@ def rect(x0, y0, x1, y1):
 
 
 # two bars of one pin, a tall one and a short one, each on or off its track; the tall one decides
+# the convention, and the one on its track gives the hit points
 @pytest.mark.parametrize("tall_x, short_x, finding", [(0.23, 0.695, False), (0.235, 0.69, True),
                                                       (0.695, 0.23, True), (0.69, 0.235, False)])
 def test_tallest_bar_decides_in_either_order(tmp_path, capsys, tall_x, short_x, finding):
@@ -220,7 +247,7 @@ def test_tallest_bar_decides_in_either_order(tmp_path, capsys, tall_x, short_x, 
     short = rect(short_x - 0.085, 0.5, short_x + 0.085, 1.0)
     lib = pin_library(tmp_path, [("A", tall), ("A", short)], [("A", tall_x, 1.0), ("A", short_x, 0.7)])
     code, out = grid(capsys, lib)
-    assert rules(out) == (["pin-off-track"] if finding else [])
+    assert rules(out) == (["pin-off-centre"] if finding else [])
 
 
 # a bar notched at its foot leaves two equally tall bars, 0.145 to x0 and x1 to 1.235; each is held
@@ -231,13 +258,14 @@ def test_equally_tall_bars_are_each_held(tmp_path, capsys, notch, finding):
     shape = [(0.145, 0.5), (x0, 0.5), (x0, 0.7), (x1, 0.7), (x1, 0.5), (1.235, 0.5), (1.235, 1.8), (0.145, 1.8)]
     lib = pin_library(tmp_path, [("A", shape)], [("A", 0.69, 1.5)])
     code, out = grid(capsys, lib)
-    assert rules(out) == (["pin-off-track"] if finding else [])
+    assert rules(out) == (["pin-off-centre"] if finding else [])
 
 
 def test_pin_with_no_vertical_rectangle_is_a_finding(tmp_path, capsys):
     lib = pin_library(tmp_path, [("A", [(0.1, 0.5), (0.4, 0.5), (0.25, 0.8)])], [("A", 0.25, 0.6)])
     code, out = grid(capsys, lib)
-    assert out == ["grid c_1/A pin-off-track: no vertical rectangle in its pin shapes at 0.250,0.650 um"]
+    assert out == ["grid c_1/A pin-off-centre: no vertical rectangle in its pin shapes at 0.250,0.650 um",
+                   f"grid c_1/A {NO_HIT} at 0.250,0.650 um"]
 
 
 def test_l_shaped_pin_is_held_by_its_vertical_bar(tmp_path, capsys):
@@ -273,13 +301,14 @@ def test_off_track_at_a_half_database_unit():
     assert off_track(db.Box(1065, 0, 1235, 10), 1380, 460, 230) == (0, 1150)
 
 
-def test_kit_cut_two_row_cell_passes_and_no_outline_cell_is_found(tmp_path, capsys):
+# the two-row cell's A is li1 from x 2.970 to 3.290 um, so an mcon on the track at 2.990 um
+# reaches 0.065 um past it; its X has hit points, and tap_1's VPB is a supply pin
+def test_kit_cut_two_row_cell_pin_and_no_outline_cell_are_found(tmp_path, capsys):
     lib = write_library(tmp_path / "kit")
     code, out = grid(capsys, lib)
     assert code == 1
-    assert [(line.split()[1], rules([line])[0]) for line in out] == [
-        (f"{TWO_ROWS}/A", "pin-off-track"), (f"{TWO_ROWS}/X", "pin-off-track"),
-        (NO_OUTLINE, "no-boundary"), (f"{NO_OUTLINE}/VPB", "pin-off-track")]
+    assert out == [f"grid {TWO_ROWS}/A {NO_HIT} at 3.120,1.425 um",
+                   f"grid {NO_OUTLINE} no-boundary: no outline on 236/0; its LEF SIZE stands in"]
 
 
 # the kit's GDS-only fill_2 sorts before its other cells; a cell with no LEF must not end the LEF scan
@@ -324,9 +353,9 @@ def test_json_lines(ours, capsys):
     code, out = grid(capsys, ours, "--json")
     records = [json.loads(line) for line in out]
     assert code == 1
-    assert [(r["cell"], r["pin"], r["rule"]) for r in records] == [(INV, "A", "pin-off-track"),
-                                                                    (INV, None, "width-not-sites")]
-    assert (records[1]["x_um"], records[1]["y_um"]) == (1.385, 0.0)
+    assert [(r["cell"], r["pin"], r["rule"]) for r in records] == [
+        (INV, "A", "pin-off-centre"), (INV, "A", "pin-off-track"), (INV, None, "width-not-sites")]
+    assert (records[2]["x_um"], records[2]["y_um"]) == (1.385, 0.0)
 
 
 def test_module_entry_runs_the_tree_it_is_pointed_at(drawn_project):
@@ -383,7 +412,7 @@ def test_lef_li1_pin_without_a_gds_label_is_a_finding(ours, capsys):
             labels.erase(shape)
     edit_gds(ours / "gds" / f"{INV}.gds", change)
     code, out = grid(capsys, ours)
-    assert out == [f"grid {INV}/A no-pin-label: LEF PIN on li1 has no li1 label in the GDS, so its bar is not held"]
+    assert out == [f"grid {INV}/A no-pin-label: LEF PIN on li1 has no li1 label (67/5) in the GDS, so it is not judged"]
 
 
 # the drawn li1 bar moved under its pin shape: caught where no other li1 covers the pin shape
@@ -395,6 +424,6 @@ def test_drawn_bar_moved_under_its_pin_shape(ours, capsys, dx, finding):
         li1.replace(bar, bar.box.moved(round(dx * 1000), 0))
     edit_gds(ours / "gds" / f"{INV}.gds", change)
     code, out = grid(capsys, ours)
-    assert rules(out) == (["pin-off-li1"] if finding else [])
+    assert rules(out) == (["pin-off-li1", "pin-off-track"] if finding else [])
     if finding:
         assert out[0].startswith(f"grid {INV}/A pin-off-li1: pin shape reaches 0.005 um past its li1")

@@ -89,7 +89,7 @@ class Pin:
 
     def centre(self) -> tuple[float, float]:
         box = self.shapes.bbox()
-        return box.center().x * self.dbu, box.center().y * self.dbu
+        return (box.left + box.right) * self.dbu / 2, (box.bottom + box.top) * self.dbu / 2
 
 
 def cell_origin(cell: LibraryCell, dbu: float) -> tuple[int, int]:
