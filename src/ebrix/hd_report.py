@@ -11,13 +11,12 @@ from pathlib import Path
 
 from ebrix.findings import Finding
 
-COMMANDS = ["grid"]
 SEED = 10
 PER_RULE = 10
 EXAMPLES = 10
 
 READINGS = "hd-readings.toml"
-LABELS = ("real", "profile")
+LABELS = ("real", "false alarm")
 
 
 class ReportError(Exception):
@@ -51,9 +50,22 @@ def read_readings(path: Path) -> dict[str, tuple[str, str]]:
     return readings
 
 
+def grid_command(library: Path) -> list[str]:
+    """ebrix grid on the kit, on the tracks of its profile."""
+    return ["grid", str(library), "--json"]
+
+
+def pins_command(library: Path) -> list[str]:
+    """ebrix pins on the kit, on the tracks of its profile."""
+    return ["pins", str(library), "--json"]
+
+
+COMMANDS = {"grid": grid_command, "pins": pins_command}
+
+
 def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int]:
-    argv = [sys.executable, "-m", "ebrix", command, str(library), "--json"]
-    result = subprocess.run(argv, capture_output=True, text=True)
+    arguments = COMMANDS[command](library)
+    result = subprocess.run([sys.executable, "-m", "ebrix", *arguments], capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise ReportError(f"ebrix {command} exited {result.returncode}: {result.stderr.strip()}")
     findings = []
@@ -64,7 +76,7 @@ def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], 
                                 record["pin"], at))
     if (result.returncode == 1) != bool(findings):
         raise ReportError(f"ebrix {command} exited {result.returncode} with {len(findings)} findings")
-    return ["ebrix", command, str(library), "--json"], findings, result.returncode
+    return ["ebrix", *arguments], findings, result.returncode
 
 
 def sample(findings: list[Finding]) -> list[Finding]:
@@ -90,6 +102,24 @@ def examples(findings: list[Finding]) -> list[Finding]:
     rest = [f for f in ordered if f not in chosen]
     chosen += random.Random(SEED).sample(rest, min(EXAMPLES - len(chosen), len(rest)))
     return sorted(chosen, key=lambda f: f.line())
+
+
+def precision(labels: Counter) -> list[str]:
+    """Each command's share of real records among those of its sample that were read."""
+    text = ["", "## Precision of each command's sample", "",
+            "Precision is the share of real records among the records read; a record not read counts in"
+            " neither.", "", "| command | sampled | real | false alarm | not read | precision |",
+            "| --- | --- | --- | --- | --- | --- |"]
+    for command in sorted({check for check, _, _ in labels}):
+        by = Counter()
+        for (check, _, label), count in labels.items():
+            if check == command:
+                by[label] += count
+        read = by["real"] + by["false alarm"]
+        share = f"{by['real'] / read:.0%} ({by['real']} of {read})" if read else "none read"
+        text.append(f"| {command} | {sum(by.values())} | {by['real']} | {by['false alarm']} | {by['not read']}"
+                    f" | {share} |")
+    return text
 
 
 def commit() -> str:
@@ -128,9 +158,9 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
     text += ["", "## A sample read against the kit", "",
              f"The sample holds up to {PER_RULE} records of each command and rule, drawn with"
              f" random.Random({SEED}) from the records sorted by their line, {len(picked)} in all."
-             " Each was read against the kit's GDS and LEF at its place. A record labelled real is"
-             " a fault of the kit's views; one labelled profile comes from what our profile asks of"
-             " a library, which the kit does not promise.",
+             " Each was read against the kit's GDS and LEF at its place. A record labelled real"
+             " says what the kit's views hold; one labelled false alarm does not, and its reading"
+             " says why.",
              "", "| finding | label | reading |", "| --- | --- | --- |"]
     labels: Counter = Counter()
     for finding in picked:
@@ -140,6 +170,7 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
     text += ["", "## Labels by rule", "", "| command | rule | label | records of the sample |",
              "| --- | --- | --- | --- |"]
     text += [f"| {check} | {rule} | {label} | {count} |" for (check, rule, label), count in sorted(labels.items())]
+    text += precision(labels)
     # a reading whose record left the sample is listed, never dropped
     sampled = {finding.line() for finding in picked}
     stale = [line for line in readings if line not in sampled]
