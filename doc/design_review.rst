@@ -81,13 +81,14 @@ one, medium where it blocks the flow or a check, and low where it costs time.
      - A 0.30 x 0.40 um nwell notch at a cell edge and a 0.005 um pin shift
        both pass the checks as first stated.
      - medium
-     - ``ebrix grid`` holds the tallest vertical rectangle of each li1 pin
-       centred on an li1 x-track of tracks.toml to the grid. ``ebrix wells``,
-       which is to hold the nwell to the library's well range at each side, is
-       not built yet.
-     - tests/test_grid.py shifts a pin by 0.005 um each way and widens its bar
-       by 0.005 um on each side, which must pass. Pending row
-       ``brief:case:notch_0.30x0.40``.
+     - ``ebrix grid`` holds every signal pin to a hit point on the tracks of
+       tracks.toml, and ebrix_sc7t's pin bars on 67/16 to one mcon's width,
+       centred on an li1 x-track (see TR3). ``ebrix wells``, which is to hold
+       the nwell to the library's well range at each side, is not built yet.
+     - tests/test_grid.py shifts inv_1's A and Y bars by 0.005 um each way,
+       which must be findings, and leaves them in place, which must pass; a bar
+       widened by 0.005 um on each side stays centred but is wider than an
+       mcon, a finding. Pending row ``brief:case:notch_0.30x0.40``.
    * - DR7
      - The kit's own views break naive readers: outlines on 236/0 or none, one
        GDS with hundreds of top cells, two-row cells, and an ``ss`` corner that
@@ -231,9 +232,16 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        points after a whole-pin shift of 0.005 um, so an output pin off its
        track would pass.
      - medium
-     - Not built yet. ``ebrix pins`` and ``ebrix grid`` are to share one
-       hit-point engine, and grid keeps ebrix_sc7t's own convention of a pin
-       bar one mcon wide centred on its track.
-     - tests/test_grid.py shifts inv_1/Y and tie_1's HI and LO by 0.005 um each
-       way, and today's bar rule finds all six. Pending row
-       ``brief:case:tr3_hit_points`` until the hit-point rule lands.
+     - ``ebrix pins`` and ``ebrix grid`` share one hit-point engine
+       (src/ebrix/checks/hit_points.py). grid holds every library's signal pins
+       to at least one hit point (``pin-off-track``), and ebrix_sc7t's profile
+       declares its drawing convention, each pin bar on 67/16 one mcon wide and
+       centred on an li1 x-track, which grid holds it to (``pin-off-centre``).
+       The kit's profile declares none.
+     - tests/test_grid.py, test_output_moved_whole_is_off_centre: the case
+       tests/cases/pin_shift_whole.py moves inv_1/Y and tie_1's HI and LO whole
+       (li1, pin shape and label) by 0.005 um each way, and grid finds all six
+       by ``pin-off-centre``. Moved right, each keeps every hit point (ebrix
+       pins counts 5, 3 and 3 legal), which is the case the review found;
+       moved left, each also loses them. The fault pin_off_track (inv_1/A)
+       fails grid with ``pin-off-track``.

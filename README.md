@@ -10,7 +10,7 @@ answered in doc/design_review.rst.
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
-                  # draws ebrix_sc7t and runs `ebrix grid lib/` on it
+                  # draws ebrix_sc7t and runs `ebrix grid lib/` and `ebrix pins lib/` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
                   # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
@@ -32,8 +32,8 @@ rows. `make flop-check` measures dff_ppc_1's setup and hold a second way, by a
 sweep of D's arrival, and its CLK energy against C V^2 of its clock nets, beside
 the characteriser's figures.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
-`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
-from its findings and the readings in doc/hd-readings.toml.
+`make hd-report` runs `ebrix grid` and `ebrix pins` on sky130_fd_sc_hd and rewrites
+doc/hd-findings.md from their findings and the readings in doc/hd-readings.toml.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change, and
 `make lyt` rewrites the platform's KLayout technology file from the layer table.
 
@@ -75,9 +75,34 @@ ANTENNAGATEAREA and ANTENNADIFFAREA.
 GDS is drawn into lib/gds by `make` and never committed.
 
 `ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
-whole sites and rows, and each li1 pin's vertical bar to an li1 track of
-tracks.toml. It prints one line per finding and exits 0 with none, 1 with any and
-2 on bad input. The other QA commands of the plan are not built yet.
+whole sites and rows, and each signal pin to at least one hit point on the tracks
+of tracks.toml. A hit point is a crossing of an li1 x-track and a met1 y-track
+where an mcon (mcon.1, 0.17 um) centred on the crossing lies inside the pin's li1;
+a pin whose LEF port is met1 only is judged one level up, by a via (via.1a) on a
+met2 x-track and a met1 y-track inside its met1, and supply pins (USE POWER or
+GROUND) are not judged. A library's profile may also declare a drawing
+convention: ebrix_sc7t's holds each li1 pin bar on 67/16 to one mcon's width,
+centred on an li1 x-track (`pin-off-centre`), since an output whose li1 is wider
+than an mcon keeps its hit points after a shift of one grid step. The kit's
+profile declares none. It prints one line per finding and exits 0 with none, 1
+with any and 2 on bad input.
+
+`ebrix pins LIB --tracks tracks.toml` counts each signal pin's hit points that are
+also legal, and prints each pin with fewer than two, such as `pins CELL/PIN
+few-hit-points: 1 legal of 3 on track (met1.2 rules out 2)`; `--all` prints every
+judged pin's count. A hit point is legal when the mcon's met1 landing, grown by
+met1.4 (0.03 um) and by met1.5 (0.06 um) on two opposite sides, either way round,
+keeps met1.2 (0.14 um) to the cell's met1 of other nets, and the mcon keeps
+mcon.2 (0.19 um) to the cell's mcons; a met1 pin's via keeps via.2, its met1
+enclosure (via.4a, via.5a) keeps met1.2 and its met2 landing (met2.4, met2.5)
+keeps met2.2. Distances are Euclidean, as in the kit's KLayout deck. From the LEF
+it reads each PIN's USE and PORT layers; from the GDS the pin's label, its pin
+shapes under the label and the drawn li1 or met1 that touches them, and the
+cell's mcon, met1, via and met2. Where the GDS labels a met1 port only on the li1
+below it, as some of the kit's flip-flops do, the met1 joined to that li1 by mcon
+stands in. Every pin of ebrix_sc7t has at least two legal
+hit points. The exit codes are grid's, and a library with no GDS is bad input.
+The other QA commands of the plan are not built yet.
 
 ## Layout
 
