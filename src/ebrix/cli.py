@@ -105,7 +105,7 @@ def main(argv: list[str] | None = None) -> int:
     d = sub.add_parser("draw", help="draw every ebrix_sc7t cell: OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef")
     d.add_argument("out_dir")
     d.set_defaults(func=cmd_draw)
-    g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, li1 pins on their tracks")
+    g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, each signal pin on a hit point")
     g.add_argument("library", help="a library folder; its views are found by extension, recursively")
     g.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
     g.add_argument("--tracks", help="a tracks.toml (default: the profile's tracks, or its tracks file"
