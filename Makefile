@@ -24,6 +24,7 @@ draw: $(BIN)/ebrix
 	cp build/gds/*.gds lib/gds/
 	$(BIN)/ebrix grid lib/
 	$(BIN)/ebrix abut lib/ --rows 3
+	$(BIN)/ebrix pins lib/ --tracks tracks.toml
 
 # after a layout change; signoff's rebuilt check compares the committed lef
 lef: draw

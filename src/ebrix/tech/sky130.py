@@ -58,7 +58,10 @@ class Rule:
 # carry the rule name that Magic prints with their drc statement. Magic draws the
 # implant and marker layers itself on GDS output and prints no rule for them, so
 # the implant and marker values at the end of the list come from its cifoutput
-# section instead, under the names of the kit's rule table.
+# section instead, under the names of the kit's rule table. Magic draws vias from a
+# contact area too: via.1a, via.2, via.4a and met2.4 come from the cut array of its
+# cifoutput, via.5a and met2.5 from the drc statement that adds to that border, and
+# ct.4 (mcon inside li1) from its wiring section, under the kit's KLayout deck's name.
 _RULES = [
     Rule("nwell.1", 0.84, "nwell width"),
     Rule("nwell.2a", 1.27, "nwell spacing"),
@@ -98,8 +101,14 @@ _RULES = [
     Rule("met1.4", 0.03, "met1 enclosure of mcon"),
     Rule("met1.5", 0.06, "met1 enclosure of mcon, one direction"),
     Rule("met1.6", 0.083, "met1 area (um2)"),
+    Rule("ct.4", 0.0, "li1 enclosure of mcon"),
+    Rule("via.1a", 0.15, "via width (square)"),
     Rule("via.2", 0.17, "via spacing"),
+    Rule("via.4a", 0.055, "met1 enclosure of via"),
+    Rule("via.5a", 0.085, "met1 enclosure of via, one direction"),
     Rule("met2.2", 0.14, "met2 spacing"),
+    Rule("met2.4", 0.055, "met2 enclosure of via"),
+    Rule("met2.5", 0.085, "met2 enclosure of via, one direction"),
     Rule("via2.2", 0.20, "via2 spacing"),
     Rule("met3.2", 0.30, "met3 spacing"),
     Rule("via3.2", 0.20, "via3 spacing"),
@@ -253,13 +262,12 @@ class Profile:
     name: str
     sites: tuple[Site, ...]          # the first is the row site
     boundary: tuple[int, int]        # gds layer of the cell outline
-    li1_x_pitch: float | None        # None: from the library's tracks.toml
-    li1_x_offset: float | None
+    # (layer, x_offset, x_pitch, y_offset, y_pitch) of li1, met1 and met2, where no tracks file is named
+    tracks: tuple[tuple[str, float, float, float, float], ...] = ()
     tracks_file: str | None = None
     grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
-    li1: tuple[int, int] = LAYERS["li1"]
-    li1_pin: tuple[int, int] = LAYERS["li1.pin"]
-    li1_label: tuple[int, int] = LAYERS["li1.label"]
+    # a drawing convention: each li1 pin's bar on 67/16 one mcon wide and centred on an li1 x-track
+    centred_pin_bars: bool = False
     # the power rails on each row boundary: layer and height, centred on the boundary
     rails: tuple[tuple[str, float], ...] = (("li1", SC7T.li_rail_width), ("met1", SC7T.rail_width))
 
@@ -279,18 +287,17 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         name=SC7T.library,
         sites=(Site(SC7T.site, SC7T.site_width, SC7T.height),),
         boundary=LAYERS["prBoundary"],
-        li1_x_pitch=None,
-        li1_x_offset=None,
         tracks_file="tracks.toml",
+        centred_pin_bars=True,
     ),
     # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
-    # its li1 tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
+    # its tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
     Profile(
         name="sky130_fd_sc_hd",
         sites=(Site("unithd", 0.46, 2.72), Site("unithddbl", 0.46, 5.44)),
         boundary=(236, 0),
-        li1_x_pitch=0.46,
-        li1_x_offset=0.23,
+        tracks=(("li1", 0.23, 0.46, 0.17, 0.34), ("met1", 0.17, 0.34, 0.17, 0.34),
+                ("met2", 0.23, 0.46, 0.23, 0.46)),
         rails=(("li1", 0.17), ("met1", 0.48)),
     ),
 )}
