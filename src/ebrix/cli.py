@@ -66,6 +66,33 @@ def cmd_grid(args: argparse.Namespace) -> int:
     return report(findings, args.json)
 
 
+def cmd_lefgds(args: argparse.Namespace) -> int:
+    from ebrix.checks import lefgds
+    from ebrix.library import LibraryError, read_files, read_library
+
+    try:
+        if len(args.paths) == 1:
+            library = read_library(args.paths[0], check=lefgds.CHECK, profile=args.profile)
+        elif len(args.paths) == 2:
+            library = read_files(args.paths, check=lefgds.CHECK, profile=args.profile)
+        else:
+            raise LibraryError(f"give a library folder, or a LEF and a GDS file, not {len(args.paths)} paths")
+        findings = lefgds.run(library)
+    except LibraryError as exc:
+        print(f"ebrix lefgds: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix lefgds: internal error", file=sys.stderr)
+        return 2
+    paired = sum(1 for cell in library.cells.values() if cell.gds is not None and cell.lef is not None)
+    print(f"lefgds: {paired} paired cells of {library.profile.name} in {' '.join(args.paths)}:"
+          f" {len(findings)} findings", file=sys.stderr)
+    return report(findings, args.json)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -87,6 +114,15 @@ def main(argv: list[str] | None = None) -> int:
                                     " in the library folder or above it)")
     g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
     g.set_defaults(func=cmd_grid)
+    from ebrix.checks.lefgds import HELP as LEFGDS_HELP
+    lg = sub.add_parser("lefgds", help="LEF SIZE, PINs and OBS against the GDS of each cell",
+                        description=LEFGDS_HELP, formatter_class=argparse.RawDescriptionHelpFormatter,
+                        usage="ebrix lefgds [-h] [--profile PROFILE] [--json] (LIB | CELL.lef CELL.gds)")
+    lg.add_argument("paths", nargs="+", metavar="LIB | CELL.lef CELL.gds",
+                    help="a library folder (its views found by extension, recursively), or a LEF and a GDS file")
+    lg.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    lg.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    lg.set_defaults(func=cmd_lefgds)
     args = p.parse_args(argv)
     return args.func(args)
 

@@ -232,7 +232,26 @@ def read_library(root: Path | str, *, check: str, profile: str | None = None) ->
     views = find_views(root)
     if not views["gds"] and not views["lef"]:
         raise LibraryError(f"{root}: no GDS or LEF file in the folder or below it")
+    return _read_views(root, views, check=check, profile=profile)
 
+
+def read_files(paths: list[Path | str], *, check: str, profile: str | None = None) -> Library:
+    """The cells of the given LEF and GDS files alone, paired by name as in a library folder."""
+    views: dict[str, list[Path]] = {v: [] for v in sorted(set(VIEWS.values()))}
+    for path in map(Path, paths):
+        view = VIEWS.get(path.suffix.lower())
+        if view not in ("gds", "lef"):
+            raise LibraryError(f"{path}: neither a LEF (.lef) nor a GDS (.gds, .gds2, .oas) file by its name")
+        if not path.is_file():
+            raise LibraryError(f"{path}: no such file")
+        views[view].append(path)
+    missing = [view.upper() for view in ("lef", "gds") if not views[view]]
+    if missing:
+        raise LibraryError(f"no {' or '.join(missing)} file among {' '.join(map(str, paths))}")
+    return _read_views(Path(paths[0]).parent, views, check=check, profile=profile)
+
+
+def _read_views(root: Path, views: dict[str, list[Path]], *, check: str, profile: str | None) -> Library:
     lef_layouts, macro_sites, sites, macros = [], {}, [], {}
     for path in views["lef"]:
         layout, found, defined = read_lef(path)

@@ -5,6 +5,10 @@ from dataclasses import dataclass
 # layers by gds number and datatype, each read back from the kit's KLayout layer table by tests/test_lyt.py
 LAYERS: dict[str, tuple[int, int]] = {
     "nwell": (64, 20),
+    "nwell.label": (64, 5),
+    "nwell.pin": (64, 16),
+    "pwell.label": (64, 59),
+    "pwell.pin": (122, 16),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -45,6 +49,19 @@ EDGE_LAYERS = ("nwell", "nsdm", "psdm", "hvtp", "areaid.standardc", "prBoundary"
 
 # pin and label purposes of the metals that carry pins
 METALS = {"li1": ("li1.pin", "li1.label"), "met1": ("met1.pin", "met1.label")}
+
+# the GDS layers of each layer that a LEF PIN may name: its shape, pin and label purposes; the
+# kit draws no pwell, which is the substrate outside nwell (None)
+LEF_LAYERS: dict[str, tuple[str | None, str, str]] = {
+    "nwell": ("nwell", "nwell.pin", "nwell.label"),
+    "pwell": (None, "pwell.pin", "pwell.label"),
+    **{metal: (metal, f"{metal}.pin", f"{metal}.label") for metal in ("li1", "met1", "met2", "met3", "met4", "met5")},
+}
+# each cut layer with the metals below and above it
+CUTS: dict[str, tuple[str, str]] = {
+    "mcon": ("li1", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"),
+    "via3": ("met3", "met4"), "via4": ("met4", "met5"),
+}
 
 
 @dataclass(frozen=True)
