@@ -169,8 +169,9 @@ def _shape(layer: str) -> str:
 def outline(cell: LibraryCell, gds: GdsShapes) -> list[Finding]:
     """SIZE and ORIGIN against the boundary; with no boundary the reader's finding stands alone."""
     lef = cell.lef.outline
-    if lef.empty():
-        return [Finding(CHECK, cell.name, "no-size", "the MACRO has no SIZE, so its outline is unknown")]
+    # KLayout reads a MACRO with no SIZE as a box of no area at the origin
+    if lef.empty() or lef.area() == 0:
+        return [Finding(CHECK, cell.name, "no-size", "the MACRO has no SIZE, or one of no area")]
     if cell.boundary is None:
         return []
     box = cell.boundary.transformed(gds.trans)
