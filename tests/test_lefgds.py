@@ -247,6 +247,7 @@ def cell_library(tmp_path: Path, shapes: list[tuple[tuple[int, int], tuple[float
 LI1, LI1_PIN, LI1_LABEL = (67, 20), (67, 16), (67, 5)
 MCON, MET1, MET2 = (67, 44), (68, 20), (69, 20)
 LICON, POLY, DIFF, TAP, NWELL = (66, 44), (66, 20), (65, 20), (65, 44), (64, 20)
+POLY_RES, POLY_SHORT = (66, 13), (66, 15)
 
 
 def pin(name: str, *ports: tuple[str, str]) -> str:
@@ -269,13 +270,15 @@ def test_net_followed_through_mcon(tmp_path, capsys, mcon, found):
     assert rules(lefgds(capsys, lib)[1]) == found
 
 
-# two li1 pieces of one pin joined by poly through two licons, by diffusion, or not at all
-@pytest.mark.parametrize("join, found", [(POLY, []), (DIFF, ["pin-not-in-gds"]), (None, ["pin-not-in-gds"])])
+# two li1 pieces of one pin joined by poly through two licons, by diffusion, by poly under a
+# resistor mark (poly.res, poly.short), or not at all
+@pytest.mark.parametrize("join, found", [([POLY], []), ([DIFF], ["pin-not-in-gds"]), ([], ["pin-not-in-gds"]),
+                                         ([POLY, POLY_RES], ["pin-not-in-gds"]), ([POLY, POLY_SHORT], ["pin-not-in-gds"])])
 def test_net_followed_through_poly_not_diffusion(tmp_path, capsys, join, found):
     shapes = [(LI1, (0.145, 0.5, 0.315, 1.0)), (LI1, (1.065, 0.5, 1.235, 1.0)),
               (LICON, (0.145, 0.6, 0.315, 0.77)), (LICON, (1.065, 0.6, 1.235, 0.77))]
-    if join:
-        shapes.append((join, (0.065, 0.52, 1.315, 0.85)))
+    for layer in join:
+        shapes.append((layer, (0.065, 0.52, 1.315, 0.85) if layer in (POLY, DIFF) else (0.6, 0.52, 0.645, 0.85)))
     lib = cell_library(tmp_path, shapes, [(LI1_LABEL, "A", 0.23, 0.9)],
                        pin("A", ("li1", "0.145 0.500 0.315 1.000"), ("li1", "1.065 0.500 1.235 1.000")))
     code, out = lefgds(capsys, lib)
@@ -299,6 +302,27 @@ def test_two_labelled_pieces_in_either_order(tmp_path, capsys, labels, right, fo
                        " of its net at 1.235,0.500 um",
                        "lefgds c_1/A pin-not-in-lef: GDS li1 pin shape (67/16), 0.005 x 0.500 um, is not in the LEF"
                        " PIN A at 1.065,0.500 um"]
+
+
+# a pin shape of the cell itself marks its pin; one inside a placed cell marks that cell's pin
+@pytest.mark.parametrize("placed, found", [(False, ["pin-not-in-lef"]), (True, [])])
+def test_pin_shapes_of_placed_cells_are_theirs(tmp_path, capsys, placed, found):
+    lib = cell_library(tmp_path, [(LI1, (0.145, 0.5, 0.315, 1.5))] + ([] if placed else [(LI1_PIN, (0.145, 1.2, 0.315, 1.37))]),
+                       [(LI1_LABEL, "A", 0.23, 0.7)],
+                       pin("A", ("li1", "0.145 0.500 0.315 1.000")) + obs(("li1", "0.145 1.000 0.315 1.500")))
+    if placed:
+        gds = lib / "gds" / "c_1.gds"
+        library = gdstk.read_gds(str(gds))
+        part = gdstk.Cell("part")
+        part.add(gdstk.rectangle((0.145, 1.2), (0.315, 1.37), layer=67, datatype=16))
+        (top,) = library.top_level()
+        top.add(gdstk.Reference(part))
+        library.add(part)
+        library.write_gds(str(gds))
+    code, out = lefgds(capsys, lib)
+    assert rules(out) == found
+    if found:
+        assert out[0].endswith("GDS li1 pin shape (67/16), 0.170 x 0.170 um, is not in the LEF PIN A at 0.145,1.200 um")
 
 
 # a cut inside both its metals' LEF shapes, one grid step out of the met1 (drawn so, and the LEF
@@ -354,7 +378,7 @@ def test_kit_cut_two_row_cell_and_no_outline_cell(tmp_path, capsys):
 def test_kit_library_counts(capsys):
     code, out = lefgds(capsys, KIT)
     assert code == 1
-    assert Counter(rules(out)) == {"pin-not-in-lef": 158, "no-boundary": 13, "size": 7, "not-in-lef": 4, "unpaired": 1}
+    assert Counter(rules(out)) == {"pin-not-in-lef": 130, "no-boundary": 13, "size": 7, "not-in-lef": 4, "unpaired": 1}
 
 
 @pytest.mark.parametrize("args, said", [

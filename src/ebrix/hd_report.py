@@ -24,7 +24,7 @@ class ReportError(Exception):
     """A command that could not run, or readings that could not be read: the report stops."""
 
 
-def read_readings(path: Path) -> dict[str, tuple[str, str]]:
+def read_readings(path: Path, labels: tuple[str, ...] = LABELS) -> dict[str, tuple[str, str]]:
     """Label and note of each sampled record by its finding line; a missing or garbled file stops the report."""
     try:
         data = tomllib.loads(path.read_text())
@@ -43,8 +43,8 @@ def read_readings(path: Path) -> dict[str, tuple[str, str]]:
             raise ReportError(f"{where} has keys {', '.join(sorted(entry))}, not finding, label and note")
         if not all(isinstance(value, str) and value.strip() for value in entry.values()):
             raise ReportError(f"{where}: finding, label and note must be text")
-        if entry["label"] not in LABELS:
-            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(LABELS)}")
+        if entry["label"] not in labels:
+            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(labels)}")
         if entry["finding"] in readings:
             raise ReportError(f"{where} repeats the finding {entry['finding']!r}")
         readings[entry["finding"]] = (entry["label"], entry["note"])
@@ -148,6 +148,7 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
                  f"These readings in {readings_path} match no record of the sample above.", "",
                  "| finding | label | reading |", "| --- | --- | --- |"]
         text += [f"| `{line}` | {readings[line][0]} | {readings[line][1]} |" for line in stale]
+    text += lefgds_section(library, readings_path.parent / LEFGDS_READINGS)
     out.write_text("\n".join(text) + "\n")
     unread = sum(count for (_, _, label), count in labels.items() if label == "not read")
     print(f"hd-report: {len(findings)} findings, {len(picked)} sampled, {unread} not read,"
@@ -155,6 +156,49 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
     for line in stale:
         print(f"hd-report: no record of the sample for the reading {line!r}", file=sys.stderr)
     return 0
+
+
+LEFGDS_READINGS = "hd-readings-lefgds.toml"
+LEFGDS_LABELS = ("real", "false alarm")
+
+
+def lefgds_section(library: Path, readings_path: Path) -> list[str]:
+    """ebrix lefgds on the library: counts by rule, a sample read against the kit, and its precision."""
+    readings = read_readings(readings_path, LEFGDS_LABELS)
+    argv, findings, code = run_command("lefgds", library)
+    counts = Counter(f.rule for f in findings)
+    picked = sample(findings)
+    text = ["", "## ebrix lefgds", "",
+            f"`{' '.join(argv)}` exited {code} with {len(findings)} findings; its readings are in {readings_path}.",
+            "", "| rule | findings |", "| --- | --- |"]
+    text += [f"| {rule} | {count} |" for rule, count in sorted(counts.items())]
+    text += ["", f"The sample holds up to {PER_RULE} records of each rule, drawn with random.Random({SEED}) from"
+             f" the records sorted by their line, {len(picked)} in all. Each was read at its place in the kit's"
+             " GDS and LEF. A record is real when the two views differ there as it says, and a false alarm"
+             " when they agree and lefgds misread them; the reading says why.",
+             "", "| finding | label | reading |", "| --- | --- | --- |"]
+    labels: Counter = Counter()
+    for finding in picked:
+        label, note = readings.get(finding.line(), ("not read", ""))
+        labels[(finding.rule, label)] += 1
+        text.append(f"| `{finding.line()}` | {label} | {note} |")
+    text += ["", "| rule | label | records of the sample |", "| --- | --- | --- |"]
+    text += [f"| {rule} | {label} | {count} |" for (rule, label), count in sorted(labels.items())]
+    real = sum(count for (_, label), count in labels.items() if label == "real")
+    read = sum(count for (_, label), count in labels.items() if label in LEFGDS_LABELS)
+    unread = len(picked) - read
+    precision = f"{real} of {read} read records are real, a precision of {100 * real / read:.0f}%" if read else \
+        "no record was read, so the precision is unknown"
+    text += ["", f"In the sample, {precision}" + (f"; {unread} records are not read." if unread else ".")]
+    sampled = {finding.line() for finding in picked}
+    stale = [line for line in readings if line not in sampled]
+    if stale:
+        text += ["", f"These readings in {readings_path} match no record of the sample.", "",
+                 "| finding | label | reading |", "| --- | --- | --- |"]
+        text += [f"| `{line}` | {readings[line][0]} | {readings[line][1]} |" for line in stale]
+    print(f"hd-report: lefgds {len(findings)} findings, {len(picked)} sampled, {unread} not read,"
+          f" {len(stale)} readings with no record", file=sys.stderr)
+    return text
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -108,11 +108,28 @@ class GdsShapes:
             if name is None:
                 plane = self.cell.bbox().transformed(self.trans).enlarged(PLANE_MARGIN, PLANE_MARGIN)
                 self._regions[name] = db.Region(plane) - self.region("nwell")
+            elif name == "poly":
+                # poly under a resistor mark is a resistor's body (the kit's conb_1 ties HI and LO
+                # to the rails so), which the netlist keeps as two nets
+                marks = self._read("poly.res") + self._read("poly.short")
+                self._regions[name] = (self._read(name) - marks).merged()
             else:
-                index = self.layout.find_layer(*LAYERS[name])
-                shapes = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
-                self._regions[name] = shapes.transformed(self.trans).merged()
+                self._regions[name] = self._read(name)
         return self._regions[name]
+
+    def _read(self, name: str) -> db.Region:
+        index = self.layout.find_layer(*LAYERS[name])
+        shapes = db.Region() if index is None else db.Region(self.cell.begin_shapes_rec(index))
+        return shapes.transformed(self.trans).merged()
+
+    def own(self, name: str) -> db.Region:
+        """The merged shapes of a layer in the cell itself; a pin shape inside a placed cell marks that cell's pin."""
+        key = f"own {name}"
+        if key not in self._regions:
+            index = self.layout.find_layer(*LAYERS[name])
+            shapes = db.Region() if index is None else db.Region(self.cell.shapes(index))
+            self._regions[key] = shapes.transformed(self.trans).merged()
+        return self._regions[key]
 
     def labels(self, name: str) -> dict[str, list[db.Text]]:
         """The cell's own labels on a layer by text; a label inside a placed cell names that cell's net."""
@@ -221,7 +238,7 @@ def pins(cell: LibraryCell, lef: LefShapes, gds: GdsShapes) -> list[Finding]:
             if pin_layer is None:
                 continue
             where = f"LEF PIN {name}" if not shapes.is_empty() else f"LEF, which has no PIN {name} on {layer}"
-            for box in _pieces(gds.region(pin_layer).overlapping(net) - shapes):
+            for box in _pieces(gds.own(pin_layer).overlapping(net) - shapes):
                 out.append(Finding(CHECK, cell.name, "pin-not-in-lef",
                                    f"GDS {layer} pin shape ({_number(pin_layer)}), {_size(box)}, is not in the {where}",
                                    pin=name, at=(box.left * LEF_DBU, box.bottom * LEF_DBU)))

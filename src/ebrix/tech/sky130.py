@@ -12,6 +12,8 @@ LAYERS: dict[str, tuple[int, int]] = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly.res": (66, 13),
+    "poly.short": (66, 15),
     "licon": (66, 44),
     "li1": (67, 20),
     "li1.label": (67, 5),
