@@ -10,7 +10,7 @@ answered in doc/design_review.rst.
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
-                  # draws ebrix_sc7t and runs `ebrix grid lib/` on it
+                  # draws ebrix_sc7t and runs `ebrix grid lib/` and `ebrix lefgds lib/` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
                   # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
@@ -32,8 +32,9 @@ rows. `make flop-check` measures dff_ppc_1's setup and hold a second way, by a
 sweep of D's arrival, and its CLK energy against C V^2 of its clock nets, beside
 the characteriser's figures.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
-`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
-from its findings and the readings in doc/hd-readings.toml.
+`make hd-report` runs `ebrix grid` and `ebrix lefgds` on sky130_fd_sc_hd and rewrites
+doc/hd-findings.md from their findings and the readings in doc/hd-readings.toml and
+doc/hd-readings-lefgds.toml.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change, and
 `make lyt` rewrites the platform's KLayout technology file from the layer table.
 
@@ -77,7 +78,17 @@ GDS is drawn into lib/gds by `make` and never committed.
 `ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
 whole sites and rows, and each li1 pin's vertical bar to an li1 track of
 tracks.toml. It prints one line per finding and exits 0 with none, 1 with any and
-2 on bad input. The other QA commands of the plan are not built yet.
+2 on bad input.
+
+`ebrix lefgds LIB`, or `ebrix lefgds CELL.lef CELL.gds` for one cell, holds each
+LEF MACRO to its GDS cell. SIZE and ORIGIN must match the boundary. Each PIN
+shape must lie on the GDS shapes of its net on the same layer, the net being
+found from the pin's label and followed through the metals, cuts, poly and taps,
+and each GDS pin shape of a labelled net must lie in the LEF PIN. Every GDS shape
+on li1 to met5 must lie in OBS or a PIN of its layer, and every cut in LEF shapes
+of its own layer or of both metals it joins. A label must stand on a shape of its
+layer. Its help lists the layers it reads; findings, `--json` and exit codes are
+as for grid. The other QA commands of the plan are not built yet.
 
 ## Layout
 
@@ -97,5 +108,5 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
     bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
                                   dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1;
                                   flop_second_method.py checks dff_ppc_1's setup, hold and CLK energy
-    doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
-                                  and hd-readings.toml
+    doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md,
+                                  hd-readings.toml and hd-readings-lefgds.toml
