@@ -19,8 +19,8 @@ def reading(finding: str, label: str = "real", note: str = "read at its place") 
 
 def test_committed_readings_are_read():
     readings = report.read_readings(ROOT / "doc" / "hd-readings.toml")
-    assert len(readings) == 55
-    assert Counter(label for label, _ in readings.values()) == {"real": 51, "false alarm": 4}
+    assert len(readings) == 87
+    assert Counter(label for label, _ in readings.values()) == {"real": 83, "false alarm": 4}
 
 
 def test_hd_report_stops_on_exit_2(tmp_path, capsys):
@@ -124,3 +124,22 @@ def test_precision_by_command(order):
 def test_each_command_runs_on_the_profiles_tracks():
     assert report.COMMANDS["grid"](Path("kit")) == ["grid", "kit", "--json"]
     assert report.COMMANDS["pins"](Path("kit")) == ["pins", "kit", "--json"]
+    assert report.COMMANDS["lefgds"](Path("kit")) == ["lefgds", "kit", "--json"]
+    assert report.COMMANDS["abut"](Path("kit")) == ["abut", "kit", "--rows", "3", "--json"]
+
+
+def test_a_seam_record_keeps_its_seam_and_a_cell_record_its_pin():
+    seam = {"check": "abut", "cell": "a|b", "orientations": "N|FS", "rows": "0|1", "offset": -2,
+            "rule": "spacing", "message": "li.3: 0.100 um under 0.170 um", "x_um": 1.38, "y_um": 2.38}
+    cell = {"check": "lefgds", "cell": "a", "pin": "A", "rule": "size", "message": "off", "x_um": None, "y_um": None}
+    assert report.finding_of(seam).line() == ("abut a|b N|FS rows 0|1 offset -2 spacing: li.3: 0.100 um under"
+                                              " 0.170 um at 1.380,2.380 um")
+    assert report.finding_of(cell).line() == "lefgds a/A size: off"
+
+
+@pytest.mark.parametrize("missing", ["pin", "rule", "x_um"])
+def test_a_record_without_a_field_stops_the_report(missing):
+    record = {"check": "lefgds", "cell": "a", "pin": "A", "rule": "size", "message": "off", "x_um": None, "y_um": None}
+    del record[missing]
+    with pytest.raises(report.ReportError, match=missing):
+        report.finding_of(record)

@@ -9,7 +9,7 @@ import tomllib
 from collections import Counter, defaultdict
 from pathlib import Path
 
-from ebrix.findings import Finding
+from ebrix.findings import Finding, SeamFinding
 
 SEED = 10
 PER_RULE = 10
@@ -23,7 +23,7 @@ class ReportError(Exception):
     """A command that could not run, or readings that could not be read: the report stops."""
 
 
-def read_readings(path: Path) -> dict[str, tuple[str, str]]:
+def read_readings(path: Path, labels: tuple[str, ...] = LABELS) -> dict[str, tuple[str, str]]:
     """Label and note of each sampled record by its finding line; a missing or garbled file stops the report."""
     try:
         data = tomllib.loads(path.read_text())
@@ -42,8 +42,8 @@ def read_readings(path: Path) -> dict[str, tuple[str, str]]:
             raise ReportError(f"{where} has keys {', '.join(sorted(entry))}, not finding, label and note")
         if not all(isinstance(value, str) and value.strip() for value in entry.values()):
             raise ReportError(f"{where}: finding, label and note must be text")
-        if entry["label"] not in LABELS:
-            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(LABELS)}")
+        if entry["label"] not in labels:
+            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(labels)}")
         if entry["finding"] in readings:
             raise ReportError(f"{where} repeats the finding {entry['finding']!r}")
         readings[entry["finding"]] = (entry["label"], entry["note"])
@@ -60,7 +60,29 @@ def pins_command(library: Path) -> list[str]:
     return ["pins", str(library), "--json"]
 
 
-COMMANDS = {"grid": grid_command, "pins": pins_command}
+def lefgds_command(library: Path) -> list[str]:
+    """ebrix lefgds on every paired cell of the kit."""
+    return ["lefgds", str(library), "--json"]
+
+
+def abut_command(library: Path) -> list[str]:
+    """ebrix abut on the kit: every ordered pair side by side and across both rails."""
+    return ["abut", str(library), "--rows", "3", "--json"]
+
+
+COMMANDS = {"grid": grid_command, "pins": pins_command, "lefgds": lefgds_command, "abut": abut_command}
+
+
+def finding_of(record: dict) -> Finding:
+    """A finding from its JSON record: a seam of abut carries its orientations, rows and offset."""
+    try:
+        at = (record["x_um"], record["y_um"]) if record["x_um"] is not None else None
+        if "orientations" in record:
+            return SeamFinding(record["check"], record["cell"], record["rule"], record["message"], None, at,
+                               record["orientations"], record["rows"], record["offset"])
+        return Finding(record["check"], record["cell"], record["rule"], record["message"], record["pin"], at)
+    except (KeyError, TypeError) as exc:
+        raise ReportError(f"a record without {exc}: {record}") from None
 
 
 def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int]:
@@ -70,10 +92,11 @@ def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], 
         raise ReportError(f"ebrix {command} exited {result.returncode}: {result.stderr.strip()}")
     findings = []
     for line in result.stdout.splitlines():
-        record = json.loads(line)
-        at = (record["x_um"], record["y_um"]) if record["x_um"] is not None else None
-        findings.append(Finding(record["check"], record["cell"], record["rule"], record["message"],
-                                record["pin"], at))
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as exc:
+            raise ReportError(f"ebrix {command} wrote a line that is no JSON: {exc}") from None
+        findings.append(finding_of(record))
     if (result.returncode == 1) != bool(findings):
         raise ReportError(f"ebrix {command} exited {result.returncode} with {len(findings)} findings")
     return ["ebrix", *arguments], findings, result.returncode
@@ -186,6 +209,7 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
     for line in stale:
         print(f"hd-report: no record of the sample for the reading {line!r}", file=sys.stderr)
     return 0
+
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -10,8 +10,8 @@ answered in doc/design_review.rst.
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
-                  # draws ebrix_sc7t and runs `ebrix grid lib/`, `ebrix abut lib/ --rows 3`
-                  # and `ebrix pins lib/` on it
+                  # draws ebrix_sc7t and runs `ebrix grid lib/`, `ebrix abut lib/ --rows 3`,
+                  # `ebrix pins lib/` and `ebrix lefgds lib/` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
                   # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
@@ -36,8 +36,9 @@ every pair of ebrix_sc7t and 300 drawn pairs of sky130_fd_sc_hd, tiled side by s
 and across a flipped row, and sets its markers at the seams beside the findings of
 `ebrix abut` in build/abut_crosscheck.txt.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
-`make hd-report` runs `ebrix grid` and `ebrix pins` on sky130_fd_sc_hd and rewrites
-doc/hd-findings.md from their findings and the readings in doc/hd-readings.toml.
+`make hd-report` runs `ebrix grid`, `ebrix pins`, `ebrix lefgds` and `ebrix abut` on
+sky130_fd_sc_hd and rewrites doc/hd-findings.md from their findings and the readings
+in doc/hd-readings.toml.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change, and
 `make lyt` rewrites the platform's KLayout technology file from the layer table.
 
@@ -136,7 +137,16 @@ Wells, implants and rails are judged by their cross-sections at each step. stder
 gives the counts of pairs, seams and offsets judged and of candidates and windows
 KLayout judged. On sky130_fd_sc_hd, 198,025 ordered pairs with 37.6 million
 placements across the rails, `--rows 3` takes about 20 s and 0.7 GB on two cores.
-The other QA commands of the plan are not built yet.
+
+`ebrix lefgds LIB`, or `ebrix lefgds CELL.lef CELL.gds` for one cell, holds each
+LEF MACRO to its GDS cell. SIZE and ORIGIN must match the boundary. Each PIN
+shape must lie on the GDS shapes of its net on the same layer, the net being
+found from the pin's label and followed through the metals, cuts, poly and taps,
+and each GDS pin shape of a labelled net must lie in the LEF PIN. Every GDS shape
+on li1 to met5 must lie in OBS or a PIN of its layer, and every cut in LEF shapes
+of its own layer or of both metals it joins. A label must stand on a shape of its
+layer. Its help lists the layers it reads; findings, `--json` and exit codes are
+as for grid. The other QA commands of the plan are not built yet.
 
 ## Layout
 
@@ -156,5 +166,5 @@ The other QA commands of the plan are not built yet.
     bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
                                   dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1;
                                   flop_second_method.py checks dff_ppc_1's setup, hold and CLK energy
-    doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
-                                  and hd-readings.toml
+    doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md,
+                                  hd-readings.toml
