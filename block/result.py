@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ebrix.tech.kit_rules import KitRuleError, read_latchup
+
 PLATFORM = "ebrix_sc7t"
 VARIANT = "base"
 TAP_MASTER = "ebrix_sc7t__tap_1"
@@ -185,14 +187,11 @@ def antennas(folders: Folders) -> tuple[int, int]:
 
 
 def latchup_limit(tech: Path) -> float:
-    """LU.2 and LU.3 from the kit's Magic tech file: the greatest diffusion to tap distance."""
-    text = read_text(tech)
-    values = {}
-    for rule in ("LU.2", "LU.3"):
-        found = set(re.findall(rf"must be < ([0-9.]+)um \({re.escape(rule)}\)", text))
-        if len(found) != 1:
-            raise ResultError(f"{tech}: {len(found)} values for {rule}")
-        values[rule] = float(found.pop())
+    """LU.2 and LU.3 from the kit's Magic tech file, read as the rule table reads them."""
+    try:
+        values = read_latchup(tech)
+    except KitRuleError as exc:
+        raise ResultError(f"{tech}: {exc}") from None
     if values["LU.2"] != values["LU.3"]:
         raise ResultError(f"{tech}: LU.2 is {values['LU.2']} um, LU.3 {values['LU.3']} um")
     return values["LU.2"]

@@ -23,12 +23,15 @@ VIOLATION = """violation type: Short
 	bbox = ( 10.1, 12.2 ) - ( 10.3, 12.4 ) on Layer met1
 """
 
-TECH = """ cifmaxwidth ptap_missing 0 bend_illegal \\
+# the latch-up statements of the kit's drc section, as the rule table reads them
+TECH = """drc
+ cifmaxwidth ptap_missing 0 bend_illegal \\
 	"N-diff distance to P-tap must be < 15.0um (LU.2)"
  cifmaxwidth dptap_missing 0 bend_illegal \\
 	"N-diff distance to P-tap in deep nwell.must be < 15.0um (LU.2.1)"
  cifmaxwidth ntap_missing 0 bend_illegal \\
 	"P-diff distance to N-tap must be < 15.0um (LU.3)"
+end
 """
 
 TAP_LEF = """MACRO ebrix_sc7t__tap_1

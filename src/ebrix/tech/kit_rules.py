@@ -116,7 +116,12 @@ _CIF: dict[str, tuple[str, str | None, str, str, tuple[int, ...]]] = {
     "npc.2": ("NPC", "pc", "bridge", "all", (1,)),
 }
 
-KNOWN_RULES = tuple(_DRC) + tuple(_CIF)
+# LU.2 and LU.3 are cifmaxwidth statements on the layers of diffusion that no tap
+# reaches; the distance is only in their message.
+_LATCHUP = {"LU.2": "ptap_missing", "LU.3": "ntap_missing"}
+_DISTANCE = re.compile(r"must be < ([0-9.]+) ?um")
+
+KNOWN_RULES = tuple(_DRC) + tuple(_CIF) + tuple(_LATCHUP)
 
 
 def _lines(path: str | Path) -> list[str]:
@@ -213,11 +218,31 @@ def _one(name: str, found: list[tuple[float, str]]) -> float:
     return values[0]
 
 
+def _latchup(statements: list[Statement]) -> dict[str, float]:
+    out = {}
+    for name, layer in _LATCHUP.items():
+        found = []
+        for st in statements:
+            if st.name != name or st.kind != "cifmaxwidth" or st.args[:1] != (layer,):
+                continue
+            distance = _DISTANCE.search(st.message)
+            if distance is None:
+                raise KitRuleError(f"line {st.line}: no distance in the message of {name}")
+            found.append((float(distance.group(1)), f"line {st.line}"))
+        out[name] = _one(name, found)
+    return out
+
+
+def read_latchup(path: str | Path) -> dict[str, float]:
+    """LU.2 (N diffusion to a P tap) and LU.3 (P diffusion to an N tap) in um."""
+    return _latchup(drc_statements(_lines(path)))
+
+
 def read_kit_rules(path: str | Path) -> dict[str, float]:
     """{our rule name: kit value in um (um2 for areas)} for every rule in KNOWN_RULES."""
     lines = _lines(path)
     statements = drc_statements(lines)
-    out: dict[str, float] = {}
+    out: dict[str, float] = _latchup(statements)
     for ours, (kit, kind, field, accepted) in _DRC.items():
         found = [(_drc_value(s), f"line {s.line}") for s in statements
                  if s.name == kit and s.kind == kind and _picked(s, field, accepted)]

@@ -111,6 +111,8 @@ _RULES = [
     Rule("licon.15", 0.10, "npc enclosure of a poly licon"),
     Rule("npc.1", 0.27, "npc width"),
     Rule("npc.2", 0.27, "npc spacing"),
+    Rule("LU.2", 15.0, "N diffusion to the nearest P tap contact"),
+    Rule("LU.3", 15.0, "P diffusion to the nearest N tap contact"),
 ]
 RULES: dict[str, Rule] = {r.name: r for r in _RULES}
 
@@ -247,6 +249,10 @@ class Profile:
     li1_x_pitch: float | None        # None: from the library's tracks.toml
     li1_x_offset: float | None
     tracks_file: str | None = None
+    # the ORFS platform folder (its tapcell.tcl and config.mk), found in the library folder or above it
+    platform: str | None = None
+    # where the nwell stands at each side of a one-row cell, in um above the row's bottom; None: from the tap cell
+    well_range: tuple[float, float] | None = None
     grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
     li1: tuple[int, int] = LAYERS["li1"]
     li1_pin: tuple[int, int] = LAYERS["li1.pin"]
@@ -271,6 +277,8 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         li1_x_pitch=None,
         li1_x_offset=None,
         tracks_file="tracks.toml",
+        platform="block/platform/ebrix_sc7t",
+        well_range=(SC7T.y_nwell, SC7T.height + SC7T.well_over),
     ),
     # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
     # its li1 tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
