@@ -23,6 +23,7 @@ draw: $(BIN)/ebrix
 	mkdir -p lib/gds
 	cp build/gds/*.gds lib/gds/
 	$(BIN)/ebrix grid lib/
+	$(BIN)/ebrix wells lib/
 
 # after a layout change; signoff's rebuilt check compares the committed lef
 lef: draw

@@ -66,6 +66,29 @@ def cmd_grid(args: argparse.Namespace) -> int:
     return report(findings, args.json)
 
 
+def cmd_wells(args: argparse.Namespace) -> int:
+    from ebrix.checks import wells
+    from ebrix.library import LibraryError, macro_classes, read_library
+
+    try:
+        library = read_library(args.library, check=wells.CHECK, profile=args.profile)
+        limits = wells.latchup_limits(Path(args.tech) if args.tech else wells.kit_tech())
+        plan = wells.tap_plan(library, args.platform, args.tap_cell, args.tap_distance, macro_classes(library))
+        result = wells.run(library, plan, limits)
+    except LibraryError as exc:
+        print(f"ebrix wells: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix wells: internal error", file=sys.stderr)
+        return 2
+    for line in wells.summary(library, result):
+        print(line, file=sys.stderr)
+    return report(result.findings, args.json)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -87,6 +110,17 @@ def main(argv: list[str] | None = None) -> int:
                                     " in the library folder or above it)")
     g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
     g.set_defaults(func=cmd_grid)
+    w = sub.add_parser("wells", help="nwell continuity at each cell side and tap reach by the kit's latch-up rule")
+    w.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    w.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    w.add_argument("--platform", help="an ORFS platform folder whose tapcell.tcl and config.mk give the tap cell"
+                                      " and distance (default: the profile's, in the library folder or above it)")
+    w.add_argument("--tap-cell", help="the tap cell (default: the platform's, else the library's one WELLTAP MACRO)")
+    w.add_argument("--tap-distance", type=float, help="tapcell's -distance in um (default: the platform's)")
+    w.add_argument("--tech", help="the kit's Magic tech file for LU.2 and LU.3"
+                                  " (default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech)")
+    w.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    w.set_defaults(func=cmd_wells)
     args = p.parse_args(argv)
     return args.func(args)
 

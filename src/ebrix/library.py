@@ -363,3 +363,20 @@ def library_tracks(library: Library, path: Path | str | None = None) -> Tracks:
     if "li1" not in tracks.layers:
         raise LibraryError(f"{path}: no layer.li1")
     return tracks
+
+
+_CLASS = re.compile(r"^[ \t]*CLASS[ \t]+([^;]*);", re.M)
+
+
+def macro_classes(library: Library) -> dict[str, str]:
+    """Each MACRO's CLASS as written, "CORE WELLTAP" for a tap cell; "" where it states none.
+
+    KLayout's LEF reader keeps no CLASS either, so it is taken by the same scan as the SITE.
+    A MACRO's first CLASS is its own; a PORT's CLASS comes later, inside its PIN.
+    """
+    out = {}
+    for path in library.views["lef"]:
+        for match in _MACRO.finditer(_lef_text(path)):
+            found = _CLASS.findall(match.group(2))
+            out[match.group(1)] = " ".join(found[0].split()) if found else ""
+    return out
