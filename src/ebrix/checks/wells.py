@@ -127,24 +127,26 @@ def latchup_limits(tech: Path) -> dict[str, float]:
 def tap_plan(library: Library, platform: str | None, tap_cell: str | None, tap_distance: float | None,
              classes: dict[str, str]) -> TapPlan:
     """The tap cell and distance: given ones first, then the platform's, then the library's one WELLTAP cell."""
-    found = None
+    found, looked = None, ""
     if platform is not None:
         found = read_platform(Path(platform))
     elif library.profile.platform is not None and (tap_cell is None or tap_distance is None):
         script = find_tracks(library.root, f"{library.profile.platform}/tapcell.tcl")
-        if script is None:
-            raise LibraryError(f"no {library.profile.platform}/tapcell.tcl in {library.root} or above it for"
-                               f" profile {library.profile.name}; give --platform or --tap-cell and --tap-distance")
-        found = read_platform(script.parent)
+        if script is not None:
+            found = read_platform(script.parent)
+        else:
+            looked = f" (no {library.profile.platform}/tapcell.tcl in {library.root} or above it)"
     cell = tap_cell or (found.cell if found else None)
     distance = tap_distance if tap_distance is not None else (found.distance if found else None)
-    source = found.source if found else ""
-    if tap_cell or tap_distance is not None:
-        given = " and ".join(text for text in (tap_cell and "--tap-cell",
-                                               tap_distance is not None and "--tap-distance") if text)
-        source = f"{given}{', the rest from ' + source if found and not (tap_cell and tap_distance) else ''}"
+    sources = []
+    if tap_cell:
+        sources.append("--tap-cell")
+    if tap_distance is not None:
+        sources.append("--tap-distance")
+    if found and (not tap_cell or tap_distance is None):
+        sources.append(found.source)
     if distance is None:
-        raise LibraryError("no tap distance: give --tap-distance or --platform")
+        raise LibraryError(f"no tap distance: give --tap-distance or --platform{looked}")
     if distance <= 0:
         raise LibraryError(f"tap distance {distance} um is not positive")
     if cell is None:
@@ -155,8 +157,8 @@ def tap_plan(library: Library, platform: str | None, tap_cell: str | None, tap_d
             raise LibraryError(f"{len(taps)} MACROs of CLASS {WELLTAP} ({' '.join(taps)}): give --tap-cell"
                                " or --platform")
         cell = taps[0]
-        source += f"{'; ' if source else ''}the tap cell is the library's one {WELLTAP} MACRO"
-    return TapPlan(cell, distance, source)
+        sources.append(f"the library's one {WELLTAP} MACRO")
+    return TapPlan(cell, distance, "; ".join(sources))
 
 
 def _region(cell: LibraryCell, layer: str) -> db.Region:
