@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import random
 import subprocess
 import sys
@@ -11,7 +12,9 @@ from pathlib import Path
 
 from ebrix.findings import Finding
 
-COMMANDS = ["grid"]
+COMMANDS = ["grid", "wells"]
+# the ORFS platform whose tapcell.tcl gives wells the kit's tap cell and distance
+KIT_PLATFORM = "sky130hd"
 SEED = 10
 PER_RULE = 10
 EXAMPLES = 10
@@ -51,8 +54,23 @@ def read_readings(path: Path) -> dict[str, tuple[str, str]]:
     return readings
 
 
-def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int]:
-    argv = [sys.executable, "-m", "ebrix", command, str(library), "--json"]
+def command_options(command: str) -> list[str]:
+    """Options a command needs on the kit's library beyond its folder."""
+    if command != "wells":
+        return []
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise ReportError("FLOW_HOME is not set, so wells has no tap cell and distance of ORFS's"
+                          f" {KIT_PLATFORM} platform")
+    platform = Path(flow) / "platforms" / KIT_PLATFORM
+    if not (platform / "tapcell.tcl").is_file():
+        raise ReportError(f"no {platform / 'tapcell.tcl'} for wells' tap cell and distance")
+    return ["--platform", str(platform)]
+
+
+def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int, list[str]]:
+    options = command_options(command)
+    argv = [sys.executable, "-m", "ebrix", command, str(library), *options, "--json"]
     result = subprocess.run(argv, capture_output=True, text=True)
     if result.returncode not in (0, 1):
         raise ReportError(f"ebrix {command} exited {result.returncode}: {result.stderr.strip()}")
@@ -64,7 +82,8 @@ def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], 
                                 record["pin"], at))
     if (result.returncode == 1) != bool(findings):
         raise ReportError(f"ebrix {command} exited {result.returncode} with {len(findings)} findings")
-    return ["ebrix", command, str(library), "--json"], findings, result.returncode
+    stated = [line for line in result.stderr.splitlines() if line.startswith(f"{command}: ")]
+    return ["ebrix", command, str(library), *options, "--json"], findings, result.returncode, stated
 
 
 def sample(findings: list[Finding]) -> list[Finding]:
@@ -104,7 +123,7 @@ def commit() -> str:
 def write(library: Path, out: Path, readings_path: Path) -> int:
     readings = read_readings(readings_path)
     runs = [run_command(command, library) for command in COMMANDS]
-    findings = [f for _, found, _ in runs for f in found]
+    findings = [f for _, found, _, _ in runs for f in found]
     counts = Counter((f.check, f.rule) for f in findings)
     picked = sample(findings)
     text = [
@@ -121,7 +140,9 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
         "| command | exit | findings |",
         "| --- | --- | --- |",
     ]
-    text += [f"| `{' '.join(argv)}` | {code} | {len(found)} |" for argv, found, code in runs]
+    text += [f"| `{' '.join(argv)}` | {code} | {len(found)} |" for argv, found, code, _ in runs]
+    text += ["", "Each command states on stderr what it read and, for wells, the tap cell, the tap distance"
+             " and each well's worst distance:", "", "```"] + [line for *_, stated in runs for line in stated] + ["```"]
     text += ["", "## Counts by rule", "", "| command | rule | findings |", "| --- | --- | --- |"]
     text += [f"| {check} | {rule} | {count} |" for (check, rule), count in sorted(counts.items())]
     text += ["", "## Ten examples", "", "```"] + [f.line() for f in examples(findings)] + ["```"]
