@@ -10,7 +10,7 @@ answered in doc/design_review.rst.
 ## Set-up on a fresh machine
 
     make          # sets up .venv (gdstk, klayout, numpy, liberty-parser, pytest from PyPI),
-                  # draws ebrix_sc7t and runs `ebrix grid lib/` on it
+                  # draws ebrix_sc7t and runs `ebrix grid lib/` and `ebrix wells lib/` on it
     make test     # the same build, the routed sampler block through ORFS (make block),
                   # every cell characterised at both corners (make characterise),
                   # pytest, then signoff run signoff/ebrix_sc7t.toml
@@ -32,8 +32,9 @@ rows. `make flop-check` measures dff_ppc_1's setup and hold a second way, by a
 sweep of D's arrival, and its CLK energy against C V^2 of its clock nets, beside
 the characteriser's figures.
 `make drive` runs the drive benches of inv_1 and buf_2 beside the kit's cells, and
-`make hd-report` runs `ebrix grid` on sky130_fd_sc_hd and rewrites doc/hd-findings.md
-from its findings and the readings in doc/hd-readings.toml.
+`make hd-report` runs `ebrix grid` and `ebrix wells` on sky130_fd_sc_hd (wells with
+the tap cell and distance of ORFS's sky130hd platform under $FLOW_HOME) and rewrites
+doc/hd-findings.md from their findings and the readings in doc/hd-readings.toml.
 `make lef` rewrites the committed LEF in lib/lef/ after a layout change, and
 `make lyt` rewrites the platform's KLayout technology file from the layer table.
 
@@ -77,7 +78,47 @@ GDS is drawn into lib/gds by `make` and never committed.
 `ebrix grid LIB` holds a library's GDS and LEF to the 0.005 um grid, its cells to
 whole sites and rows, and each li1 pin's vertical bar to an li1 track of
 tracks.toml. It prints one line per finding and exits 0 with none, 1 with any and
-2 on bad input. The other QA commands of the plan are not built yet.
+2 on bad input.
+
+`ebrix wells LIB` proves from the library alone that abutted cells form one
+continuous nwell and that every diffusion reaches a tap of its well within the
+kit's latch-up distance. The limits are LU.2 (N diffusion to a P tap) and LU.3 (P
+diffusion to an N tap), read from the kit's Magic tech file (`--tech`, by default
+under $PDK_ROOT). The taps are placed as ORFS's tapcell places them: the tap cell
+and `-distance` come from the platform's tapcell.tcl and config.mk (ebrix_sc7t's
+block/platform/ebrix_sc7t, found in the library folder or above it; `--platform`
+names another), or from `--tap-cell` and `--tap-distance`. tapcell rounds the
+distance down to whole sites and puts a tap there along each well, the first that
+far from the row's start, alternating between the two rows that share the well.
+
+| finding | meaning |
+| --- | --- |
+| nwell-edge | the nwell at a cell's left or right side does not span exactly the well range, even where the well stays in one piece |
+| isolated-well | an nwell piece, or a region outside the nwell, reaches neither side and holds no tap contact of its own |
+| tap-reach | a diffusion lies farther than LU.2 or LU.3 from the nearest tap contact of its well, or lies where no tap can reach it |
+
+The well range is the template's, 1.095 to 2.570 um above the row's bottom, for
+ebrix_sc7t, and the tap cell's nwell at its sides for another library; a cell two
+rows high takes the range of an N row and an FS row above it. The distance is
+measured as the kit's Magic deck measures it, from the centre of a tap's licon and
+as the greater of the x and y distances, since the deck grows each tap contact in
+squares within its well. Each cell is placed, in N and in FN, at the row's start
+with the first tap a tap distance on, and at the row's end a tap distance past the
+last tap, against the tap of each row that shares its well; a cell between two taps
+lies nearer the one before it than at the row's end, so the two ends hold the worst
+of every position. A well piece that holds its own tap is measured to it inside the
+cell. stderr gives the tap plan and, for each well, the worst distance with its cell
+and place, and the largest tap distance in whole sites that keeps it within the
+limit, whether or not anything fails. On ebrix_sc7t the worst is 13.895 um in each
+well at ORFS's 13.8 um, and 14.72 um (32 sites) is the largest legal distance; on
+sky130_fd_sc_hd with its sky130hd platform's 14 um (13.8 um in whole sites) it is
+the same, and the command takes about 3 s on one core.
+`python bench/wells_second_method.py` checks the tap reach a second way: for the
+stated distance, the largest legal one and one site past it, it builds a row per
+well with wells' worst cell at each end and the library's cells tiled between taps,
+and runs Magic's full DRC on it with the kit's tech file, whose LU.2 and LU.3 must
+pass the first two rows and flag the last. The other QA commands of the plan are
+not built yet.
 
 ## Layout
 
@@ -96,6 +137,7 @@ tracks.toml. It prints one line per finding and exits 0 with none, 1 with any an
                                   antennas.tcl (run on the final design), result.py
     bench/                        drive benches; flop_transient.py times the characteriser on a flop-size netlist;
                                   dff_ppc_sizing.py sizes dff_ppc_1's clock and output inverters beside dfxtp_1;
-                                  flop_second_method.py checks dff_ppc_1's setup, hold and CLK energy
+                                  flop_second_method.py checks dff_ppc_1's setup, hold and CLK energy;
+                                  wells_second_method.py checks ebrix wells' tap reach with Magic
     doc/                          library.md (datasheet), design_review.rst (the review table), hd-findings.md
                                   and hd-readings.toml
