@@ -159,11 +159,15 @@ def test_nwell_piece_with_its_own_tap_is_not_isolated(ours, capsys):
     assert "isolated-well" not in rules(out)
 
 
-def test_region_enclosed_by_the_nwell_is_isolated(ours, capsys):
-    cut_nwell(ours / "gds" / f"{FILL}.gds", (0.3, 1.9, 0.6, 2.3))
+# a hole in the nwell: 0.005 um from the side it is an isolated region, at the side it breaks the range
+@pytest.mark.parametrize("left, rule", [(0.3, "isolated-well"), (0.005, "isolated-well"), (0.0, "nwell-edge")])
+def test_region_enclosed_by_the_nwell(ours, capsys, left, rule):
+    cut_nwell(ours / "gds" / f"{FILL}.gds", (left, 1.9, 0.6, 2.3))
     code, out, _ = wells(capsys, ours)
-    assert out == [f"wells {FILL} isolated-well: region outside the nwell of 0.300 x 0.400 um reaches neither side"
-                   " and holds no P tap contact at 0.300,1.900 um"]
+    assert code == 1 and rules(out) == [rule]
+    if rule == "isolated-well":
+        assert out == [f"wells {FILL} isolated-well: region outside the nwell of {0.6 - left:.3f} x 0.400 um reaches"
+                       f" neither side and holds no P tap contact at {left:.3f},1.900 um"]
 
 
 # taps 32 sites apart keep every diffusion within 15 um; 33 sites do not
@@ -273,7 +277,7 @@ def test_no_latchup_rule_fails(ours, tmp_path, capsys, text, said):
         tech.write_text("tech\n format 35\n sky130A\nend\n")
     code, out, err = wells(capsys, ours, "--tech", tech)
     assert (code, out) == (2, [])
-    assert f"ebrix wells: no latch-up rule: " in err and said in err
+    assert "ebrix wells: no latch-up rule: " in err and said in err
 
 
 @pytest.mark.parametrize("script, config, said", [
