@@ -22,8 +22,8 @@ draw: $(BIN)/ebrix
 	$(BIN)/ebrix draw build
 	mkdir -p lib/gds
 	cp build/gds/*.gds lib/gds/
-	$(BIN)/ebrix grid lib/
 	$(BIN)/ebrix wells lib/
+	$(BIN)/ebrix grid lib/
 
 # after a layout change; signoff's rebuilt check compares the committed lef
 lef: draw

@@ -44,28 +44,6 @@ def report(findings: list, as_json: bool) -> int:
     return 1 if findings else 0
 
 
-def cmd_grid(args: argparse.Namespace) -> int:
-    from ebrix.checks import grid
-    from ebrix.library import LibraryError, library_tracks, read_library
-
-    try:
-        library = read_library(args.library, check=grid.CHECK, profile=args.profile)
-        tracks = library_tracks(library, args.tracks)
-        findings = grid.run(library, tracks)
-    except LibraryError as exc:
-        print(f"ebrix grid: {exc}", file=sys.stderr)
-        return 2
-    except Exception:
-        # a crash is no result: exit 2, so that it never reads as findings
-        import traceback
-        traceback.print_exc()
-        print("ebrix grid: internal error", file=sys.stderr)
-        return 2
-    print(f"grid: {len(library.cells)} cells of {library.profile.name} in {library.root},"
-          f" tracks from {tracks.path or 'the profile'}: {len(findings)} findings", file=sys.stderr)
-    return report(findings, args.json)
-
-
 def cmd_wells(args: argparse.Namespace) -> int:
     from ebrix.checks import wells
     from ebrix.library import LibraryError, macro_classes, read_library
@@ -89,6 +67,28 @@ def cmd_wells(args: argparse.Namespace) -> int:
     return report(result.findings, args.json)
 
 
+def cmd_grid(args: argparse.Namespace) -> int:
+    from ebrix.checks import grid
+    from ebrix.library import LibraryError, library_tracks, read_library
+
+    try:
+        library = read_library(args.library, check=grid.CHECK, profile=args.profile)
+        tracks = library_tracks(library, args.tracks)
+        findings = grid.run(library, tracks)
+    except LibraryError as exc:
+        print(f"ebrix grid: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix grid: internal error", file=sys.stderr)
+        return 2
+    print(f"grid: {len(library.cells)} cells of {library.profile.name} in {library.root},"
+          f" tracks from {tracks.path or 'the profile'}: {len(findings)} findings", file=sys.stderr)
+    return report(findings, args.json)
+
+
 def _epoch():
     import datetime
     return datetime.datetime(2026, 1, 1)
@@ -103,13 +103,6 @@ def main(argv: list[str] | None = None) -> int:
     d = sub.add_parser("draw", help="draw every ebrix_sc7t cell: OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef")
     d.add_argument("out_dir")
     d.set_defaults(func=cmd_draw)
-    g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, li1 pins on their tracks")
-    g.add_argument("library", help="a library folder; its views are found by extension, recursively")
-    g.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
-    g.add_argument("--tracks", help="a tracks.toml (default: the profile's tracks, or its tracks file"
-                                    " in the library folder or above it)")
-    g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
-    g.set_defaults(func=cmd_grid)
     w = sub.add_parser("wells", help="nwell continuity at each cell side and tap reach by the kit's latch-up rule")
     w.add_argument("library", help="a library folder; its views are found by extension, recursively")
     w.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
@@ -121,6 +114,13 @@ def main(argv: list[str] | None = None) -> int:
                                   " (default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech)")
     w.add_argument("--json", action="store_true", help="one JSON record per finding and line")
     w.set_defaults(func=cmd_wells)
+    g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, li1 pins on their tracks")
+    g.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    g.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    g.add_argument("--tracks", help="a tracks.toml (default: the profile's tracks, or its tracks file"
+                                    " in the library folder or above it)")
+    g.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    g.set_defaults(func=cmd_grid)
     args = p.parse_args(argv)
     return args.func(args)
 
