@@ -261,6 +261,15 @@ def test_a_tap_cell_of_another_class_fails(ours, capsys):
     assert f"tap cell {INV} is CLASS CORE in its LEF, not CORE WELLTAP" in err
 
 
+# under four rows a cell between two taps might hold the worst, which the two ends of a row stand for
+@pytest.mark.parametrize("distance, code", [(9.2, 2), (9.66, 0)])
+def test_a_tap_distance_under_four_rows_is_not_measured(ours, capsys, distance, code):
+    found, out, err = wells(capsys, ours, "--tap-distance", distance)
+    assert (found, out) == (code, [])
+    if code == 2:
+        assert "ebrix wells: tap distance 9.200 um is under 4 rows of 2.38 um" in err
+
+
 def test_no_tap_distance_fails(ours, capsys):
     code, out, err = wells(capsys, ours, platform=False)
     assert (code, out) == (2, [])

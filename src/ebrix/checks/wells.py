@@ -42,7 +42,7 @@ class Probe:
     far_x: float           # the box's side away from the tap, in the cell's own coordinates
     y0: float
     y1: float
-    offsets: list[float]   # x of each contact less x of the far side, less the tap distance
+    offsets: list[float]   # the x distance to each contact is the tap distance plus this, in magnitude
     ys: list[float]        # y of each contact
 
 
@@ -365,7 +365,8 @@ def stack(tap: Geometry, well_range: tuple[float, float], height: float, rows: i
     """Rows -1 to `rows` of tap cells, N in even rows and FS in odd ones, as tapcell places them.
 
     A well strip is shared by the two rows on either side of its rail, and tapcell puts
-    every other tap of the strip in each of them, so each row's taps are kept apart.
+    every other tap of the strip in each of them, so a diffusion is measured against each row's
+    taps alone and the worse is kept.
     """
     span = range(-1, rows + 1)
     nwells = _merge([row_range(well_range, row, height) for row in span])
@@ -511,7 +512,8 @@ def run(library: Library, plan: TapPlan, limits: dict[str, float]) -> Result:
         raise LibraryError(f"tap cell {plan.cell} is CLASS {said or 'unstated'} in its LEF, not {WELLTAP}"
                            if said is not None else f"tap cell {plan.cell} has no LEF MACRO")
     well_range = profile.well_range or tap_well_range(tap_cell, height)
-    # tapcell rounds each tap's place down to a whole site
+    # tapcell rounds the distance down to whole sites and steps by that: OpenROAD 26Q2 puts
+    # sky130hd's taps of -distance 14 at 13.8, 27.6 and 41.4 um along a row
     spacing = int(plan.distance / site + 1e-9) * site
     # under a few rows the y distance to a tap in the next row may exceed the x distance
     # that the two ends of a row are measured by, so a cell between taps might hold the worst
