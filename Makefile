@@ -26,6 +26,7 @@ draw: $(BIN)/ebrix
 	$(BIN)/ebrix abut lib/ --rows 3
 	$(BIN)/ebrix pins lib/ --tracks tracks.toml
 	$(BIN)/ebrix lefgds lib/
+	$(BIN)/ebrix wells lib/
 
 # after a layout change; signoff's rebuilt check compares the committed lef
 lef: draw

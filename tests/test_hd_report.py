@@ -19,8 +19,8 @@ def reading(finding: str, label: str = "real", note: str = "read at its place") 
 
 def test_committed_readings_are_read():
     readings = report.read_readings(ROOT / "doc" / "hd-readings.toml")
-    assert len(readings) == 87
-    assert Counter(label for label, _ in readings.values()) == {"real": 83, "false alarm": 4}
+    assert len(readings) == 99
+    assert Counter(label for label, _ in readings.values()) == {"real": 95, "false alarm": 4}
 
 
 def test_hd_report_stops_on_exit_2(tmp_path, capsys):
@@ -42,7 +42,16 @@ def test_hd_report_sample_and_examples_are_fixed():
     assert report.examples(list(reversed(findings))) == chosen
 
 
-def test_hd_report_on_the_kit_cut(tmp_path, capsys):
+# the cut holds no tapvpwrvgnd_1, which the sky130hd platform names, so wells takes the cut's tap_1
+CUT_TAPS = ["--tap-cell", "sky130_fd_sc_hd__tap_1", "--tap-distance", "14"]
+
+
+def cut_wells(library):
+    return ["wells", str(library), *CUT_TAPS, "--json"]
+
+
+def test_hd_report_on_the_kit_cut(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(report.COMMANDS, "wells", cut_wells)
     lib = write_library(tmp_path / "kit")
     out = tmp_path / "hd-findings.md"
     readings = tmp_path / report.READINGS
@@ -53,6 +62,9 @@ def test_hd_report_on_the_kit_cut(tmp_path, capsys):
     assert f"the readings of the sample are in {readings}." in text.splitlines()[0]
     assert "| grid | pin-off-track | 1 |" in text and "| grid | no-boundary | 1 |" in text
     assert "| pins | few-hit-points | 1 |" in text and "| pins | no-boundary | 1 |" in text
+    assert f"| `ebrix wells {lib} {' '.join(CUT_TAPS)} --json` | 1 | 1 |" in text
+    assert "| wells | no-boundary | 1 |" in text
+    assert "wells: well range 1.305 to 2.910 um; taps of sky130_fd_sc_hd__tap_1 every 13.800 um" in text
     assert f"| `{TAP_1}` | real | no outline shape in the GDS |" in text
     assert "| grid | pin-off-track | not read | 1 |" in text and "| pins | few-hit-points | not read | 1 |" in text
     assert "| grid | 2 | 1 | 0 | 1 | 100% (1 of 1) |" in text and "| pins | 2 | 0 | 0 | 2 | none read |" in text
@@ -60,7 +72,8 @@ def test_hd_report_on_the_kit_cut(tmp_path, capsys):
     assert "0 readings with no record" in capsys.readouterr().err
 
 
-def test_a_reading_whose_record_left_the_sample_is_listed(tmp_path, capsys):
+def test_a_reading_whose_record_left_the_sample_is_listed(tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(report.COMMANDS, "wells", cut_wells)
     lib = write_library(tmp_path / "kit")
     out = tmp_path / "hd-findings.md"
     readings = tmp_path / "elsewhere.toml"
@@ -143,3 +156,12 @@ def test_a_record_without_a_field_stops_the_report(missing):
     del record[missing]
     with pytest.raises(report.ReportError, match=missing):
         report.finding_of(record)
+
+
+def test_wells_needs_the_flows_platform(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(report.ReportError, match="FLOW_HOME is not set"):
+        report.COMMANDS["wells"](Path("kit"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(report.ReportError, match="no .*platforms/sky130hd/tapcell.tcl"):
+        report.COMMANDS["wells"](Path("kit"))

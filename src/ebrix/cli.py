@@ -44,6 +44,29 @@ def report(findings: list, as_json: bool, also: list | None = None) -> int:
     return 1 if findings else 0
 
 
+def cmd_wells(args: argparse.Namespace) -> int:
+    from ebrix.checks import wells
+    from ebrix.library import LibraryError, macro_classes, read_library
+
+    try:
+        library = read_library(args.library, check=wells.CHECK, profile=args.profile)
+        limits = wells.latchup_limits(Path(args.tech) if args.tech else wells.kit_tech())
+        plan = wells.tap_plan(library, args.platform, args.tap_cell, args.tap_distance, macro_classes(library))
+        result = wells.run(library, plan, limits)
+    except LibraryError as exc:
+        print(f"ebrix wells: {exc}", file=sys.stderr)
+        return 2
+    except Exception:
+        # a crash is no result: exit 2, so that it never reads as findings
+        import traceback
+        traceback.print_exc()
+        print("ebrix wells: internal error", file=sys.stderr)
+        return 2
+    for line in wells.summary(library, result):
+        print(line, file=sys.stderr)
+    return report(result.findings, args.json)
+
+
 def cmd_grid(args: argparse.Namespace) -> int:
     from ebrix.checks import grid
     from ebrix.library import LibraryError, library_tracks, read_library
@@ -156,6 +179,17 @@ def main(argv: list[str] | None = None) -> int:
     d = sub.add_parser("draw", help="draw every ebrix_sc7t cell: OUT_DIR/gds/CELL.gds, OUT_DIR/lef/CELL.lef")
     d.add_argument("out_dir")
     d.set_defaults(func=cmd_draw)
+    w = sub.add_parser("wells", help="nwell continuity at each cell side and tap reach by the kit's latch-up rule")
+    w.add_argument("library", help="a library folder; its views are found by extension, recursively")
+    w.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")
+    w.add_argument("--platform", help="an ORFS platform folder whose tapcell.tcl and config.mk give the tap cell"
+                                      " and distance (default: the profile's, in the library folder or above it)")
+    w.add_argument("--tap-cell", help="the tap cell (default: the platform's, else the library's one WELLTAP MACRO)")
+    w.add_argument("--tap-distance", type=float, help="tapcell's -distance in um (default: the platform's)")
+    w.add_argument("--tech", help="the kit's Magic tech file for LU.2 and LU.3"
+                                  " (default: $PDK_ROOT/$PDK/libs.tech/magic/$PDK.tech)")
+    w.add_argument("--json", action="store_true", help="one JSON record per finding and line")
+    w.set_defaults(func=cmd_wells)
     g = sub.add_parser("grid", help="the 0.005 um grid, widths in whole sites, each signal pin on a hit point")
     g.add_argument("library", help="a library folder; its views are found by extension, recursively")
     g.add_argument("--profile", help="a library profile by name (default: found from the LEF SITE)")

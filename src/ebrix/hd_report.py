@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import random
 import subprocess
 import sys
@@ -70,7 +71,24 @@ def abut_command(library: Path) -> list[str]:
     return ["abut", str(library), "--rows", "3", "--json"]
 
 
-COMMANDS = {"grid": grid_command, "pins": pins_command, "lefgds": lefgds_command, "abut": abut_command}
+# the ORFS platform whose tapcell.tcl gives wells the kit's tap cell and distance
+KIT_PLATFORM = "sky130hd"
+
+
+def wells_command(library: Path) -> list[str]:
+    """ebrix wells on the kit, with the tap cell and distance of ORFS's platform for it."""
+    flow = os.environ.get("FLOW_HOME")
+    if not flow:
+        raise ReportError("FLOW_HOME is not set, so wells has no tap cell and distance of ORFS's"
+                          f" {KIT_PLATFORM} platform")
+    platform = Path(flow) / "platforms" / KIT_PLATFORM
+    if not (platform / "tapcell.tcl").is_file():
+        raise ReportError(f"no {platform / 'tapcell.tcl'} for wells' tap cell and distance")
+    return ["wells", str(library), "--platform", str(platform), "--json"]
+
+
+COMMANDS = {"grid": grid_command, "pins": pins_command, "lefgds": lefgds_command, "abut": abut_command,
+            "wells": wells_command}
 
 
 def finding_of(record: dict) -> Finding:
@@ -85,7 +103,7 @@ def finding_of(record: dict) -> Finding:
         raise ReportError(f"a record without {exc}: {record}") from None
 
 
-def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int]:
+def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], int, list[str]]:
     arguments = COMMANDS[command](library)
     result = subprocess.run([sys.executable, "-m", "ebrix", *arguments], capture_output=True, text=True)
     if result.returncode not in (0, 1):
@@ -99,7 +117,8 @@ def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], 
         findings.append(finding_of(record))
     if (result.returncode == 1) != bool(findings):
         raise ReportError(f"ebrix {command} exited {result.returncode} with {len(findings)} findings")
-    return ["ebrix", *arguments], findings, result.returncode
+    stated = [line for line in result.stderr.splitlines() if line.startswith(f"{command}: ")]
+    return ["ebrix", *arguments], findings, result.returncode, stated
 
 
 def sample(findings: list[Finding]) -> list[Finding]:
@@ -157,7 +176,7 @@ def commit() -> str:
 def write(library: Path, out: Path, readings_path: Path) -> int:
     readings = read_readings(readings_path)
     runs = [run_command(command, library) for command in COMMANDS]
-    findings = [f for _, found, _ in runs for f in found]
+    findings = [f for _, found, _, _ in runs for f in found]
     counts = Counter((f.check, f.rule) for f in findings)
     picked = sample(findings)
     text = [
@@ -174,7 +193,9 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
         "| command | exit | findings |",
         "| --- | --- | --- |",
     ]
-    text += [f"| `{' '.join(argv)}` | {code} | {len(found)} |" for argv, found, code in runs]
+    text += [f"| `{' '.join(argv)}` | {code} | {len(found)} |" for argv, found, code, _ in runs]
+    text += ["", "Each command states on stderr what it read and, for wells, the tap cell, the tap distance"
+             " and each well's worst distance:", "", "```"] + [line for *_, stated in runs for line in stated] + ["```"]
     text += ["", "## Counts by rule", "", "| command | rule | findings |", "| --- | --- | --- |"]
     text += [f"| {check} | {rule} | {count} |" for (check, rule), count in sorted(counts.items())]
     text += ["", "## Ten examples", "", "```"] + [f.line() for f in examples(findings)] + ["```"]

@@ -148,6 +148,8 @@ _RULES = [
     Rule("licon.15", 0.10, "npc enclosure of a poly licon"),
     Rule("npc.1", 0.27, "npc width"),
     Rule("npc.2", 0.27, "npc spacing"),
+    Rule("LU.2", 15.0, "N diffusion to the nearest P tap contact"),
+    Rule("LU.3", 15.0, "P diffusion to the nearest N tap contact"),
 ]
 RULES: dict[str, Rule] = {r.name: r for r in _RULES}
 
@@ -284,6 +286,10 @@ class Profile:
     # (layer, x_offset, x_pitch, y_offset, y_pitch) of li1, met1 and met2, where no tracks file is named
     tracks: tuple[tuple[str, float, float, float, float], ...] = ()
     tracks_file: str | None = None
+    # the ORFS platform folder (its tapcell.tcl and config.mk), found in the library folder or above it
+    platform: str | None = None
+    # where the nwell stands at each side of a one-row cell, in um above the row's bottom; None: from the tap cell
+    well_range: tuple[float, float] | None = None
     grid: float = SC7T.grid          # MANUFACTURINGGRID of the kit's technology LEF
     # a drawing convention: each li1 pin's bar on 67/16 one mcon wide and centred on an li1 x-track
     centred_pin_bars: bool = False
@@ -308,6 +314,8 @@ PROFILES: dict[str, Profile] = {p.name: p for p in (
         boundary=LAYERS["prBoundary"],
         tracks_file="tracks.toml",
         centred_pin_bars=True,
+        platform="block/platform/ebrix_sc7t",
+        well_range=(SC7T.y_nwell, SC7T.height + SC7T.well_over),
     ),
     # sky130_fd_sc_hd draws its outline on 236/0, and 13 of its cells draw none;
     # its tracks are the kit's technology LEF's (sky130_fd_sc_hd__nom.tlef)
