@@ -42,6 +42,15 @@ def test_hd_report_sample_and_examples_are_fixed():
     assert report.examples(list(reversed(findings))) == chosen
 
 
+def test_a_commands_sample_does_not_move_with_another_commands_findings():
+    grid = [Finding("grid", f"c_{n:02d}", "a", "m") for n in range(30)]
+    alone = report.sample(grid)
+    for other in ([Finding("abut", f"p_{n}", "spacing", "m") for n in range(25)],
+                  [Finding("pins", f"q_{n}", "few-hit-points", "m") for n in range(3)]):
+        assert [f for f in report.sample(other + grid) if f.check == "grid"] == alone
+        assert [f for f in report.sample(grid + other) if f.check == "grid"] == alone
+
+
 # the cut holds no tapvpwrvgnd_1, which the sky130hd platform names, so wells takes the cut's tap_1
 CUT_TAPS = ["--tap-cell", "sky130_fd_sc_hd__tap_1", "--tap-distance", "14"]
 

@@ -122,13 +122,15 @@ def run_command(command: str, library: Path) -> tuple[list[str], list[Finding], 
 
 
 def sample(findings: list[Finding]) -> list[Finding]:
-    """Up to PER_RULE records of each command and rule, drawn with a fixed seed."""
+    """Up to PER_RULE records of each command and rule, drawn with a fixed seed. Each command draws
+    from a generator of its own, so that its sample does not move when another command's findings do."""
     by_rule: dict[tuple[str, str], list[Finding]] = defaultdict(list)
     for finding in findings:
         by_rule[(finding.check, finding.rule)].append(finding)
     chosen = []
-    generator = random.Random(SEED)
+    generators: dict[str, random.Random] = {}
     for key in sorted(by_rule):
+        generator = generators.setdefault(key[0], random.Random(SEED))
         lines = sorted(by_rule[key], key=lambda f: f.line())
         chosen += sorted(generator.sample(lines, min(PER_RULE, len(lines))), key=lambda f: f.line())
     return chosen
