@@ -539,8 +539,9 @@ class AbutRecord:
         return "|" in self.cell
 
     def kind(self) -> str:
-        upright = [o in UPRIGHT for o in self.orientations]
-        return "row" if upright[0] == upright[1] else "stack"
+        # abut gives an offset to a pair across a rail and none side by side; a cell two rows high
+        # stands side by side in N beside S, so the orientations cannot tell
+        return "row" if self.offset is None else "stack"
 
     def key(self, sites: dict[str, int]) -> tuple:
         names = tuple(self.cell.split("|"))
@@ -553,7 +554,8 @@ class AbutRecord:
 def read_abut(lines: list[str], where: str) -> list[AbutRecord]:
     """abut's --json records, one object a line with the fields agreed with it. For a pair, cell reads
     "A|B" with the lower cell first across a rail, orientations "OA|OB", and offset the upper cell's
-    left edge less the lower one's, in sites; a line that is not such a record raises."""
+    left edge less the lower one's, in sites, or null side by side; a line that is not such a record
+    raises."""
     out = []
     for number, line in enumerate(lines, 1):
         at = f"{where}:{number}"
@@ -590,11 +592,6 @@ def read_abut(lines: list[str], where: str) -> list[AbutRecord]:
                                        or offset != int(offset)):
                 raise CrossCheckError(f"{at}: offset {offset!r} is no whole number of sites")
             offset = None if offset is None else int(offset)
-            stack = (orientations[0] in UPRIGHT) != (orientations[1] in UPRIGHT)
-            if stack and offset is None:
-                raise CrossCheckError(f"{at}: a pair across a rail without an offset")
-            if not stack and offset not in (None, 0):
-                raise CrossCheckError(f"{at}: a pair side by side with offset {offset}")
         else:
             orientations = None
         out.append(AbutRecord(cell, orientations, record["rows"], offset, rule, message,

@@ -340,6 +340,13 @@ def record(**fields):
     return json.dumps(out)
 
 
+def test_a_two_row_cell_side_by_side_is_a_row_whatever_its_orientations():
+    (found,) = check.read_abut([record(orientations="FN|S", rows="0|0-1", offset=None)], "made")
+    assert found.kind() == "row"
+    (found,) = check.read_abut([record(orientations="N|FN", rows="0|1", offset=0)], "made")
+    assert found.kind() == "stack"
+
+
 def test_abut_records_are_read():
     lines = [record(), record(cell="a|b", orientations="N|FS", rows=2, offset=-1, rule="nwell-break"),
              record(cell="a", orientations=None, rule="cell-internal", x_um=None, y_um=None)]
@@ -359,9 +366,7 @@ def test_abut_records_are_read():
     (record(cell="a|b|c"), "not a pair"),
     (record(orientations="N|R90"), "are not two of"),
     (record(orientations="N"), "are not two of"),
-    (record(orientations="N|FS", offset=None), "without an offset"),
     (record(orientations="N|FS", offset=1.5), "no whole number"),
-    (record(orientations="N|FN", offset=2), "side by side with offset 2"),
     (record(x_um="here"), "x_um is no number"),
     (record(rule=""), "must be text"),
 ])
