@@ -19,8 +19,8 @@ def reading(finding: str, label: str = "real", note: str = "read at its place") 
 
 def test_committed_readings_are_read():
     readings = report.read_readings(ROOT / "doc" / "hd-readings.toml")
-    assert len(readings) == 99
-    assert Counter(label for label, _ in readings.values()) == {"real": 95, "false alarm": 4}
+    assert len(readings) == 131
+    assert Counter(label for label, _ in readings.values()) == {"real": 127, "false alarm": 4}
 
 
 def test_hd_report_stops_on_exit_2(tmp_path, capsys):
