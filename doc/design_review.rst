@@ -128,10 +128,11 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        the reason to pin gdstk. A flip-flop's setup, hold and pulse widths are
        bisected with two copies per transient, a reference and a trial, which
        is cheaper than seven staggered copies (TR1's timings).
-     - ``make characterise`` in ``taskset -c 0,1 make test`` on all six cells at
-       two corners: 32 transients and 16 operating points in 12 ngspice
-       sessions. signoff's rebuilt items for both Liberty files, and its arcs
-       check, which re-simulates the tables.
+     - ``make characterise`` in ``.ci/run`` at eaa67b4 on 2 cores, all seven
+       cells at two corners: 1283 transients and 16 operating points in 20
+       ngspice sessions, 830 s. signoff's rebuilt items for both Liberty
+       files, and its arcs check, which re-simulates the tables. The first
+       release's budget stays open (``brief:budget:characterisation``).
    * - DR10
      - ``ebrix abut`` on the kit cannot meet its budget by grouping edge
        profiles, and skipping offsets misses two P diffusions 0.20 um apart at

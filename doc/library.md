@@ -616,9 +616,12 @@ Run: `taskset -c 2,3 make block NUM_CORES=2`, commit f9bb945. Tools: OpenROAD
 | worst hold slack at tt_025C_1v80, ss_100C_1v60 (ns) | 0.264, 0.120 |
 | farthest point of a row from a tap of its well (um) | 14.004 |
 
-In the same run signoff's routed check found every row cell as now drawn, no
-violation in Magic's or KLayout's DRC deck and 328 devices matching in LVS, and
-signoff's last line was SIGNOFF PASS. The whole `make test` took 355 s.
+In `HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run` on a clean clone at commit
+eaa67b4, the flow took 69 s and gave the same figures, and signoff's routed check
+found every row cell as now drawn, no violation in Magic's or KLayout's DRC deck
+and 666 devices matching in LVS. Its other checks passed but goals, which holds
+dff_ppc_1's 16-site goal open (signoff/pending), so signoff's last line was
+SIGNOFF OPEN. The whole run took 1275 s, 830 s of it characterisation.
 
 The farthest point from a tap is a row end, one tap distance along from a tap in
 the neighbouring row and one row height across. Between the first and the last
