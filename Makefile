@@ -112,9 +112,10 @@ drive-%: draw
 
 # the kit's sky130_fd_sc_hd; exit 1 (findings) is expected there, exit 2 stops the report
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-hd-report: $(BIN)/ebrix
+# the report carries the kit's part of the abut cross-check, so the deck runs first (about 5 min)
+hd-report: abut-crosscheck
 	mkdir -p doc
-	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md
+	$(BIN)/python -m ebrix.hd_report $(HD) doc/hd-findings.md --crosscheck build/abut_crosscheck.txt
 
 # every cell at every locked corner, on the netlists that signoff extract writes, into build/lib.
 # JOBS sets the workers (default: the cores make may use), each running one ngspice at a time.

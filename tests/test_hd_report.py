@@ -174,3 +174,51 @@ def test_wells_needs_the_flows_platform(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(report.ReportError, match="no .*platforms/sky130hd/tapcell.tcl"):
         report.COMMANDS["wells"](Path("kit"))
+
+
+CROSSCHECK = """# abut cross-check
+
+The kit's deck runs by klayout with feol, beol and offgrid on.
+
+## ebrix_sc7t
+
+| seams | count |
+| --- | --- |
+| both flag | 0 |
+
+## kit
+
+| seams | count |
+| --- | --- |
+| both flag | 1 |
+| only the deck flags | 0 |
+
+abut cross-check: 0 seams flagged by one tool only
+"""
+
+
+def test_the_crosscheck_section_is_the_librarys_part(tmp_path):
+    path = tmp_path / "abut_crosscheck.txt"
+    path.write_text(CROSSCHECK)
+    text = report.crosscheck_section(path, Path("/pdk/kit"))
+    assert "| both flag | 1 |" in text and "| both flag | 0 |" not in text
+    assert "The kit's deck runs by klayout with feol, beol and offgrid on." in text
+    assert text[-1] == "abut cross-check: 0 seams flagged by one tool only"
+
+
+@pytest.mark.parametrize("content, said", [
+    (None, "cannot read the abut cross-check"),
+    (CROSSCHECK.replace("## kit", "## other"), "no section '## kit'"),
+    (CROSSCHECK.replace("| both flag | 1 |", "abut was not compared"), "holds no comparison with abut"),
+    (CROSSCHECK.replace("abut cross-check: 0 seams", "cross-check ended: 0 seams"), "holds no comparison with abut"),
+])
+def test_a_missing_or_garbled_crosscheck_stops_the_report(tmp_path, content, said):
+    path = tmp_path / "abut_crosscheck.txt"
+    if content is not None:
+        path.write_text(content)
+    with pytest.raises(report.ReportError, match=said):
+        report.crosscheck_section(path, Path("/pdk/kit"))
+
+
+def test_a_pipe_in_a_finding_stays_inside_its_table_cell():
+    assert report.cell("abut a|b N|FN spacing: x") == "abut a\\|b N\\|FN spacing: x"

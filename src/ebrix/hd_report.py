@@ -166,6 +166,11 @@ def precision(labels: Counter) -> list[str]:
     return text
 
 
+def cell(text: str) -> str:
+    """Text for a Markdown table cell: a bare | would end the cell, as in abut's pairs."""
+    return text.replace("|", "\\|")
+
+
 def commit() -> str:
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if result.returncode:
@@ -175,7 +180,7 @@ def commit() -> str:
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def write(library: Path, out: Path, readings_path: Path) -> int:
+def write(library: Path, out: Path, readings_path: Path, extra: list[str] = ()) -> int:
     readings = read_readings(readings_path)
     runs = [run_command(command, library) for command in COMMANDS]
     findings = [f for _, found, _, _ in runs for f in found]
@@ -212,7 +217,7 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
     for finding in picked:
         label, note = readings.get(finding.line(), ("not read", ""))
         labels[(finding.check, finding.rule, label)] += 1
-        text.append(f"| `{finding.line()}` | {label} | {note} |")
+        text.append(f"| `{cell(finding.line())}` | {label} | {note} |")
     text += ["", "## Labels by rule", "", "| command | rule | label | records of the sample |",
              "| --- | --- | --- | --- |"]
     text += [f"| {check} | {rule} | {label} | {count} |" for (check, rule, label), count in sorted(labels.items())]
@@ -224,7 +229,8 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
         text += ["", "## Readings with no record in the sample", "",
                  f"These readings in {readings_path} match no record of the sample above.", "",
                  "| finding | label | reading |", "| --- | --- | --- |"]
-        text += [f"| `{line}` | {readings[line][0]} | {readings[line][1]} |" for line in stale]
+        text += [f"| `{cell(line)}` | {readings[line][0]} | {readings[line][1]} |" for line in stale]
+    text += list(extra)
     out.write_text("\n".join(text) + "\n")
     unread = sum(count for (_, _, label), count in labels.items() if label == "not read")
     print(f"hd-report: {len(findings)} findings, {len(picked)} sampled, {unread} not read,"
@@ -235,16 +241,41 @@ def write(library: Path, out: Path, readings_path: Path) -> int:
 
 
 
+def crosscheck_section(path: Path, library: Path) -> list[str]:
+    """The library's part of bench/abut_crosscheck.py's report: abut beside the kit's own KLayout deck."""
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise ReportError(f"cannot read the abut cross-check {path}: {exc}") from None
+    head = f"## {library.name}"
+    if head not in text.splitlines():
+        raise ReportError(f"{path} has no section {head!r}")
+    part = text[text.index(head + "\n") + len(head) + 1:]
+    end = part.find("\n## ")
+    part = part if end < 0 else part[:end]
+    last = [line for line in text.splitlines() if line.startswith("abut cross-check:")]
+    if "| both flag |" not in part or not last:
+        raise ReportError(f"{path}: the {library.name} section holds no comparison with abut")
+    intro = [line for line in text[:text.index("\n## ")].splitlines()[1:] if line.strip()]
+    return ["", "## abut beside the kit's KLayout deck", "",
+            f"`make abut-crosscheck` (bench/abut_crosscheck.py) wrote {path}; its part on {library.name}"
+            " follows.", "", *intro, "", *part.strip("\n").splitlines(), "", last[-1]]
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m ebrix.hd_report",
                                      description="every ebrix command on a library, counted and sampled")
     parser.add_argument("library")
     parser.add_argument("out")
     parser.add_argument("--readings", help=f"the readings of the sample (default: {READINGS} beside OUT)")
+    parser.add_argument("--crosscheck", type=Path,
+                        help="the report of `make abut-crosscheck`, whose part on the library joins this one")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
-        return write(Path(args.library), out, Path(args.readings) if args.readings else out.parent / READINGS)
+        extra = crosscheck_section(args.crosscheck, Path(args.library)) if args.crosscheck else []
+        return write(Path(args.library), out, Path(args.readings) if args.readings else out.parent / READINGS,
+                     extra)
     except ReportError as exc:
         print(f"hd-report: {exc}", file=sys.stderr)
         return 2
