@@ -259,7 +259,8 @@ def crosscheck_section(path: Path, library: Path) -> list[str]:
     intro = [line for line in text[:text.index("\n## ")].splitlines()[1:] if line.strip()]
     return ["", "## abut beside the kit's KLayout deck", "",
             f"`make abut-crosscheck` (bench/abut_crosscheck.py) wrote {path}; its part on {library.name}"
-            " follows.", "", *intro, "", *part.strip("\n").splitlines(), "", last[-1]]
+            " follows.", "", *intro, "", *part.strip("\n").splitlines()] + \
+        ([] if last[-1] in part.splitlines() else ["", last[-1]])
 
 
 def main(argv: list[str] | None = None) -> int:
