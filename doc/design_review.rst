@@ -72,24 +72,32 @@ one, medium where it blocks the flow or a check, and low where it costs time.
        place. Its fault entry runs it on the copy's own file by a relative
        path, and runs ``ebrix`` from the copy's own src/ with one entry per
        command. cell_wider and pin_off_track guard ``ebrix grid``, nwell_notch
-       guards ``ebrix abut``. The cases of wells, lefgds and clockload come
-       with those commands.
-     - signoff's faults check catches cell_wider, pin_off_track and
-       nwell_notch_abut. tests/test_grid.py and tests/test_abut.py run the
+       guards ``ebrix abut`` and ``ebrix wells`` in one entry each, and
+       lef_pin_shift guards ``ebrix lefgds``. The case of clockload comes with
+       that command.
+     - signoff's faults check catches cell_wider, pin_off_track,
+       nwell_notch_abut, nwell_notch_wells and lef_pin_shift. tests/test_grid.py,
+       tests/test_abut.py, tests/test_wells.py and tests/test_lefgds.py run the
        scripts on tmp_path copies, with cases with no slack that must pass.
-       Pending rows ``brief:fault:*`` for the other entries.
+       Pending row ``brief:fault:liberty_cap_halved`` for clockload.
    * - DR6
      - A 0.30 x 0.40 um nwell notch at a cell edge and a 0.005 um pin shift
        both pass the checks as first stated.
      - medium
      - ``ebrix grid`` holds every signal pin to a hit point on the tracks of
        tracks.toml, and ebrix_sc7t's pin bars on 67/16 to one mcon's width,
-       centred on an li1 x-track (see TR3). ``ebrix wells``, which is to hold
-       the nwell to the library's well range at each side, is not built yet.
+       centred on an li1 x-track (see TR3). ``ebrix wells`` holds the nwell at
+       each side of each cell to span exactly the library's well range
+       (``nwell-edge``), so a notch is a finding even where the well stays in
+       one piece. The 0.30 x 0.40 um notch at inv_1's edge also cuts inv_1's P
+       diffusion, which wells reports as out of reach of an N tap: the case is
+       worse than the review stated.
      - tests/test_grid.py shifts inv_1's A and Y bars by 0.005 um each way,
        which must be findings, and leaves them in place, which must pass; a bar
        widened by 0.005 um on each side stays centred but is wider than an
-       mcon, a finding. Pending row ``brief:case:notch_0.30x0.40``.
+       mcon, a finding. tests/test_wells.py plants the notch at either side, and
+       one reaching 0.005 um inside, each a finding, and notches that stop at the
+       side or 0.005 um outside it, which pass.
    * - DR7
      - The kit's own views break naive readers: outlines on 236/0 or none, one
        GDS with hundreds of top cells, two-row cells, and an ``ss`` corner that
