@@ -480,8 +480,6 @@ def test_the_planted_seam_fault_stands_in_the_seam_table(planted):
 
 
 def test_the_planted_seam_fault_is_compared_with_abut(planted):
-    if importlib.util.find_spec("ebrix.checks.abut") is None:
-        pytest.skip("ebrix abut is not on this branch yet")
     folder, cells, side = planted
     records, _, _ = check.run_abut(folder / "lib")
     result = check.compare(side.sampled, side.flagged, check.abut_seams(records, cells.sites()))

@@ -68,7 +68,7 @@ def test_arrivals_out_of_order_or_unmatched_raise():
         check.crossing_arrival([0.0, 1 * PS], [100 * PS], LIMIT)
 
 
-NETLIST = """* a clock inverter pair and one pass gate, by hand
+NETLIST = """* a clock inverter pair and one pass gate, written for the test rather than extracted
 .subckt demo D CLK Q VPWR VGND
 X0 clkn CLK VGND VGND nmodel w=0.5 l=0.2 ad=0.2 pd=1.3 as=0.1 ps=0.9
 X1 clkp clkn VPWR VPWR pmodel w=0.5 l=0.2
