@@ -17,9 +17,9 @@ from ebrix.library import read_library
 from ebrix.tech.kit_rules import read_kit_rules
 from ebrix.tech.sky130 import RULES
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
+from fixtures.library_edits import case
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 TECH = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
 INV = "ebrix_sc7t__inv_1"
 
@@ -29,10 +29,6 @@ def run_abut(capsys, *args) -> tuple[int, list[str], str]:
     captured = capsys.readouterr()
     assert code != 2, captured.err
     return code, captured.out.splitlines(), captured.err
-
-
-def case(script: str, *args) -> None:
-    subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
 
 
 def seams(lines: list[str]) -> list[tuple[str, ...]]:

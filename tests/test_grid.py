@@ -19,9 +19,9 @@ from ebrix.findings import um
 from ebrix.library import read_tracks
 from ebrix.tech.sky130 import SC7T
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
+from fixtures.library_edits import case, edit_gds, rules
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 INV = "ebrix_sc7t__inv_1"
 
@@ -31,22 +31,6 @@ def grid(capsys, *args) -> tuple[int, list[str]]:
     captured = capsys.readouterr()
     assert code != 2, captured.err
     return code, captured.out.splitlines()
-
-
-def rules(lines: list[str]) -> list[str]:
-    return [line.split()[2].rstrip(":") for line in lines]
-
-
-def case(script: str, *args) -> None:
-    subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
-
-
-def edit_gds(path: Path, change) -> None:
-    layout = db.Layout()
-    layout.read(str(path))
-    (top,) = layout.top_cells()
-    change(layout, top)
-    layout.write(str(path))
 
 
 def add_box(path: Path, layer: tuple[int, int], box: tuple[float, float, float, float]) -> None:

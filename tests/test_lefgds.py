@@ -2,8 +2,6 @@ from __future__ import annotations
 
 import json
 import os
-import subprocess
-import sys
 from collections import Counter
 from pathlib import Path
 
@@ -13,9 +11,9 @@ import pytest
 
 from ebrix.cli import main
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
+from fixtures.library_edits import case, edit_gds, rules
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 INV = "ebrix_sc7t__inv_1"
 A_RECT = "RECT 0.605 0.750 0.775 1.325 ;"
@@ -35,27 +33,11 @@ def error(capsys, *args) -> str:
     return captured.err
 
 
-def rules(lines: list[str]) -> list[str]:
-    return [line.split()[2].rstrip(":") for line in lines]
-
-
-def case(script: str, *args) -> None:
-    subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
-
-
 def edit_lef(lib: Path, old: str, new: str, cell: str = INV) -> None:
     lef = lib / "lef" / f"{cell}.lef"
     text = lef.read_text()
     assert text.count(old) == 1, old
     lef.write_text(text.replace(old, new))
-
-
-def edit_gds(path: Path, change) -> None:
-    layout = db.Layout()
-    layout.read(str(path))
-    (top,) = layout.top_cells()
-    change(layout, top)
-    layout.write(str(path))
 
 
 def replace_box(path: Path, layer: tuple[int, int], old: db.Box, new: db.Box | None) -> None:

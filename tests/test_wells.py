@@ -17,9 +17,9 @@ from ebrix.checks.wells import Evaluator, Probe, expected_sides, read_platform
 from ebrix.cli import main
 from ebrix.library import LibraryError
 from fixtures.cut_kit_fixtures import NO_OUTLINE, TWO_ROWS, write_library
+from fixtures.library_edits import case, edit_gds, rules
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 PLATFORM = ROOT / "block" / "platform" / "ebrix_sc7t"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 TECH = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
@@ -34,22 +34,6 @@ def wells(capsys, library, *args, platform=True) -> tuple[int, list[str], str]:
     code = main(["wells", str(library), *extra, *map(str, args)])
     captured = capsys.readouterr()
     return code, captured.out.splitlines(), captured.err
-
-
-def rules(lines: list[str]) -> list[str]:
-    return [line.split()[2].rstrip(":") for line in lines]
-
-
-def case(script: str, *args) -> None:
-    subprocess.run([sys.executable, str(CASES / script), *map(str, args)], check=True)
-
-
-def edit_gds(path: Path, change) -> None:
-    layout = db.Layout()
-    layout.read(str(path))
-    (top,) = layout.top_cells()
-    change(layout, top)
-    layout.write(str(path))
 
 
 def add_boxes(path: Path, *boxes: tuple[str, tuple[float, float, float, float]]) -> None:

@@ -24,7 +24,7 @@ class ReportError(Exception):
     """A command that could not run, or readings that could not be read: the report stops."""
 
 
-def read_readings(path: Path, labels: tuple[str, ...] = LABELS) -> dict[str, tuple[str, str]]:
+def read_readings(path: Path) -> dict[str, tuple[str, str]]:
     """Label and note of each sampled record by its finding line; a missing or garbled file stops the report."""
     try:
         data = tomllib.loads(path.read_text())
@@ -43,8 +43,8 @@ def read_readings(path: Path, labels: tuple[str, ...] = LABELS) -> dict[str, tup
             raise ReportError(f"{where} has keys {', '.join(sorted(entry))}, not finding, label and note")
         if not all(isinstance(value, str) and value.strip() for value in entry.values()):
             raise ReportError(f"{where}: finding, label and note must be text")
-        if entry["label"] not in labels:
-            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(labels)}")
+        if entry["label"] not in LABELS:
+            raise ReportError(f"{where}: label {entry['label']!r} is not one of {', '.join(LABELS)}")
         if entry["finding"] in readings:
             raise ReportError(f"{where} repeats the finding {entry['finding']!r}")
         readings[entry["finding"]] = (entry["label"], entry["note"])
