@@ -197,6 +197,13 @@ device in one finger.
 
 ## Timing and power
 
+The library is characterised at the specification's two corners,
+tt_025C_1v80 (tt models, 1.80 V, 25 C) and ss_100C_1v60 (ss models, 1.60 V,
+100 C), and they do not bound its timing over temperature. At slow transistors
+and 1.60 V the cells are slower at -40 C than at 100 C, and dff_ppc_1 needs a
+longer hold, so a block for colder use needs Liberty at that corner, which comes
+with the full corner set.
+
 Ours is the committed Liberty, lib/lib at commit 91bdd72, which `make liberty` wrote
 and commit fc3f979 committed. `make characterise JOBS=2` at commit f7d6d69 wrote the
 same two files byte for byte (ngspice 45: 32 transients and 16 operating points in
@@ -484,8 +491,11 @@ after CLK at ss. The sum of setup and clock-to-Q is 3 to 28% better than
 dfxtp_1's. The minimum pulses are 2 to 13% wider than dfxtp_1's. CLK energy with D
 held is within 5% of dfxtp_1's, and the energy of a D toggle with its two clock
 rises within 4%. D's capacitance is about 3 times dfxtp_1's, for D drives the
-master node and its inverter directly where dfxtp_1 buffers D. The extracted
-leakage is within 9% of dfxtp_1's.
+master node and its inverter directly where dfxtp_1 buffers D. D's capacitance is
+measured with CLK low, while the master's transmission gate is open. With CLK high
+D drives only that gate's diffusion and presents a fraction of it, so the Liberty's
+single figure is the larger one and times the stage that drives D late, which is
+optimistic for hold. The extracted leakage is within 9% of dfxtp_1's.
 
 ### The kit's Liberty beside its cells
 
