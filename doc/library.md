@@ -493,7 +493,7 @@ held is within 5% of dfxtp_1's, and the energy of a D toggle with its two clock
 rises within 4%. D's capacitance is about 3 times dfxtp_1's, for D drives the
 master node and its inverter directly where dfxtp_1 buffers D. D's capacitance is
 measured with CLK low, while the master's transmission gate is open. With CLK high
-D drives only that gate's diffusion and presents a fraction of it, so the Liberty's
+D drives only that gate's diffusion and presents a fraction of that figure, so the Liberty's
 single figure is the larger one and times the stage that drives D late, which is
 optimistic for hold. The extracted leakage is within 9% of dfxtp_1's.
 
